@@ -1,0 +1,47 @@
+* niprail loop-break bench
+.include ../spice/niprail.spice
+.include ../spice/wire_loads.spice
+.include sources.spice
+
+.param iload=5m
+
+* supply, reference and enables held at DC
+Vcc vcc 0 {vdd}
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Iset iref_set 0 1u
+xiref vcc iref iref_set bench_iref
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vsel sel_src 0 {vdd}
+Rsela sel_src sel_a 1k
+Rselb sel_src sel_b 1k
+
+* core load, both taps loaded and selected
+Iload vcc load_set {iload}
+xload vout load_set 0 bench_load
+Cload vout 0 200p
+Ctapa tap_a 0 0.5p
+Ctapb tap_b 0 0.5p
+
+* loop broken at the amplifier's feedback gate, closed at DC
+xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b fb fbg niprail_open
+Lbreak fb fbg 1e6
+Cinject fbg inject 1
+Vinject inject 0 dc 0 ac 1
+
+.control
+op
+ac dec 50 10 1g
+let loop_gain = -v(fb)/v(fbg)
+let loop_db = db(loop_gain)
+let loop_deg = 180/pi*cph(loop_gain)
+meas ac unity_hz when loop_db=0 fall=1
+meas ac unity_deg find loop_deg when loop_db=0 fall=1
+meas ac cross_db find loop_db when loop_deg=-180 fall=1
+meas ac dc_gain_db find loop_db at=10
+let phase_margin_deg = unity_deg + 180
+let gain_margin_db = -cross_db
+print phase_margin_deg gain_margin_db
+.endc
+.end

@@ -1,0 +1,33 @@
+* niprail supply-rejection bench
+.include ../spice/niprail.spice
+.include ../spice/wire_loads.spice
+.include sources.spice
+
+* supply with its AC stimulus, reference and enables
+Vcc vcc 0 dc {vdd} ac 1
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Iset iref_set 0 1u
+xiref vcc iref iref_set bench_iref
+Ren vcc en 1k
+Rsela sel_a 0 1k
+Rselb sel_b 0 1k
+
+* core load at 5 mA
+Iload vcc load_set 5m
+xload vout load_set 0 bench_load
+Cload vout 0 200p
+Ctapa tap_a 0 0.5p
+Ctapb tap_b 0 0.5p
+
+xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
+
+.control
+op
+ac dec 20 100 10meg
+let rejection_db = -db(v(vout)/v(vcc))
+meas ac psr_1k_db find rejection_db at=1k
+meas ac psr_100k_db find rejection_db at=100k
+print v(xdut.xcore.en_h)
+.endc
+.end
