@@ -65,6 +65,6 @@ Cenb EN_B VSS 30f
 * 10 um wide and 200 um long, near 1 ohm. The divider senses VOUT at the pin,
 * so the output strap sits inside the loop.
 .subckt niprail_straps VCC VCC_PASS VOUT VOUT_PASS
-Rvcc VCC VCC_PASS sky130_fd_pr__res_generic_m4 w=10u l=200u
-Rvout VOUT_PASS VOUT sky130_fd_pr__res_generic_m4 w=10u l=200u
+Rvcc VCC VCC_PASS sky130_fd_pr__res_generic_m4 w=10 l=200
+Rvout VOUT_PASS VOUT sky130_fd_pr__res_generic_m4 w=10 l=200
 .ends niprail_straps

@@ -1,5 +1,7 @@
 * niprail feedback divider
 .subckt niprail_divider VOUT FB TAPA TAPB VSS NB EN_H
+* 27 equal res_high_po_1p41 units of 6.67 kohm (L = 28.5 um), 180 kohm and 10 uA in all;
+* FB at 18/27, TAPA at 19/27, TAPB at 20/27 of VOUT
 XR1 N1 BOT VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XR2 N2 N1 VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XR3 N3 N2 VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
@@ -27,10 +29,13 @@ XR24 N24 N23 VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XR25 N25 N24 VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XR26 N26 N25 VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XR27 VOUT N26 VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
+* dummies at both ends of the array, tied to VSS
 XRD1 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XRD2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XRD3 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XRD4 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
+* bottom enable switch: under 0.2 % of the 120 kohm lower leg
 XMEN BOT EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+* bleed: 15 bias units, 15 uA, keeps the pass at 25 uA or more at no load
 XMBLEED VOUT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=150 L=2 nf=15 ad=21.75 as=21.75 pd=165 ps=165
 .ends niprail_divider

@@ -1,5 +1,6 @@
 * niprail Miller capacitor
 .subckt niprail_miller TOP BOT
+* 20 cap_mim_m3_1 units of 30 x 30 um, near 36 pF; top plate on the amplifier output
 XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=30 L=30
