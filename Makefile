@@ -18,6 +18,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # gm/ID tables and the pass-device sweep
 gmid:
 	tclsh gmid/characterise.tcl build/gmid
+	tclsh gmid/pass_sweep.tcl build/gmid
 	tclsh gmid/size.tcl build/gmid
 
 # one bench at one corner

@@ -32,6 +32,8 @@ Vinject inject 0 dc 0 ac 1
 
 .control
 op
+let enabled = v(xdut.en_h) gt 0.5*v(vcc)
+print enabled
 ac dec 50 10 1g
 let loop_gain = -v(fb)/v(fbg)
 let loop_db = db(loop_gain)

@@ -24,10 +24,11 @@ xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 
 .control
 op
+let enabled = v(xdut.xcore.en_h) gt 0.5*v(vcc)
+print enabled
 ac dec 20 100 10meg
 let rejection_db = -db(v(vout)/v(vcc))
 meas ac psr_1k_db find rejection_db at=1k
 meas ac psr_100k_db find rejection_db at=100k
-print v(xdut.xcore.en_h)
 .endc
 .end

@@ -66,53 +66,58 @@ proc write_table {dir device name path} {
     set out [open $path.tmp w]
     puts $out [join $columns \t]
     foreach {instance length vsb} [instances $device] {
-        set vectors [spice::read_vectors [file join $dir ${name}_$instance.dat] [llength $parameters]]
-        lassign $vectors vgs id gm gds vth vdsat
-        if {[lindex $id end] <= 0 || [lindex $gm end] <= 0} {
+        set vectors [spice::read_vectors [file join $dir ${name}_$instance.dat] [llength $parameters] 2.5]
+        lassign $vectors vgs_values id_values gm_values gds_values vth_values vdsat_values
+        if {[lindex $id_values end] <= 0 || [lindex $gm_values end] <= 0} {
             error "$name $instance: drain current or gm is not positive at the top of the sweep"
         }
-        foreach v $vgs i $id g $gm o $gds t $vth s $vdsat {
-            if {$i == 0 || $o == 0} {
-                error "$name $instance: zero current or gds at VGS = $v V"
+        foreach vgs $vgs_values id $id_values gm $gm_values gds $gds_values vth $vth_values vdsat $vdsat_values {
+            if {$id == 0 || $gds == 0} {
+                error "$name $instance: zero current or gds at VGS = $vgs V"
             }
             puts $out [format "%g\t%.3f\t%.5e\t%.5g\t%.5g\t%.4f\t%.4f\t%g" \
-                $length $v [expr {$i / $width}] [expr {$g / $i}] [expr {$g / $o}] $t $s $vsb]
+                $length $vgs [expr {$id / $width}] [expr {$gm / $id}] [expr {$gm / $gds}] $vth $vdsat $vsb]
         }
     }
     close $out
     file rename -force $path.tmp $path
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh characterise.tcl OUTDIR"
-    exit 2
-}
-set outdir [lindex $argv 0]
-set rundir [file join $outdir decks]
-set started [clock milliseconds]
+if {[catch {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh characterise.tcl OUTDIR"
+        exit 2
+    }
+    set outdir [lindex $argv 0]
+    set rundir [file join $outdir decks]
+    set started [clock milliseconds]
 
-# Write one deck per device, corner and temperature
-spice::folder $rundir
-set names {}
-foreach device $devices {
-    foreach corner $corners {
-        foreach temperature $temperatures {
-            set name ${device}_${corner}_$temperature
-            spice::deck $rundir $name [deck_text $device $corner $temperature $name]
-            lappend names $name
+    # Write one deck per device, corner and temperature
+    spice::folder $rundir
+    set names {}
+    foreach device $devices {
+        foreach corner $corners {
+            foreach temperature $temperatures {
+                set name ${device}_${corner}_$temperature
+                spice::deck $rundir $name [deck_text $device $corner $temperature $name]
+                lappend names $name
+            }
         }
     }
-}
 
-# Run the decks
-puts "characterise: running [llength $names] decks in $rundir"
-spice::run $rundir $names
+    # Run the decks
+    puts "characterise: running [llength $names] decks in $rundir"
+    spice::run $rundir $names
 
-# Write the tables
-foreach name $names {
-    set device [lindex [split $name _] 0]
-    set path [file join $outdir $name.tsv]
-    write_table $rundir $device $name $path
-    puts "  wrote $path"
+    # Write the tables
+    foreach name $names {
+        set device [lindex [split $name _] 0]
+        set path [file join $outdir $name.tsv]
+        write_table $rundir $device $name $path
+        puts "  wrote $path"
+    }
+    puts [format "characterise: done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+} message]} {
+    puts stderr "characterise: $message"
+    exit 1
 }
-puts [format "characterise: done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -127,8 +127,8 @@ proc spice::finish {channel name started} {
     incr running -1
 }
 
-# Read a wrdata file into a dict of vectors keyed by position
-proc spice::read_vectors {path count} {
+# Read a wrdata file into a list of vectors, the sweep first
+proc spice::read_vectors {path count last} {
     if {![file readable $path]} {
         error "missing result file $path"
     }
@@ -139,25 +139,26 @@ proc spice::read_vectors {path count} {
     if {[llength $rows] == 0} {
         error "$path has no data rows"
     }
-    set columns {}
     set number 1
-    foreach line $rows {
+    foreach row $rows {
         incr number
-        if {[llength $line] != $count + 1} {
-            error "$path line $number: expected [expr {$count + 1}] fields, found [llength $line]"
+        if {[llength $row] != $count + 1} {
+            error "$path line $number: expected [expr {$count + 1}] fields, found [llength $row]"
         }
-        foreach value $line {
+        foreach value $row {
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "$path line $number: bad number '$value'"
             }
         }
-        lappend columns $line
+    }
+    if {abs([lindex $rows end 0] - $last) > 1e-6} {
+        error "$path: sweep ends at [lindex $rows end 0], not $last"
     }
     set vectors {}
     for {set index 0} {$index <= $count} {incr index} {
         set vector {}
-        foreach line $columns {
-            lappend vector [lindex $line $index]
+        foreach row $rows {
+            lappend vector [lindex $row $index]
         }
         lappend vectors $vector
     }

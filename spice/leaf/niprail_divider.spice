@@ -35,7 +35,7 @@ XRD2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XRD3 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 XRD4 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=28.5 mult=1
 * bottom enable switch: under 0.2 % of the 120 kohm lower leg
-XMEN BOT EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XMEN BOT EN_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * bleed: 15 bias units, 15 uA, keeps the pass at 25 uA or more at no load
-XMBLEED VOUT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=150 L=2 nf=15 ad=21.75 as=21.75 pd=165 ps=165
+XMBLEED VOUT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=195 L=4 nf=15 ad=30.16 as=30.16 pd=212.6 ps=212.6
 .ends niprail_divider

@@ -1,0 +1,3 @@
+* load-step measures: 1.802 V light, a 60 mV dip, a release peak of 1.88 V
+Vout vout 0 PWL(0 1.802 320u 1.802 321u 1.742 322u 1.802 420u 1.802 421u 1.88 422u 1.802 500u 1.802)
+.end

@@ -1,0 +1,7 @@
+* regulator measures: worst error in the full-load window
+Vout vout 0 PWL(0 1.79 299u 1.79 300u 1.8 499u 1.8 500u 1.76 541u 1.76 542u 1.8 699u 1.8 700u 1.93 701u 1.8 1000u 1.8)
+Vtapa tap_a 0 1.2667
+Vtapb tap_b 0 1.3333
+Iref 0 iref 0.98u
+Viref iref 0 0
+.end

@@ -1,0 +1,7 @@
+* regulator measures: worst error in the start window
+Vout vout 0 PWL(0 1.84 299u 1.84 300u 1.8 499u 1.8 500u 1.79 541u 1.79 542u 1.8 599u 1.8 600u 1.92 601u 1.8 1000u 1.8)
+Vtapa tap_a 0 1.2667
+Vtapb tap_b 0 1.3333
+Iref 0 iref 1.02u
+Viref iref 0 0
+.end
