@@ -1,0 +1,110 @@
+# niprail
+
+niprail is a low-dropout regulator on SKY130 that turns a noisy 4.5 to 5.5 V pad
+supply (VCC) into a 1.8 V rail (VOUT) for a 5 mA digital core with 200 pF of its
+own capacitance, over a junction range of -55 to 125 C. It is the classic
+Miller-compensated regulator of a 0.35 um eSIM platform, ported to the kit's
+g5v0d10v5 thick-oxide devices. Every block is transistor level.
+
+An NMOS-input five-transistor amplifier compares 2/3 of VOUT with the 1.2 V
+bandgap reference and drives the gate of a 1000 um PMOS pass device. A Miller
+capacitor from the amplifier output to VOUT splits the two loop poles. A bias
+mirror scales the 1 uA reference current into the amplifier tail and a 15 uA
+bleed. A supervisor holds the regulator off until VCC and the reference current
+are present, and the divider brings out two monitor taps for later brown-out
+comparators.
+
+```
+ VCC ──────┬───────────────┬────────────────────────┐
+           │               │                        │
+ IREF ─►[bias]──tail──►┌───┴──────┐   gate  ┌───────┴──────┐
+           │     VREF ►│(−) amp (+)├───┬───►│ pass PMOS,    │
+ EN ──►[supervisor]    └─────▲────┘   │     │ release clamp │
+        [control] EN_H,EN_B  │FB     ═╪═ Cc └───────┬──────┘
+ SEL_A,B   │                 │        └─────────────┤ VOUT ─► core (0.1 to 5 mA, 200 pF)
+           │                 │  ┌───────────────────┤
+ TAP_A ◄───┴── tap switches ◄┼──┤ divider, 27 units │
+ TAP_B ◄─────────────────────┼──┤ TAP 19/27, 20/27  │
+                             └──┤ FB 18/27, bleed   │
+                                └────── VSS ────────┘
+```
+
+## Results
+
+The table below is printed by `tclsh scripts/results.tcl` from the
+`signoff run signoff/niprail.toml` run named under it. The Status column gives
+the view that each figure comes from. No row runs on an extracted layout yet.
+
+RESULTS
+
+## Set-up
+
+You need a machine with the tools listed below. Two commands do everything:
+
+```
+make regulator     # netlists the leaves, then runs the whole regulator at the typical corner
+.ci/run            # builds everything, runs the tests and signs off every configuration
+```
+
+`make regulator` prints the regulator bench's figures (settled error from 1.8 V,
+peak VOUT, IREF pin current, tap voltages). `.ci/run` runs `make test`, which
+ends with a line `N passed, N failed`, then `signoff run` on each configuration
+in `signoff/`, and prints `signoff/pending`. It took CITIME on 8 cores.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make netlist` | netlists every leaf from its xschem schematic into `build/netlist/` |
+| `make gmid` | writes the gm/ID tables, the pass-device sweep and the sizing report to `build/gmid/` |
+| `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
+| `make test` | runs the project's own tests |
+| `make signoff` | runs `signoff run signoff/niprail.toml` |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
+| ngspice 45 | every simulation |
+| xschem | the leaf schematics and their netlists |
+| sky130A under `PDK_ROOT` | device models and symbols |
+| tclsh 8.6 with tcllib | scripts and tests |
+| GNU make | the targets above |
+
+`.ci/run` installs tcl, tcllib, make and rsync from Debian where they are
+missing, and stops with an error when ngspice, xschem, signoff or the kit is
+absent, since no package registry serves those.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VCC | supply | 4.5 to 5.5 V | pad supply, also the logic level of EN and SEL |
+| VSS | ground | 0 V | |
+| VOUT | output | 1.8 V | regulated rail, 0.1 to 5 mA, stable at no load |
+| VREF | input | 1.2 V | reference from the bandgap, a gate input |
+| IREF | input | 1 uA | reference current, sunk by the bias mirror |
+| EN | input | VCC logic | high enables; low opens every branch and discharges VOUT |
+| SEL_A, SEL_B | input | VCC logic | connect TAP_A and TAP_B to their pins while the regulator is enabled |
+| TAP_A, TAP_B | output | below 1.35 V | VOUT times 19/27 and 20/27, pulled to VSS when deselected |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics and the netlisting script |
+| `spice/` | the hand-written level above the leaves (`niprail`, `niprail_open`) and the wire-load estimates |
+| `bench/` | the ngspice benches that signoff runs, and the bench sources |
+| `bench/unit/` | short benches of single leaves |
+| `gmid/` | gm/ID characterisation and sizing |
+| `signoff/` | the configuration, the copied locked limits and the pending list |
+| `doc/` | design review, design failures and design notes |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
+
+## Open items
+
+Everything not yet met or built is listed in `signoff/pending`, which CI
+prints. The Verilog-A model, the layout, the planted faults, the crossing run
+and the datasheet are not built yet. The supply-rejection stretch row at
+100 kHz is missed, as the loop gain there is near 10 dB.
