@@ -12,7 +12,7 @@ all: netlist gmid
 # leaf netlists from the xschem schematics
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $< $@
 
 # gm/ID tables and the pass-device sweep

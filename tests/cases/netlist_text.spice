@@ -1,0 +1,2 @@
+This is not a netlist.
+It has no cards at all.

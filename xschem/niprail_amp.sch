@@ -1,0 +1,134 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {niprail error amplifier} 0 -680 0 0 0.5 0.5 {}
+T {Mirror load at gm/ID near 9 (VSG 1.22 V at tt), L = 4 um,} 760 -540 0 0 0.3 0.3 {}
+T {so its mismatch adds little offset. Its VSG sits near the pass} 760 -510 0 0 0.3 0.3 {}
+T {device's, which keeps the systematic offset small.} 760 -480 0 0 0.3 0.3 {}
+T {Input pair: 8 uA a side at gm/ID 18 (0.11 uA/um, tt 27 C),} 760 -400 0 0 0.3 0.3 {}
+T {gm 144 uS, L = 2 um for matching. FB is on the diode side,} 760 -370 0 0 0.3 0.3 {}
+T {so the loop is negative through the pass device.} 760 -340 0 0 0.3 0.3 {}
+T {Tail: 16 bias units, 16 uA. gm/ID 22 and VDSAT 62 mV} 760 -260 0 0 0.3 0.3 {}
+T {at ss and -55 C.} 760 -230 0 0 0.3 0.3 {}
+N 420 -480 500 -480 {}
+N 500 -480 580 -480 {}
+N 500 -480 500 -420 {}
+N 500 -420 380 -420 {}
+N 380 -450 380 -420 {}
+N 380 -420 380 -390 {}
+N 380 -420 340 -420 {}
+N 620 -450 620 -420 {}
+N 620 -420 620 -390 {}
+N 620 -420 700 -420 {}
+N 380 -510 380 -540 {}
+N 380 -540 500 -540 {}
+N 500 -540 620 -540 {}
+N 620 -540 620 -510 {}
+N 500 -540 500 -570 {}
+N 380 -480 340 -480 {}
+N 620 -480 660 -480 {}
+N 340 -360 300 -360 {}
+N 660 -360 700 -360 {}
+N 380 -360 420 -360 {}
+N 620 -360 580 -360 {}
+N 380 -330 380 -300 {}
+N 380 -300 500 -300 {}
+N 500 -300 620 -300 {}
+N 620 -300 620 -330 {}
+N 500 -300 500 -270 {}
+N 380 -300 340 -300 {}
+N 460 -240 420 -240 {}
+N 500 -210 500 -180 {}
+N 500 -240 540 -240 {}
+C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=VCC sim_pinnumber=1}
+C {devices/iopin.sym} 40 -560 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/ipin.sym} 40 -520 0 0 {name=p3 lab=FB sim_pinnumber=3}
+C {devices/ipin.sym} 40 -480 0 0 {name=p4 lab=REF sim_pinnumber=4}
+C {devices/opin.sym} 40 -440 0 0 {name=p5 lab=OUT sim_pinnumber=5}
+C {devices/ipin.sym} 40 -400 0 0 {name=p6 lab=NB sim_pinnumber=6}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -480 0 1 {name=M3
+W=38
+L=4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -480 0 0 {name=M4
+W=38
+L=4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 -360 0 0 {name=M1
+W=70
+L=2
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -360 0 1 {name=M2
+W=70
+L=2
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 -240 0 0 {name=M5
+W=208
+L=4
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 -570 0 0 {name=l1 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 340 -480 0 0 {name=l2 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 660 -480 0 1 {name=l3 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 340 -420 0 0 {name=l4 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 700 -420 0 1 {name=l5 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 300 -360 0 0 {name=l6 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 700 -360 0 1 {name=l7 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 420 -360 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 -360 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 340 -300 0 0 {name=l10 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 420 -240 0 0 {name=l11 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 500 -180 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 -240 0 1 {name=l13 sig_type=std_logic lab=VSS}
