@@ -30,8 +30,8 @@ regulator: netlist
 	signoff sim signoff/niprail.toml regulator --corner tt
 
 # the leaves' own short benches
-unit:
-	tclsh scripts/unit.tcl
+unit: netlist
+	cd bench/unit && for deck in *.sp; do echo "unit: $$deck"; ngspice -b $$deck || exit 1; done
 
 test:
 	tclsh tests/all.tcl

@@ -30,9 +30,12 @@ Lbreak fb fbg 1e6
 Cinject fbg inject 1
 Vinject inject 0 dc 0 ac 1
 
+* steer the operating point to the enabled state, which enabled checks
+.nodeset v(vout)=1.8 v(xdut.nbias)=0.9 v(xdut.nb)=0.9 v(xdut.xpass.clamp)=0
+
 .control
 op
-let enabled = v(xdut.en_h) gt 0.5*v(vcc)
+let enabled = (v(xdut.en_h) gt 0.5*v(vcc)) and (v(xdut.xpass.clamp) lt 0.5)
 print enabled
 ac dec 50 10 1g
 let loop_gain = -v(fb)/v(fbg)

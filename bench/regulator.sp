@@ -34,6 +34,10 @@ xdut vcc 0 vout vref iref_pin en sel_a sel_b tap_a tap_b niprail
 .meas tran v_restart avg v(vout) from=900u to=990u
 .meas tran tap_a_v avg v(tap_a) from=380u to=395u
 .meas tran tap_b_v avg v(tap_b) from=380u to=395u
+.meas tran tap_error_mv param='1000*max(abs(tap_a_v-v_select*19/27),abs(tap_b_v-v_select*20/27))'
+.meas tran tap_off_a_v avg v(tap_a) from=250u to=280u
+.meas tran tap_off_b_v avg v(tap_b) from=250u to=280u
+.meas tran tap_off_mv param='1000*max(abs(tap_off_a_v),abs(tap_off_b_v))'
 .meas tran iref_a avg i(viref) from=250u to=280u
 .meas tran peak_v max v(vout) from=0 to=1000u
 .meas tran error_mv param='1000*max(max(max(abs(v_start-1.8),abs(v_select-1.8)),max(abs(v_full-1.8),abs(v_release-1.8))),abs(v_restart-1.8))'

@@ -22,9 +22,12 @@ Ctapb tap_b 0 0.5p
 
 xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 
+* steer the operating point to the enabled state, which enabled checks
+.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.xpass.clamp)=0
+
 .control
 op
-let enabled = v(xdut.xcore.en_h) gt 0.5*v(vcc)
+let enabled = (v(xdut.xcore.en_h) gt 0.5*v(vcc)) and (v(xdut.xcore.xpass.clamp) lt 0.5)
 print enabled
 ac dec 20 100 10meg
 let rejection_db = -db(v(vout)/v(vcc))

@@ -83,6 +83,11 @@ test regulation-held {a point held off clears the enabled figure} -body {
     expr {[measure::figure $figures enabled] == 0}
 } -result 1
 
+test regulation-clamped {a point with the release clamp on clears the enabled figure} -body {
+    set figures [measure::run [bench regulation] [case measure_regulation_clamped]]
+    expr {[measure::figure $figures enabled] == 0}
+} -result 1
+
 test load-step {undershoot from the light-load level and the release peak} -body {
     set figures [measure::run [bench load_step] [case measure_load_step]]
     list [near [measure::figure $figures undershoot_mv] 60 0.05] [near [measure::figure $figures peak_v] 1.88 1e-4]
@@ -129,6 +134,11 @@ test loop {phase and gain margins of three known poles} -body {
     list [near [measure::figure $figures phase_margin_deg] $margin 0.3] \
         [near [measure::figure $figures gain_margin_db] $gain 0.2] [expr {[measure::figure $figures enabled] == 1}]
 } -result {1 1 1}
+
+test loop-clamped {an operating point with the release clamp on clears the enabled figure} -body {
+    set figures [measure::run [bench loop] [case measure_loop_clamped]]
+    expr {[measure::figure $figures enabled] == 0}
+} -result 1
 
 test missing-bench {a missing bench fails} -body {
     measure::run [file join $root bench nokit.sp] [case measure_quiescent]

@@ -25,10 +25,11 @@ proc schematic::netlist {schematic output} {
     file mkdir [file join $home .xschem]
     file delete $output
 
-    # Keep undo in memory, so that runs started together share no files
+    # Keep undo in memory, so that runs started together share no files, and
+    # write the top as a real .subckt, so that unit benches can include it
     set command [list env HOME=$home xschem -n -s -q -x \
         --rcfile [file join $here xschemrc] \
-        --tcl {set undo_type memory} \
+        --tcl {set undo_type memory; set top_is_subckt 1} \
         -o $folder -N [file tail $output] $schematic]
     if {[catch {exec {*}$command 2>@1} message]} {
         error "xschem failed on $schematic: $message"
@@ -44,7 +45,7 @@ proc schematic::netlist {schematic output} {
     if {[regexp -line {^\*.*IS MISSING.*$} $text missing]} {
         error "$output: a symbol is missing: [string trim $missing {* }]"
     }
-    if {![regexp -line -nocase "^\\*\\*\\.subckt\\s+$cell\\M" $text]} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\M" $text]} {
         error "$output: no .subckt line for $cell"
     }
     return $output

@@ -14,8 +14,9 @@ T {sinks. MPUA and MPUB copy the top element at minimum} 620 -1095 0 0 0.25 0.25
 T {width, at most 0.25 uA against the 1 uA copy. MDET is} 620 -1070 0 0 0.25 0.25 {}
 T {an exact copy of the IREF diode unit in niprail_bias.} 620 -1045 0 0 0.25 0.25 {}
 T {MDSW opens the detector while disabled, and MDOFF} 620 -1020 0 0 0.25 0.25 {}
-T {holds NOBIAS high.} 620 -995 0 0 0.25 0.25 {}
-T {Comparator, TAP against VREF. MT is 1/40 of the bias unit, near 20 nA.} 1080 -1120 0 0 0.25 0.25 {}
+T {holds NOBIAS high. CNB (2 pF) deglitches NOBIAS, so the few us} 620 -995 0 0 0.25 0.25 {}
+T {that NBIAS dips while the mirror gates charge cannot release OK.} 620 -970 0 0 0.25 0.25 {}
+T {Comparator, TAP against VREF. MT is about 1/26 of the bias unit, near 30 nA.} 1080 -1120 0 0 0.25 0.25 {}
 T {MTSW is a series switch, because NBIAS is shared and must not be shunted.} 1080 -1095 0 0 0.25 0.25 {}
 T {M1 and M2 are in weak inversion at 10 nA and long for matching. M2 matches} 1080 -1070 0 0 0.25 0.25 {}
 T {M1, so the rising threshold is 3 VREF. M1H, three M1 units, sets near 0.25 V} 1080 -1045 0 0 0.25 0.25 {}
@@ -26,7 +27,7 @@ T {Output, OK = NOR(BELOW, NOBIAS).} 2040 -1120 0 0 0.25 0.25 {}
 T {MIP and MIN are long, to limit the crowbar current} 2040 -1095 0 0 0.25 0.25 {}
 T {while ABOVE slews at 20 nA. CV (32 fF) lifts BELOW} 2040 -1070 0 0 0.25 0.25 {}
 T {with VCC before any device conducts. MOP1 and MOP2} 2040 -1045 0 0 0.25 0.25 {}
-T {form a series pull-up, as OK drives two gates.} 2040 -1020 0 0 0.25 0.25 {}
+T {form a series pull-up, as OK drives three small gates.} 2040 -1020 0 0 0.25 0.25 {}
 T {MON1 and MON2 are minimum pull-downs.} 2040 -995 0 0 0.25 0.25 {}
 N 300 -830 300 -860 {}
 N 300 -770 300 -750 {}
@@ -151,6 +152,8 @@ N 2160 -630 2220 -630 {}
 N 2160 -560 2200 -560 {}
 N 2160 -530 2160 -500 {}
 N 2340 -410 2340 -440 {}
+N 960 -430 960 -460 {}
+N 960 -370 960 -340 {}
 N 2340 -350 2340 -320 {}
 N 2520 -790 2520 -820 {}
 N 2480 -760 2440 -760 {}
@@ -319,8 +322,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -500 0 0 {name=MDET
-W=10
-L=2
+W=13
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -660,3 +663,6 @@ C {devices/lab_pin.sym} 2520 -460 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2740 -520 0 0 {name=l87 sig_type=std_logic lab=NOBIAS}
 C {devices/lab_pin.sym} 2860 -520 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 -460 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -400 0 0 {name=CNB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -460 0 0 {name=l90 sig_type=std_logic lab=NOBIAS}
+C {devices/lab_pin.sym} 960 -340 0 0 {name=l91 sig_type=std_logic lab=VCC}

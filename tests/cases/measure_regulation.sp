@@ -11,6 +11,10 @@ xcore vcc core
 Rh en_h vcc 1
 Rhl en_h 0 1meg
 xamp vcc amp
+xpass pass
+.ends
+.subckt pass
+Rclamp clamp 0 1k
 .ends
 .subckt amp vcc
 Btail tail 0 V = 0.15 + 0.01*v(vcc)

@@ -10,6 +10,10 @@ xcore vcc core
 .subckt core vcc
 Ben_h en_h 0 V = v(vcc) > 5.4 ? 0 : v(vcc)
 xamp vcc amp
+xpass pass
+.ends
+.subckt pass
+Rclamp clamp 0 1k
 .ends
 .subckt amp vcc
 Btail tail 0 V = 0.2
