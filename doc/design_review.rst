@@ -49,8 +49,8 @@ that shows it. Rows are those of ``signoff/niprail.toml`` and the locked limits.
        to about 2.0 V.
      - Function
      - A supervisor leaf holds the gate pull-up and the VOUT discharge until VCC
-       passes a threshold between 2.5 and 4.2 V, with hysteresis, so every start
-       is the Miller soft start from a full gate.
+       passes 3 VREF (3.6 V at every corner), with 0.18 to 0.33 V of hysteresis,
+       so every start is the Miller soft start from a full gate.
      - Start-up bench cases with EN tied at 0.1 mA and at no load, own row
        ``startup_peak``, every corner
    * - R5
@@ -59,7 +59,8 @@ that shows it. Rows are those of ``signoff/niprail.toml`` and the locked limits.
      - Function
      - The supervisor also requires the bias: a copy of the IREF diode pulls
        against a small pull-up, and the regulator stays held off until it sinks
-       current. The hold is on while the logic is unpowered.
+       current. The hold is on while the logic is unpowered. A 2 pF deglitch
+       keeps the detector from releasing while the mirror gates charge.
      - Start-up bench cases with IREF late and IREF absent, own rows
        ``startup_peak`` and ``startup_no_bias``
    * - R6

@@ -28,3 +28,36 @@ AC measures rejected under the kit's compatibility mode
 and "no data saved for A.C. Small signal analysis", so the supply-rejection
 bench ran no analysis. The AC benches now compute their figures in a
 ``.control`` block from ``let`` vectors, as the loop bench does.
+
+Start-up overshoot and a missing bias before the supervisor
+-----------------------------------------------------------
+
+The first full runs used a stand-in for the supervisor that released the
+regulator as soon as EN was high. With EN tied to the 100 us ramp, VOUT peaked
+at 1.94 to 1.98 V at ss and ff at 125 C, and with IREF late or absent VOUT
+followed VCC to 3.4 to 4.8 V. Both are the cases that the design review
+predicted. The supervisor leaf now holds the gate up and VOUT discharged until
+VCC passes 3.6 V and IREF flows, and the start-up peak stays under 1.85 V.
+
+The regulator toggled on and off and never started
+--------------------------------------------------
+
+With the supervisor in place, the regulator bench at the typical corner kept
+VOUT near 0 V while OK pulsed high every few tens of microseconds. When EN_H
+rose, the bias leaf connected NBIAS to the discharged gates of the tail, the
+bleed and the clamp sink, and charging them from the 1 uA reference pulled NBIAS
+to about 0.1 V for a few microseconds. The bias detector took that for a
+missing reference and released OK, which shunted the gates again. A 2 pF
+capacitor from the detector node to VCC now slows the detector to 20 us or more,
+and a late IREF starts the regulator about 12.5 us after it arrives.
+
+A DC point settled with the regulator off
+-----------------------------------------
+
+At ss and -55 C the first point of the regulation sweep (4.5 V, 0.1 mA) solved
+to VOUT = 0 V with the pass device off, the release clamp on and NBIAS at
+0.61 V, although EN_H was high. The figure ``enabled`` checked EN_H alone, so it
+passed, while the output rows failed. The DC benches now give ``.nodeset``
+values for VOUT, NBIAS, the mirror gate and the clamp, and ``enabled`` also
+requires the release clamp to be off at every point. No transient run has shown
+this state.

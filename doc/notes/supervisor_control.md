@@ -27,31 +27,31 @@ EN_REF low opens the stack foot (XMSEN), the tail (XMTSW) and the detector (XMDS
 | EN_REF | input | high enables the supervisor's branches |
 | OK | output | high while VCC is above threshold and IREF flows |
 
-The leaf contains 28 MOS devices and one cap_mim_m3_1.
+The leaf contains 28 MOS devices and two cap_mim_m3_1.
 
 ### Results
 
-The figures below come from the schematic level (the SPICE subcircuits in spice/leaf, with junction areas and no wire loads). bench/unit/supervisor.sp was run at each process and temperature with vdd of 4.5, 5.0 and 5.5 V. The thresholds moved by less than 1 mV with vdd, so they are given at 5.0 V.
+The figures below come from the schematic: the xschem netlist of the leaf, with junction areas and no wire loads. They were made by `tclsh bench/unit/sweep.tcl bench/unit/supervisor.sp` at 5.0 V for each process and temperature, after `make netlist`. The thresholds moved by less than 1 mV with vdd in an earlier sweep at 4.5, 5.0 and 5.5 V, before CNB was added.
 
-| Process | Temp (C) | Rising (V) | Falling (V) | Hysteresis (V) | VCC current at 4.5 / 5.0 / 5.5 V (uA) | Disabled at 5.5 V (nA) | OK peak on the ramp (V) | IREF trip at 5.0 V (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -55 | 3.599 | 3.410 | 0.189 | 0.13 / 0.22 / 0.34 | 0.04 | 0.26 | 0.10 |
-| tt | 27 | 3.597 | 3.349 | 0.248 | 0.15 / 0.22 / 0.32 | 0.06 | 0.12 | 0.10 |
-| tt | 125 | 3.596 | 3.283 | 0.313 | 0.17 / 0.24 / 0.31 | 1.4 | 0.02 | 0.10 |
-| ss | -55 | 3.600 | 3.398 | 0.202 | 0.11 / 0.18 / 0.29 | 0.04 | 0.29 | 0.08 |
-| ss | 27 | 3.598 | 3.335 | 0.263 | 0.13 / 0.19 / 0.27 | 0.05 | 0.15 | 0.08 |
-| ss | 125 | 3.596 | 3.264 | 0.332 | 0.15 / 0.20 / 0.27 | 0.63 | 0.03 | 0.09 |
-| ff | -55 | 3.598 | 3.422 | 0.176 | 0.17 / 0.29 / 0.46 | 0.04 | 0.23 | 0.13 |
-| ff | 27 | 3.596 | 3.364 | 0.232 | 0.19 / 0.29 / 0.42 | 0.09 | 0.09 | 0.13 |
-| ff | 125 | 3.598 | 3.303 | 0.295 | 0.22 / 0.30 / 0.41 | 3.4 | 0.01 | 0.14 |
+| Process | Temp (C) | Rising (V) | Falling (V) | Hysteresis (V) | VCC current (uA) | Disabled (nA) | OK peak on the ramp (V) | IREF trip (uA) | Delay after a late IREF (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -55 | 3.599 | 3.410 | 0.188 | 0.22 | 0.04 | 0.28 | 0.14 | 12.5 |
+| tt | 27 | 3.597 | 3.349 | 0.247 | 0.22 | 0.05 | 0.12 | 0.15 | 12.6 |
+| tt | 125 | 3.596 | 3.283 | 0.313 | 0.24 | 1.2 | 0.02 | 0.15 | 13.1 |
+| ss | -55 | 3.600 | 3.398 | 0.202 | 0.18 | 0.04 | 0.30 | 0.13 | 12.2 |
+| ss | 27 | 3.598 | 3.335 | 0.263 | 0.19 | 0.04 | 0.16 | 0.13 | 12.6 |
+| ss | 125 | 3.596 | 3.265 | 0.332 | 0.20 | 0.53 | 0.03 | 0.14 | 13.0 |
+| ff | -55 | 3.598 | 3.422 | 0.175 | 0.29 | 0.04 | 0.25 | 0.16 | 12.6 |
+| ff | 27 | 3.596 | 3.363 | 0.232 | 0.29 | 0.08 | 0.09 | 0.16 | 12.9 |
+| ff | 125 | 3.598 | 3.304 | 0.295 | 0.30 | 2.8 | 0.01 | 0.17 | 13.2 |
 
-The VCC current includes the tail and the detector branch, both drawn through NBIAS copies. At every corner and supply OK stayed low with IREF absent for any VCC up to 5.5 V, with EN_REF low, and until a late IREF arrived. After a late IREF, OK rose within 2.2 to 3.1 us. The OK peak on the 100 us ramp is reached below 1 V of VCC, where no device conducts yet, and from about 1 V on OK is held near 0 V.
+The VCC current includes the tail and the detector branch, both drawn through NBIAS copies. At every point OK stayed low with IREF absent for any VCC up to 5.5 V, with EN_REF low, and until a late IREF arrived. The OK peak on the 100 us ramp is reached below 1 V of VCC, where no device conducts yet, and from about 1 V on OK is held near 0 V.
 
-The leaf has no resistor, so the resistor corners do not apply. The ll and hh sections at -55 C moved the ramp peak by about 1 mV, so the MIM corner does not matter either. A 20-seed run of the tt_mm models at 27 C and 5.0 V gave a standard deviation of 25 mV on both thresholds.
+The leaf has no resistor, so the resistor corners do not apply. In the earlier sweep the ll and hh sections at -55 C moved the ramp peak by about 1 mV. A 20-seed run of the tt_mm models at 27 C and 5.0 V, also before CNB, gave a standard deviation of 25 mV on both thresholds.
 
 ### Changing the bias unit
 
-XMDET must stay an exact copy of the IREF diode in niprail_bias, which is W = 13 um, L = 4 um. The detector then sinks the full 1 uA whatever the unit size. If the unit changes, you change the W, L and junction areas of XMDET to match, and the diodes XMB1, XMB2, XMB4 and XMB5 in the testbench. The tail XMT (W = 1 um, L = 8 um) follows the unit's W/L, so you keep it between 10 and 50 nA by changing its L. Runs with units of W = 10 um and W = 5 um at L = 2 um moved the thresholds by less than 10 mV and the supply current by less than 0.03 uA.
+XMDET must stay an exact copy of the IREF diode in niprail_bias, which is W = 13 um, L = 4 um. The detector then sinks the full 1 uA whatever the unit size. If the unit changes, you change the W and L of MDET in the schematic to match, and the diodes XMB1, XMB2, XMB4 and XMB5 in the testbench. The tail XMT (W = 1 um, L = 8 um) follows the unit's W/L, so you keep it between 10 and 50 nA by changing its L. Runs with units of W = 10 um and W = 5 um at L = 2 um moved the thresholds by less than 10 mV and the supply current by less than 0.03 uA.
 
 ## niprail_control
 
@@ -78,7 +78,7 @@ The leaf contains 52 MOS devices.
 
 ### Results
 
-bench/unit/control.sp steps EN, OK, SEL_A and SEL_B through all 16 states, then toggles EN and OK alone, with 4 us a state. Every output must be within 5 % of its rail, and a tap pin within 5 mV of its tap or of VSS, 3.9 us into each state. EN_H and EN_B carry the loads of the next stage, and the taps have a 40 kohm source and 0.5 pF on the pin. The figures come from the schematic level, at each process and temperature with vdd of 4.5, 5.0 and 5.5 V.
+bench/unit/control.sp steps EN, OK, SEL_A and SEL_B through all 16 states, then toggles EN and OK alone, with 4 us a state. Every output must be within 5 % of its rail, and a tap pin within 5 mV of its tap or of VSS, 3.9 us into each state. EN_H and EN_B carry the loads of the next stage, and the taps have a 40 kohm source and 0.5 pF on the pin. The figures come from the schematic level (the SPICE subcircuit that the xschem schematic was transcribed from, and which it matched device for device), at each process and temperature with vdd of 4.5, 5.0 and 5.5 V.
 
 | Process | Temp (C) | Switch on-resistance A / B at 4.5 V (kohm) | Open leakage A / B at 5.5 V (nA) | Static current at 5.5 V (nA) | Least lag of EN_H after EN_B (ns) | Slowest EN_B or EN_H edge (ns) | Truth table |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ Selecting a tap connects 0.5 pF at 0 V to the divider, which moves 0.64 pC. In t
 
 ## Running the testbenches
 
-You run each testbench from bench/unit with `ngspice -b supervisor.sp` or `ngspice -b control.sp`, and each takes about 6 s. The process corner is the section name on the `.lib` line, the temperature is set with a `.temp` line and the supply with `.param vdd`. The supervisor testbench prints these figures:
+You run both testbenches with `make unit`, which netlists the leaves first, or one of them from bench/unit with `ngspice -b supervisor.sp` after `make netlist`. Each takes about 6 s. `tclsh bench/unit/sweep.tcl DECK PROCESS:TEMP:VDD ...` runs a testbench at several points and prints its figures. The process corner is the section name on the `.lib` line, the temperature is set with a `.temp` line and the supply with `.param vdd`. The supervisor testbench prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -121,6 +121,7 @@ Both testbenches use gear integration. With the default trapezoidal method a set
 
 | Problem | Cause | Fix |
 |---|---|---|
+| The regulator toggled on and off at the typical corner and never started | Connecting NBIAS to the discharged mirror gates pulled it low for a few us, so the detector released OK, which shunted the gates again | CNB, 2 pF from NOBIAS to VCC, deglitches the detector |
 | 3.5 uA from VCC with IREF absent or EN_REF low | ABOVE was clamped to VSS while the mirror load stayed on, so XM3, XM1 and XM2 (backwards) formed a path to the clamp | XMMS cuts the mirror load whenever NOBIAS is high |
 | EN_H crossed mid-supply 0.5 ns before EN_B on an edge driven by OK | EN_B came straight from the NAND, whose edge is slow when its input has a 100 ns edge | EN_B is buffered by two inverters and EN_H is driven by a weak inverter |
 | TAPA pulled to 4 mV for a few ns when a tap was deselected (ff, 125 C) | The fast fall of the switch gate kicked TAPA down, which turned the switch back on just as the pull-down engaged | Switch gate drivers with L = 4 um and a PMOS as wide as the NMOS, so the deselect dip is at most 0.43 V |
@@ -131,4 +132,4 @@ Both testbenches use gear integration. With the default trapezoidal method a set
 - The threshold is 3 VREF, so it assumes a settled reference. If the bandgap is still starting when VCC passes 3.6 V, the threshold falls with VREF.
 - Below about 1 V of VCC at ss and -55 C no device conducts, and OK, EN_B and EN_H float between the rails. VOUT can then rise at most to VCC, below 1 V.
 - If EN falls while OK rises within the same 100 ns, EN_B drops for about 13 ns. In the regulator OK only rises while EN_REF is already high, so this needs a coincidence of the two edges.
-- Mismatch was run for the supervisor at tt only, and neither leaf has been run with wire loads.
+- Mismatch was run for the supervisor at tt only, and neither leaf has been run alone with wire loads. Both run with the wire-load estimates in every regulator bench.
