@@ -12,8 +12,8 @@ T {MPU, gate pull-up: holds the pass device off} 240 -570 0 0 0.25 0.25 {}
 T {while EN_H is low.} 240 -545 0 0 0.25 0.25 {}
 T {MREP and MSINK, release clamp sense: a 1/40 replica} 680 -680 0 0 0.25 0.25 {}
 T {of the pass device against a quarter-unit sink (L four} 680 -655 0 0 0.25 0.25 {}
-T {times the unit, near 0.25 uA). The clamp acts only below} 680 -630 0 0 0.25 0.25 {}
-T {about 10 uA of pass current, under the 25 uA minimum.} 680 -605 0 0 0.25 0.25 {}
+T {times the unit). The clamp acts only below 11 uA} 680 -630 0 0 0.25 0.25 {}
+T {of pass current at the four corners, under the 25 uA minimum.} 680 -605 0 0 0.25 0.25 {}
 T {MSOFF, sense reset: keeps the inverter input} 680 -570 0 0 0.25 0.25 {}
 T {defined while the regulator is held off.} 680 -545 0 0 0.25 0.25 {}
 T {MIP and MIN, sense inverter:} 1140 -680 0 0 0.25 0.25 {}
@@ -21,8 +21,8 @@ T {long devices keep its crossing} 1140 -655 0 0 0.25 0.25 {}
 T {current small.} 1140 -630 0 0 0.25 0.25 {}
 T {MDIS, output discharge: empties 200 pF} 1420 -680 0 0 0.25 0.25 {}
 T {from 1.8 V in well under 1 us.} 1420 -655 0 0 0.25 0.25 {}
-T {MCL, clamp: near 1 mA at VOUT = 1.9 V,} 1420 -620 0 0 0.25 0.25 {}
-T {enough to absorb a 5 mA release.} 1420 -595 0 0 0.25 0.25 {}
+T {MCL, clamp: 0.26 to 0.51 mA at VOUT = 1.9 V} 1420 -620 0 0 0.25 0.25 {}
+T {at the four corners, so a 5 mA release peaks under 1.9 V.} 1420 -595 0 0 0.25 0.25 {}
 N 320 -470 320 -500 {}
 N 320 -500 420 -500 {}
 N 420 -500 520 -500 {}
