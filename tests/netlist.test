@@ -122,11 +122,11 @@ test netlist-2 {a missing schematic fails} -body {
 } -returnCodes error -match glob -result {schematic not found: *}
 
 # Netlist every leaf schematic
-set drafts [lsort [glob -nocomplain -directory [file join $root xschem] niprail_*.sch]]
-foreach draft $drafts {
-    set cell [file rootname [file tail $draft]]
+set schematics [lsort [glob -nocomplain -directory [file join $root xschem] niprail_*.sch]]
+foreach schematic $schematics {
+    set cell [file rootname [file tail $schematic]]
     test leaf-$cell "$cell netlists with its ports and devices" -body {
-        set circuit [compare::read [schematic::netlist $draft [file join $build $cell.spice]]]
+        set circuit [compare::read [schematic::netlist $schematic [file join $build $cell.spice]]]
         expr {[llength [dict get $circuit ports]] > 1 && [llength [dict get $circuit devices]] > 0}
     } -result 1
 }
@@ -161,8 +161,8 @@ test ngspice-1 {every leaf netlist loads in ngspice, with the areas the compare 
     set units 0
     set cells {}
     set missing {}
-    foreach draft $drafts {
-        set cell [file rootname [file tail $draft]]
+    foreach schematic $schematics {
+        set cell [file rootname [file tail $schematic]]
         set netlist [file join $build $cell.spice]
         if {![file isfile $netlist]} {
             lappend missing $cell

@@ -387,18 +387,12 @@ proc compare::files {netlist reference} {
     return 1
 }
 
-# Compare the given pairs, or every leaf netlist with its draft
+# Compare the given pairs of netlists
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
     set pairs $argv
-    if {[llength $pairs] % 2} {
-        puts stderr "usage: tclsh xschem/compare.tcl ?NETLIST REFERENCE ...?"
+    if {![llength $pairs] || [llength $pairs] % 2} {
+        puts stderr "usage: tclsh xschem/compare.tcl NETLIST REFERENCE ?NETLIST REFERENCE ...?"
         exit 2
-    }
-    if {![llength $pairs]} {
-        foreach draft [lsort [glob -directory [file join $root spice leaf] *.spice]] {
-            lappend pairs [file join $root build netlist [file tail $draft]] $draft
-        }
     }
     set failed 0
     foreach {netlist reference} $pairs {

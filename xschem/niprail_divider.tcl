@@ -46,7 +46,7 @@ foreach x $columns direction {up down up} {
     }
 }
 
-# Name every junction as the draft netlist does
+# Name the other junctions by their level from the bottom
 for {set number 0} {$number < 8} {incr number} {
     junction 400 $number N[expr {$number + 1}] -1
     junction 600 $number N[expr {17 - $number}] 1

@@ -31,11 +31,46 @@ comparators.
 
 ## Results
 
-The table below is printed by `tclsh scripts/results.tcl` from the
-`signoff run signoff/niprail.toml` run named under it. The Status column gives
-the view that each figure comes from. No row runs on an extracted layout yet.
+Every figure below comes from the schematic view: the xschem netlists of the
+leaves with junction areas, under the hand-written top level with its wire-load
+and strap estimates. No row runs on an extracted layout yet. The table was made
+by `signoff run signoff/niprail.toml` inside `.ci/run` on 2026-12-24 and printed
+by `tclsh scripts/results.tcl build/signoff/niprail/spec/table.md
+signoff/niprail.limits.toml signoff/niprail.toml`. Worst is the value nearest
+its limit over the four corners (tt, ss_cold, ss_hot, ff_hot), and over 30
+mismatch samples at each corner for the mismatch rows. The run ended in
+SIGNOFF OPEN, with the model row pending.
 
-RESULTS
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| `function_typical` | at most 90 | 1.0123 | mV | tt | met on the schematic |
+| `function` | at most 90 | 3.7018 | mV | ff_hot | met on the schematic |
+| `output_low` | at least 1.71 | 1.7996 | V | ss_hot | met on the schematic |
+| `output_high` | at most 1.89 | 1.8037 | V | ff_hot | met on the schematic |
+| `output_low_mismatch` | at least 1.71 | 1.7941 | V | ss_hot sample 19 | met on the schematic |
+| `output_high_mismatch` | at most 1.89 | 1.8079 | V | ff_hot sample 5 | met on the schematic |
+| `line_load_regulation` | at most 20 | 4.067 | mV | ff_hot | met on the schematic |
+| `phase_margin` | at least 45 | 66.637 | deg | ss_cold iload=100u | met on the schematic |
+| `gain_margin` | at least 10 | 16.682 | dB | ss_cold iload=100u | met on the schematic |
+| `startup` | at most 200 | 172.99 | us | ss_cold | met on the schematic |
+| `undershoot` | at most 150 | 58.633 | mV | ss_hot | met on the schematic |
+| `quiescent` | at most 100 | 44.902 | uA | tt | met on the schematic |
+| `quiescent_stretch` | at most 50 | 44.902 | uA | tt | met on the schematic (stretch) |
+| `supply_rejection` | at least 40 | 48.792 | dB | ss_hot | met on the schematic |
+| `supply_rejection_stretch` | at least 20 | 9.2772 | dB | ss_hot | missed on the schematic (stretch) |
+| `model_agreement` | at most 5 | none | mV |  | not measured |
+| `regulator_peak` | at most 1.95 | 1.8766 | V | ss_hot | met on the schematic |
+| `startup_peak` | at most 1.95 | 1.8531 | V | ff_hot | met on the schematic |
+| `load_step_peak` | at most 1.95 | 1.875 | V | ss_hot | met on the schematic |
+| `tap_selected` | at most 5 | 0.31504 | mV | ff_hot | met on the schematic |
+| `tap_deselected` | at most 5 | 0.00053201 | mV | ff_hot | met on the schematic |
+| `startup_no_bias` | at most 0.1 | 0.058288 | V | ss_hot | met on the schematic |
+| `reference_current` | at least 0.97, at most 1.03 | 1.0005 | uA | ff_hot | met on the schematic |
+| `regulation_enabled` | at least 1 | 1 |  | tt | met on the schematic |
+| `tail_headroom` | at least 0.1 | 0.18734 | V | ss_cold | met on the schematic |
+| `phase_margin_no_load` | at least 30 | 37.07 | deg | tt iload=0 | met on the schematic |
+| `loop_enabled` | at least 1 | 1 |  | tt | met on the schematic |
+| `supply_rejection_enabled` | at least 1 | 1 |  | tt | met on the schematic |
 
 ## Set-up
 
@@ -49,7 +84,7 @@ make regulator     # netlists the leaves, then runs the whole regulator at the t
 `make regulator` prints the regulator bench's figures (settled error from 1.8 V,
 peak VOUT, IREF pin current, tap voltages). `.ci/run` runs `make test`, which
 ends with a line `N passed, N failed`, then `signoff run` on each configuration
-in `signoff/`, and prints `signoff/pending`. It took CITIME on 8 cores.
+in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` took 116 s on 8 cores, of which the sign-off run took 78 s.
 
 Other targets:
 
