@@ -33,6 +33,10 @@ Vinject inject 0 dc 0 ac 1
 * steer the operating point to the enabled state, which enabled checks
 .nodeset v(vout)=1.8 v(xdut.nbias)=0.9 v(xdut.nb)=0.9 v(xdut.xpass.clamp)=0
 
+* Use stronger pivoting: with the default, the AC solution at ss and -55 C
+* with no load moved from point to point and gave a false notch.
+.option pivrel=0.1
+
 .control
 op
 let enabled = (v(xdut.en_h) gt 0.5*v(vcc)) and (v(xdut.xpass.clamp) lt 0.5)
@@ -45,7 +49,10 @@ meas ac unity_hz when loop_db=0 fall=1
 meas ac unity_deg find loop_deg when loop_db=0 fall=1
 meas ac cross_db find loop_db when loop_deg=-180 fall=1
 meas ac dc_gain_db find loop_db at=10
-let phase_margin_deg = unity_deg + 180
+* fold the phase at crossover into (-360, 0] before taking the margin
+let folded_deg = unity_deg - 360*floor(unity_deg/360)
+let folded_deg = folded_deg - 360*(folded_deg gt 0)
+let phase_margin_deg = folded_deg + 180
 let gain_margin_db = -cross_db
 print phase_margin_deg gain_margin_db
 .endc

@@ -25,6 +25,10 @@ xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 * steer the operating point to the enabled state, which enabled checks
 .nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.xpass.clamp)=0
 
+* Use stronger pivoting: with the default, the AC solution at ss and -55 C
+* with no load moved from point to point and gave a false notch.
+.option pivrel=0.1
+
 .control
 op
 let enabled = (v(xdut.xcore.en_h) gt 0.5*v(vcc)) and (v(xdut.xcore.xpass.clamp) lt 0.5)

@@ -23,8 +23,8 @@ that shows it. Rows are those of ``signoff/niprail.toml`` and the locked limits.
        The light-load second pole also drops below 1 MHz.
      - Binding
      - Pass device widened to 1000 um at L = 0.5 um (near weak inversion at
-       light load), tail raised to 16 uA, Cc set to about 36 pF from the loop
-       bench.
+       light load), tail raised to 16 uA, Cc set to 41.8 pF (23 MIM units) from a
+       sweep on the loop bench.
      - Locked rows ``undershoot``, ``phase_margin`` and ``gain_margin``, every
        corner
    * - R2

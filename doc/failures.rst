@@ -61,3 +61,27 @@ passed, while the output rows failed. The DC benches now give ``.nodeset``
 values for VOUT, NBIAS, the mirror gate and the clamp, and ``enabled`` also
 requires the release clamp to be off at every point. No transient run has shown
 this state.
+
+A false notch in the loop gain
+------------------------------
+
+At ss and -55 C with no load the loop bench reported a unity-gain frequency of
+72 kHz and a phase margin of 352 deg, which passed its 30 deg row. A linear
+sweep over 40 to 120 kHz showed a smooth response, and a sweep with 200 points
+a decade or a smaller break inductor gave other, equally wrong figures. The
+sparse solver's default pivoting was losing accuracy at that operating point.
+The AC benches now set ``.option pivrel=0.1``, which gives the same figures as
+KLU, and the loop bench folds the phase at crossover into (-360, 0] before it
+takes the margin, so a wrapped phase can no longer pass.
+
+A swept DC point stepped into the held-off state
+------------------------------------------------
+
+After the Miller capacitor grew to 23 units, one mismatch sample at ss and
+-55 C read VOUT = 0 V at 4.5 V and 1 mA. The ``.dc`` sweep had reached that
+point by continuation from the one before, and the solver settled on a state
+with NBIAS at 0.58 V, the tail off, the gate at VCC and the release clamp on,
+with EN_H and OK a few tens of millivolts outside the rails. The ``enabled``
+figure read 0 there. The regulation bench now solves each of its 20 points as
+an operating point of its own from the nodesets, and a row holds ``enabled``
+over every mismatch sample as well.

@@ -44,31 +44,32 @@ SIGNOFF OPEN, with the model row pending.
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | `function_typical` | at most 90 | 1.0123 | mV | tt | met on the schematic |
-| `function` | at most 90 | 3.7018 | mV | ff_hot | met on the schematic |
+| `function` | at most 90 | 3.7017 | mV | ff_hot | met on the schematic |
 | `output_low` | at least 1.71 | 1.7996 | V | ss_hot | met on the schematic |
 | `output_high` | at most 1.89 | 1.8037 | V | ff_hot | met on the schematic |
-| `output_low_mismatch` | at least 1.71 | 1.7941 | V | ss_hot sample 19 | met on the schematic |
+| `output_low_mismatch` | at least 1.71 | 1.7947 | V | ss_hot sample 19 | met on the schematic |
 | `output_high_mismatch` | at most 1.89 | 1.8079 | V | ff_hot sample 5 | met on the schematic |
-| `line_load_regulation` | at most 20 | 4.067 | mV | ff_hot | met on the schematic |
-| `phase_margin` | at least 45 | 66.637 | deg | ss_cold iload=100u | met on the schematic |
-| `gain_margin` | at least 10 | 16.682 | dB | ss_cold iload=100u | met on the schematic |
-| `startup` | at most 200 | 172.99 | us | ss_cold | met on the schematic |
-| `undershoot` | at most 150 | 58.633 | mV | ss_hot | met on the schematic |
+| `line_load_regulation` | at most 20 | 4.06 | mV | ff_hot | met on the schematic |
+| `phase_margin` | at least 45 | 69.182 | deg | ss_cold iload=100u | met on the schematic |
+| `gain_margin` | at least 10 | 17.557 | dB | ss_cold iload=100u | met on the schematic |
+| `startup` | at most 200 | 174.09 | us | ss_cold | met on the schematic |
+| `undershoot` | at most 150 | 62.242 | mV | ss_hot | met on the schematic |
 | `quiescent` | at most 100 | 44.902 | uA | tt | met on the schematic |
 | `quiescent_stretch` | at most 50 | 44.902 | uA | tt | met on the schematic (stretch) |
-| `supply_rejection` | at least 40 | 48.792 | dB | ss_hot | met on the schematic |
-| `supply_rejection_stretch` | at least 20 | 9.2772 | dB | ss_hot | missed on the schematic (stretch) |
+| `supply_rejection` | at least 40 | 47.586 | dB | ss_hot | met on the schematic |
+| `supply_rejection_stretch` | at least 20 | 8.2217 | dB | ss_hot | missed on the schematic (stretch) |
 | `model_agreement` | at most 5 | none | mV |  | not measured |
-| `regulator_peak` | at most 1.95 | 1.8766 | V | ss_hot | met on the schematic |
-| `startup_peak` | at most 1.95 | 1.8531 | V | ff_hot | met on the schematic |
-| `load_step_peak` | at most 1.95 | 1.875 | V | ss_hot | met on the schematic |
-| `tap_selected` | at most 5 | 0.31504 | mV | ff_hot | met on the schematic |
+| `regulator_peak` | at most 1.95 | 1.883 | V | ss_hot | met on the schematic |
+| `startup_peak` | at most 1.95 | 1.8537 | V | ff_hot | met on the schematic |
+| `load_step_peak` | at most 1.95 | 1.8814 | V | ss_hot | met on the schematic |
+| `tap_selected` | at most 5 | 0.31511 | mV | ff_hot | met on the schematic |
 | `tap_deselected` | at most 5 | 0.00053201 | mV | ff_hot | met on the schematic |
-| `startup_no_bias` | at most 0.1 | 0.058288 | V | ss_hot | met on the schematic |
+| `startup_no_bias` | at most 0.1 | 0.064417 | V | ss_hot | met on the schematic |
 | `reference_current` | at least 0.97, at most 1.03 | 1.0005 | uA | ff_hot | met on the schematic |
 | `regulation_enabled` | at least 1 | 1 |  | tt | met on the schematic |
+| `regulation_enabled_mismatch` | at least 1 | 1 |  | tt sample 1 | met on the schematic |
 | `tail_headroom` | at least 0.1 | 0.18734 | V | ss_cold | met on the schematic |
-| `phase_margin_no_load` | at least 30 | 37.07 | deg | tt iload=0 | met on the schematic |
+| `phase_margin_no_load` | at least 30 | 39.555 | deg | ss_cold iload=0 | met on the schematic |
 | `loop_enabled` | at least 1 | 1 |  | tt | met on the schematic |
 | `supply_rejection_enabled` | at least 1 | 1 |  | tt | met on the schematic |
 
