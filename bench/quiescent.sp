@@ -20,9 +20,24 @@ Ctapb tap_b 0 0.5p
 
 xdut vcc_pin 0 vout vref iref_pin en sel_a sel_b tap_a tap_b niprail
 
+* shutdown: a second regulator with EN held low, its pins metered alike
+Vmeter_off vcc vcc_off 0
+Iset_off iref_set_off 0 PWL(0 0 1u 1u)
+xiref_off vcc iref_off iref_set_off bench_iref
+Viref_off iref_off iref_pin_off 0
+Ren_off en_off 0 1k
+Cload_off vout_off 0 200p
+Ctapa_off tap_a_off 0 0.5p
+Ctapb_off tap_b_off 0 0.5p
+xdut_off vcc_off 0 vout_off vref iref_pin_off en_off sel_a sel_b tap_a_off tap_b_off niprail
+
 .tran 0.1u 400u
 .meas tran supply_a avg i(vmeter) from=300u to=400u
 .meas tran reference_a avg i(viref) from=300u to=400u
 .meas tran iq_ua param='1e6*(supply_a+reference_a)'
 .meas tran vout_v avg v(vout) from=300u to=400u
+.meas tran supply_off_a avg i(vmeter_off) from=300u to=400u
+.meas tran reference_off_a avg i(viref_off) from=300u to=400u
+.meas tran shutdown_ua param='1e6*(supply_off_a+reference_off_a)'
+.meas tran vout_off_v max v(vout_off) from=300u to=400u
 .end

@@ -108,8 +108,9 @@ test startup-late-bias {settle time counted from the ramp start when IREF is lat
 
 test quiescent {supply and reference currents are added} -body {
     set figures [measure::run [bench quiescent] [case measure_quiescent]]
-    near [measure::figure $figures iq_ua] 45 1e-3
-} -result 1
+    list [near [measure::figure $figures iq_ua] 45 1e-3] [near [measure::figure $figures shutdown_ua] 0.35 1e-4] \
+        [near [measure::figure $figures vout_off_v] 0.01 1e-5]
+} -result {1 1 1}
 
 test supply-rejection {rejection read at 1 kHz and 100 kHz} -body {
     set figures [measure::run [bench supply_rejection] [case measure_supply_rejection]]

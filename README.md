@@ -64,6 +64,8 @@ SIGNOFF OPEN, with the model row pending.
 | `load_step_peak` | at most 1.95 | 1.8814 | V | ss_hot | met on the schematic |
 | `tap_selected` | at most 5 | 0.31511 | mV | ff_hot | met on the schematic |
 | `tap_deselected` | at most 5 | 0.00053201 | mV | ff_hot | met on the schematic |
+| `shutdown_current` | at most 1 | 0.03624 | uA | ff_hot | met on the schematic |
+| `shutdown_output` | at most 0.05 | 1.9244e-06 | V | ff_hot | met on the schematic |
 | `startup_no_bias` | at most 0.1 | 0.064417 | V | ss_hot | met on the schematic |
 | `reference_current` | at least 0.97, at most 1.03 | 1.0005 | uA | ff_hot | met on the schematic |
 | `regulation_enabled` | at least 1 | 1 |  | tt | met on the schematic |
