@@ -33,7 +33,7 @@ regulator: netlist
 unit: netlist
 	cd bench/unit && for deck in *.sp; do echo "unit: $$deck"; ngspice -b $$deck || exit 1; done
 
-test:
+test: netlist
 	tclsh tests/all.tcl
 
 signoff: netlist
