@@ -87,7 +87,7 @@ make regulator     # netlists the leaves, then runs the whole regulator at the t
 `make regulator` prints the regulator bench's figures (settled error from 1.8 V,
 peak VOUT, IREF pin current, tap voltages). `.ci/run` runs `make test`, which
 ends with a line `N passed, N failed`, then `signoff run` on each configuration
-in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` took 116 s on 8 cores, of which the sign-off run took 78 s.
+in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` in a fresh clone took 79 s on 8 cores, of which the sign-off run took 31 s.
 
 Other targets:
 
