@@ -75,6 +75,26 @@ SIGNOFF OPEN, with the model row pending.
 | `loop_enabled` | at least 1 | 1 |  | tt | met on the schematic |
 | `supply_rejection_enabled` | at least 1 | 1 |  | tt | met on the schematic |
 
+## Sizing
+
+The sizes come from gm/ID tables of the kit's g5v0d10v5 devices at tt, ss and
+ff and at -55, 27 and 125 C, which `make gmid` writes (see `gmid/README.md`).
+
+| Device | Size | Operating point |
+|---|---|---|
+| input pair | 70 / 2 um, 7 fingers | 8 uA a side, gm/ID 18 at tt and 27 C, gm 144 uS |
+| mirror load | 38 / 4 um, 4 fingers | gm/ID 9, VSG 1.22 V at tt and 27 C |
+| bias unit | 13 / 4 um | 1 uA, gm/ID 22 and VDSAT 62 mV at ss and -55 C |
+| tail, bleed | 16 and 15 bias units | 16 uA and 15 uA |
+| pass device | 1000 / 0.5 um, 50 fingers | 5 mA at ss, 4.5 V and 125 C with VSG 1.12 V; gm 1.53 mS at 0.11 mA |
+| Miller capacitor | 23 cap_mim_m3_1 units of 30 x 30 um | 41.8 pF, from the sweep in `doc/notes/miller_sweep.md` |
+| divider | 27 res_high_po_1p41 units, L = 28.5 um | 180 kohm, 10 uA |
+
+The supervisor and control leaves are described in
+`doc/notes/supervisor_control.md`, the review of the plan in
+`doc/design_review.rst` and each failure met while designing in
+`doc/failures.rst`.
+
 ## Set-up
 
 You need a machine with the tools listed below. Two commands do everything:
@@ -87,7 +107,8 @@ make regulator     # netlists the leaves, then runs the whole regulator at the t
 `make regulator` prints the regulator bench's figures (settled error from 1.8 V,
 peak VOUT, IREF pin current, tap voltages). `.ci/run` runs `make test`, which
 ends with a line `N passed, N failed`, then `signoff run` on each configuration
-in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` in a fresh clone took 79 s on 8 cores, of which the sign-off run took 31 s.
+in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` in a fresh clone
+took 79 s on 8 cores, of which the sign-off run took 31 s.
 
 Other targets:
 
