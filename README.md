@@ -79,6 +79,9 @@ SIGNOFF OPEN, with the model row pending.
 
 The sizes come from gm/ID tables of the kit's g5v0d10v5 devices at tt, ss and
 ff and at -55, 27 and 125 C, which `make gmid` writes (see `gmid/README.md`).
+The operating points below are those device sweeps of `make gmid`, simulated
+on single transistors, except the Miller capacitor's, which comes from the
+schematic-level sweep in its note.
 
 | Device | Size | Operating point |
 |---|---|---|
@@ -166,4 +169,5 @@ absent, since no package registry serves those.
 Everything not yet met or built is listed in `signoff/pending`, which CI
 prints. The Verilog-A model, the layout, the planted faults, the crossing run
 and the datasheet are not built yet. The supply-rejection stretch row at
-100 kHz is missed, as the loop gain there is near 10 dB.
+100 kHz is missed (8.2 dB at ss_hot in the run above), as the loop gain there
+is near 10 dB.
