@@ -29,9 +29,9 @@ sim: netlist
 regulator: netlist
 	signoff sim signoff/niprail.toml regulator --corner tt
 
-# the leaves' own short benches
+# the leaves' own short benches at the typical corner
 unit: netlist
-	cd bench/unit && for deck in *.sp; do echo "unit: $$deck"; ngspice -b $$deck || exit 1; done
+	for deck in bench/unit/*.sp; do tclsh bench/unit/sweep.tcl $$deck tt:27:5.0 || exit 1; done
 
 test: netlist
 	tclsh tests/all.tcl

@@ -6,6 +6,10 @@ were given only the requirements and the plan. They worked concrete cases by han
 from the kit's model parameters and ran no simulation. Each case below failed the
 plan as it then stood. The table gives the fix that was made and the row or run
 that shows it. Rows are those of ``signoff/niprail.toml`` and the locked limits.
+The failing cases are the reviewers' hand figures. Figures in the Fix column
+come from schematic-level runs: the supervisor's from its unit bench sweep in
+``doc/notes/supervisor_control.md``, the others from the sign-off run in the
+README.
 
 .. list-table::
    :header-rows: 1

@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing is kept here with its cause and its fix.
+Every figure comes from a schematic-level run of the bench that the section
+names.
 
 Strap resistors read as a negative resistance
 ---------------------------------------------
@@ -37,7 +39,8 @@ regulator as soon as EN was high. With EN tied to the 100 us ramp, VOUT peaked
 at 1.94 to 1.98 V at ss and ff at 125 C, and with IREF late or absent VOUT
 followed VCC to 3.4 to 4.8 V. Both are the cases that the design review
 predicted. The supervisor leaf now holds the gate up and VOUT discharged until
-VCC passes 3.6 V and IREF flows, and the start-up peak stays under 1.85 V.
+VCC passes 3.6 V and IREF flows, and the start-up peak stays at 1.854 V or
+below.
 
 The regulator toggled on and off and never started
 --------------------------------------------------
