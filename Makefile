@@ -1,11 +1,14 @@
 # niprail build, simulation and sign-off
 
-LEAVES := niprail_bias niprail_amp niprail_pass niprail_divider niprail_miller niprail_supervisor niprail_control
+LEAVES := niprail_bias niprail_units niprail_amp niprail_pass niprail_divider niprail_miller niprail_supervisor niprail_control
 BENCH ?= regulator
 CORNER ?= tt
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist gmid sim regulator test signoff unit clean
+.PHONY: all netlist gmid layout sim regulator test signoff unit clean
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT ?= /opt/pdk
 
 all: netlist gmid
 
@@ -14,6 +17,16 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $< $@
+
+# layout: each script runs in build/layout and writes its cells there; a
+# script starts from an empty cell, since load reads an old .mag back
+layout: build/layout/niprail.mag
+
+build/layout/%.mag: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	rm -f build/layout/$*.mag
+	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	tclsh layout/check.tcl build/layout $* || { tail -20 build/layout/$*.log; exit 1; }
 
 # gm/ID tables and the pass-device sweep
 gmid:

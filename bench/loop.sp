@@ -1,6 +1,5 @@
 * niprail loop-break bench
 .include ../spice/niprail.spice
-.include ../spice/wire_loads.spice
 .include sources.spice
 
 .param iload=5m
@@ -31,7 +30,7 @@ Cinject fbg inject 1
 Vinject inject 0 dc 0 ac 1
 
 * steer the operating point to the enabled state, which enabled checks
-.nodeset v(vout)=1.8 v(xdut.nbias)=0.9 v(xdut.nb)=0.9 v(xdut.xpass.clamp)=0
+.nodeset v(vout)=1.8 v(xdut.nbias)=0.9 v(xdut.nb)=0.9 v(xdut.clamp)=0
 
 * Use stronger pivoting: with the default, the AC solution at ss and -55 C
 * with no load moved from point to point and gave a false notch.
@@ -39,7 +38,7 @@ Vinject inject 0 dc 0 ac 1
 
 .control
 op
-let enabled = (v(xdut.en_h) gt 0.5*v(vcc)) and (v(xdut.xpass.clamp) lt 0.5)
+let enabled = (v(xdut.en_h) gt 0.5*v(vcc)) and (v(xdut.clamp) lt 0.5)
 print enabled
 ac dec 50 10 1g
 let loop_gain = -v(fb)/v(fbg)

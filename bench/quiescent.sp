@@ -1,6 +1,5 @@
 * niprail quiescent-current bench
 .include ../spice/niprail.spice
-.include ../spice/wire_loads.spice
 .include sources.spice
 
 * supply ramp, reference and enables; the DUT's pins are metered

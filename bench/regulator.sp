@@ -1,6 +1,5 @@
 * niprail regulator bench
 .include ../spice/niprail.spice
-.include ../spice/wire_loads.spice
 .include sources.spice
 
 * supply ramp, reference and enables

@@ -1,6 +1,5 @@
 * niprail start-up bench
 .include ../spice/niprail.spice
-.include ../spice/wire_loads.spice
 .include sources.spice
 
 * one supply ramp for every case

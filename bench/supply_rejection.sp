@@ -1,6 +1,5 @@
 * niprail supply-rejection bench
 .include ../spice/niprail.spice
-.include ../spice/wire_loads.spice
 .include sources.spice
 
 * supply with its AC stimulus, reference and enables
@@ -23,7 +22,7 @@ Ctapb tap_b 0 0.5p
 xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 
 * steer the operating point to the enabled state, which enabled checks
-.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.xpass.clamp)=0
+.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0
 
 * Use stronger pivoting: with the default, the AC solution at ss and -55 C
 * with no load moved from point to point and gave a false notch.
@@ -31,7 +30,7 @@ xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 
 .control
 op
-let enabled = (v(xdut.xcore.en_h) gt 0.5*v(vcc)) and (v(xdut.xcore.xpass.clamp) lt 0.5)
+let enabled = (v(xdut.xcore.en_h) gt 0.5*v(vcc)) and (v(xdut.xcore.clamp) lt 0.5)
 print enabled
 ac dec 20 100 10meg
 let rejection_db = -db(v(vout)/v(vcc))

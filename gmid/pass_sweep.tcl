@@ -6,7 +6,8 @@ source [file join $here lookup.tcl]
 
 set model sky130_fd_pr__pfet_g5v0d10v5
 set length 0.5
-set finger 10
+# 20 um fingers, 50 of them at 1000 um, as niprail_pass is drawn
+set finger 20
 set widths {200 400 600 800 1000 1200 1400 1600 1800 2000}
 set drain 1.8
 set load 5e-3

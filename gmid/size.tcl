@@ -9,18 +9,23 @@ set report_cases {{tt 27} {ss -55} {ss 125} {ff 125}}
 
 # Block targets: device, L, VSB, current, corner and gm/ID of the target
 set blocks {
-    pair {device nfet length 2 vsb 0.3 current 8e-6 corner {tt 27} target 18}
+    pair {device nfet length 2 vsb 0.3 current 8e-6 corner {tt 27} target 18 count 8}
     load {device pfet length 4 vsb 0 current 8e-6 corner {tt 27} target 9}
     bias {device nfet length 4 vsb 0 current 1e-6 corner {ss -55} target 22}
 }
 set bias_gmid_min 20
 set bias_vdsat_max 0.08
 
-# Round a width to fingers near the characterised one
-proc fingers {width} {
+# Round a width to fingers near the characterised one, of a whole half
+# micrometre, or to a given count of quarter-micrometre fingers
+proc fingers {width {count 0}} {
     global finger
-    set count [expr {max(1, round($width / $finger))}]
-    set each [expr {max(0.5, round(2.0 * $width / $count) / 2.0)}]
+    if {$count == 0} {
+        set count [expr {max(1, round($width / $finger))}]
+        set each [expr {max(0.5, round(2.0 * $width / $count) / 2.0)}]
+    } else {
+        set each [expr {max(0.5, round(4.0 * $width / $count) / 4.0)}]
+    }
     list [expr {$count * $each}] $count
 }
 
@@ -29,7 +34,7 @@ proc size {tables spec} {
     dict with spec {}
     set table [dict get $tables $device $corner]
     set density [gmid::lookup $table $length $vsb gm_id_per_V $target id_per_w_A_um]
-    lassign [fingers [expr {$current / $density}]] width count
+    lassign [fingers [expr {$current / $density}] [expr {[info exists count] ? $count : 0}]] width count
     set density [expr {$current / $width}]
     set gmid [gmid::lookup $table $length $vsb id_per_w_A_um $density gm_id_per_V]
     return [dict merge $spec [dict create width $width fingers $count density $density gmid $gmid]]

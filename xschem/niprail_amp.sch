@@ -11,8 +11,8 @@ T {device's, which keeps the systematic offset small.} 760 -480 0 0 0.3 0.3 {}
 T {Input pair: 8 uA a side at gm/ID 18 (0.11 uA/um, tt 27 C),} 760 -400 0 0 0.3 0.3 {}
 T {gm 144 uS, L = 2 um for matching. FB is on the diode side,} 760 -370 0 0 0.3 0.3 {}
 T {so the loop is negative through the pass device.} 760 -340 0 0 0.3 0.3 {}
-T {Tail: 16 bias units, 16 uA. gm/ID 22 and VDSAT 62 mV} 760 -260 0 0 0.3 0.3 {}
-T {at ss and -55 C.} 760 -230 0 0 0.3 0.3 {}
+T {nf = 8 a side, so the pair and its load interleave in common centroid.} 760 -310 0 0 0.3 0.3 {}
+T {TAIL: 16 bias units of the unit row, 16 uA, VDSAT 62 mV at ss and -55 C.} 760 -260 0 0 0.3 0.3 {}
 N 420 -480 500 -480 {}
 N 500 -480 580 -480 {}
 N 500 -480 500 -420 {}
@@ -38,17 +38,13 @@ N 380 -330 380 -300 {}
 N 380 -300 500 -300 {}
 N 500 -300 620 -300 {}
 N 620 -300 620 -330 {}
-N 500 -300 500 -270 {}
 N 380 -300 340 -300 {}
-N 460 -240 420 -240 {}
-N 500 -210 500 -180 {}
-N 500 -240 540 -240 {}
 C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=VCC sim_pinnumber=1}
 C {devices/iopin.sym} 40 -560 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 40 -520 0 0 {name=p3 lab=FB sim_pinnumber=3}
 C {devices/ipin.sym} 40 -480 0 0 {name=p4 lab=REF sim_pinnumber=4}
 C {devices/opin.sym} 40 -440 0 0 {name=p5 lab=OUT sim_pinnumber=5}
-C {devices/ipin.sym} 40 -400 0 0 {name=p6 lab=NB sim_pinnumber=6}
+C {devices/iopin.sym} 40 -400 0 0 {name=p6 lab=TAIL sim_pinnumber=6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -480 0 1 {name=M3
 W=38
 L=4
@@ -80,7 +76,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 -360 0 0 {name=M1
 W=70
 L=2
-nf=7
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,21 +90,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -360 0 1 {name=M2
 W=70
 L=2
-nf=7
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 -240 0 0 {name=M5
-W=208
-L=4
-nf=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,6 +111,3 @@ C {devices/lab_pin.sym} 700 -360 0 1 {name=l7 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 420 -360 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -360 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 -300 0 0 {name=l10 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 420 -240 0 0 {name=l11 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 500 -180 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 -240 0 1 {name=l13 sig_type=std_logic lab=VSS}

@@ -80,6 +80,7 @@ C {devices/opin.sym} 40 -560 0 0 {name=p4 lab=VOUT sim_pinnumber=4}
 C {devices/ipin.sym} 40 -520 0 0 {name=p5 lab=NB sim_pinnumber=5}
 C {devices/ipin.sym} 40 -480 0 0 {name=p6 lab=EN_H sim_pinnumber=6}
 C {devices/ipin.sym} 40 -440 0 0 {name=p7 lab=EN_B sim_pinnumber=7}
+C {devices/opin.sym} 40 -400 0 0 {name=p8 lab=CLAMP sim_pinnumber=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -440 0 0 {name=MP
 W=1000
 L=0.5

@@ -11,10 +11,10 @@ T {The lower elements sit in wells on their own} 160 -1070 0 0 0.25 0.25 {}
 T {sources. MSEN drops under 1 mV at the stack current.} 160 -1045 0 0 0.25 0.25 {}
 T {Bias detector: NOBIAS stays high until the IREF copy} 620 -1120 0 0 0.25 0.25 {}
 T {sinks. MPUA and MPUB copy the top element at minimum} 620 -1095 0 0 0.25 0.25 {}
-T {width, at most 0.25 uA against the 1 uA copy. MDET is} 620 -1070 0 0 0.25 0.25 {}
-T {an exact copy of the IREF diode unit in niprail_bias.} 620 -1045 0 0 0.25 0.25 {}
+T {width, at most 0.25 uA. DETECT goes to four IREF diode units} 620 -1070 0 0 0.25 0.25 {}
+T {in the unit row, which can sink 4 uA of supply-edge current.} 620 -1045 0 0 0.25 0.25 {}
 T {MDSW opens the detector while disabled, and MDOFF} 620 -1020 0 0 0.25 0.25 {}
-T {holds NOBIAS high. CNB (2 pF) deglitches NOBIAS, so the few us} 620 -995 0 0 0.25 0.25 {}
+T {holds NOBIAS high. CNB1 and CNB2 (2 pF) deglitch NOBIAS, so the few us} 620 -995 0 0 0.25 0.25 {}
 T {that NBIAS dips while the mirror gates charge cannot release OK.} 620 -970 0 0 0.25 0.25 {}
 T {Comparator, TAP against VREF. MT is about 1/26 of the bias unit, near 30 nA.} 1080 -1120 0 0 0.25 0.25 {}
 T {MTSW is a series switch, because NBIAS is shared and must not be shunted.} 1080 -1095 0 0 0.25 0.25 {}
@@ -71,17 +71,13 @@ N 720 -670 720 -650 {}
 N 720 -650 720 -630 {}
 N 720 -650 680 -650 {}
 N 720 -570 720 -550 {}
-N 720 -550 720 -530 {}
 N 720 -550 680 -550 {}
-N 720 -470 720 -440 {}
 N 680 -800 640 -800 {}
 N 680 -700 640 -700 {}
 N 680 -600 640 -600 {}
-N 680 -500 640 -500 {}
 N 720 -800 760 -800 {}
 N 720 -700 760 -700 {}
 N 720 -600 760 -600 {}
-N 720 -500 760 -500 {}
 N 980 -730 980 -760 {}
 N 940 -700 900 -700 {}
 N 980 -700 1020 -700 {}
@@ -154,6 +150,10 @@ N 2160 -530 2160 -500 {}
 N 2340 -410 2340 -440 {}
 N 960 -430 960 -460 {}
 N 960 -370 960 -340 {}
+N 960 -460 1040 -460 {}
+N 1040 -460 1040 -430 {}
+N 960 -340 1040 -340 {}
+N 1040 -340 1040 -370 {}
 N 2340 -350 2340 -320 {}
 N 2520 -790 2520 -820 {}
 N 2480 -760 2440 -760 {}
@@ -181,6 +181,7 @@ C {devices/ipin.sym} 40 -820 0 0 {name=p3 lab=VREF sim_pinnumber=3}
 C {devices/ipin.sym} 40 -780 0 0 {name=p4 lab=NBIAS sim_pinnumber=4}
 C {devices/ipin.sym} 40 -740 0 0 {name=p5 lab=EN_REF sim_pinnumber=5}
 C {devices/opin.sym} 40 -700 0 0 {name=p6 lab=OK sim_pinnumber=6}
+C {devices/iopin.sym} 40 -660 0 0 {name=p7 lab=DETECT sim_pinnumber=7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -800 0 0 {name=MS1A
 W=0.5
 L=20
@@ -310,20 +311,6 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -600 0 0 {name=MDSW
 W=1
 L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -500 0 0 {name=MDET
-W=13
-L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -600,15 +587,12 @@ C {devices/lab_pin.sym} 720 -860 0 0 {name=l23 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 680 -750 0 0 {name=l24 sig_type=std_logic lab=PULLUP}
 C {devices/lab_pin.sym} 680 -650 0 0 {name=l25 sig_type=std_logic lab=NOBIAS}
 C {devices/lab_pin.sym} 680 -550 0 0 {name=l26 sig_type=std_logic lab=DETECT}
-C {devices/lab_pin.sym} 720 -440 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -800 0 0 {name=l28 sig_type=std_logic lab=STACK1}
 C {devices/lab_pin.sym} 640 -700 0 0 {name=l29 sig_type=std_logic lab=STACK1}
 C {devices/lab_pin.sym} 640 -600 0 0 {name=l30 sig_type=std_logic lab=EN_REF}
-C {devices/lab_pin.sym} 640 -500 0 0 {name=l31 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 760 -800 0 1 {name=l32 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 760 -700 0 1 {name=l33 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 760 -600 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 760 -500 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 -760 0 0 {name=l36 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 900 -700 0 0 {name=l37 sig_type=std_logic lab=EN_REF}
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=l38 sig_type=std_logic lab=VCC}
@@ -663,6 +647,7 @@ C {devices/lab_pin.sym} 2520 -460 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2740 -520 0 0 {name=l87 sig_type=std_logic lab=NOBIAS}
 C {devices/lab_pin.sym} 2860 -520 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 -460 0 0 {name=l89 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -400 0 0 {name=CNB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -400 0 0 {name=CNB1 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -400 0 0 {name=CNB2 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -460 0 0 {name=l90 sig_type=std_logic lab=NOBIAS}
 C {devices/lab_pin.sym} 960 -340 0 0 {name=l91 sig_type=std_logic lab=VCC}

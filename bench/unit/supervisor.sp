@@ -6,6 +6,8 @@ niprail_supervisor unit bench
 * Use gear integration, because trapezoidal leaves a slowly decaying error current in the settled supply reading.
 .options method=gear noinit
 
+* The detector's four bias units sit in the unit row, so they are drawn here.
+
 * reference, 10 kohm source
 Vref vref_src 0 1.2
 Rref vref_src vref 10k
@@ -14,28 +16,33 @@ Rref vref_src vref 10k
 Vcc1 vcc1 0 PWL(0 0 100u {vdd} 300u {vdd} 350u 3.9 5.85m 2.8 11.85m 4.0)
 Iref1 0 nbias1 1u
 XMB1 nbias1 nbias1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
-X1 vcc1 0 vref nbias1 vcc1 ok1 niprail_supervisor
+X1 vcc1 0 vref nbias1 vcc1 ok1 det1 niprail_supervisor
+XMD1 det1 nbias1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=52 L=4 nf=4 ad=7.54 as=9.425 pd=33.16 ps=39.87
 
 * IREF absent, fast ramp to 5.5 V then slowly down
 Vcc2 vcc2 0 PWL(0 0 100u 5.5 300u 5.5 11.85m 0)
 XMB2 nbias2 nbias2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
-X2 vcc2 0 vref nbias2 vcc2 ok2 niprail_supervisor
+X2 vcc2 0 vref nbias2 vcc2 ok2 det2 niprail_supervisor
+XMD2 det2 nbias2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=52 L=4 nf=4 ad=7.54 as=9.425 pd=33.16 ps=39.87
 
 * disabled with IREF present
 Vcc3 vcc3 0 {vdd}
-X3 vcc3 0 vref nbias1 0 ok3 niprail_supervisor
+X3 vcc3 0 vref nbias1 0 ok3 det3 niprail_supervisor
+XMD3 det3 nbias1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=52 L=4 nf=4 ad=7.54 as=9.425 pd=33.16 ps=39.87
 
 * IREF 50 us after the ramp
 Vcc4 vcc4 0 PWL(0 0 100u {vdd})
 Iref4 0 nbias4 PWL(0 0 150u 0 151u 1u)
 XMB4 nbias4 nbias4 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
-X4 vcc4 0 vref nbias4 vcc4 ok4 niprail_supervisor
+X4 vcc4 0 vref nbias4 vcc4 ok4 det4 niprail_supervisor
+XMD4 det4 nbias4 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=52 L=4 nf=4 ad=7.54 as=9.425 pd=33.16 ps=39.87
 
 * IREF ramped slowly at full supply
 Vcc5 vcc5 0 {vdd}
 Iref5 0 nbias5 PWL(0 0 500u 0 5.5m 1u)
 XMB5 nbias5 nbias5 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
-X5 vcc5 0 vref nbias5 vcc5 ok5 niprail_supervisor
+X5 vcc5 0 vref nbias5 vcc5 ok5 det5 niprail_supervisor
+XMD5 det5 nbias5 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=52 L=4 nf=4 ad=7.54 as=9.425 pd=33.16 ps=39.87
 
 .control
 set num_threads=1

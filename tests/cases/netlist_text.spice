@@ -1,2 +1,0 @@
-This is not a netlist.
-It has no cards at all.

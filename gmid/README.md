@@ -14,7 +14,7 @@ tclsh gmid/size.tcl build/gmid
 
 The decks, logs and raw results go to `build/gmid/decks`. Two ngspice runs go at a time, each on one thread, and the whole set takes under a minute. Any failed run, error in a log, missing result or bad number stops the script with a non-zero exit.
 
-`pass_sweep.tcl` takes the pass width as an optional second argument in um (default 1000, a whole number of 10 um fingers).
+`pass_sweep.tcl` takes the pass width as an optional second argument in um (default 1000, a whole number of 20 um fingers, the finger width that niprail_pass is drawn with).
 
 ## Tables
 
@@ -48,7 +48,7 @@ A lookup uses only the run of the sweep over which the x column is strictly mono
 
 ## Sizing
 
-`size.tcl` sizes each block at its target gm/ID, rounds the width to fingers near 10 um and reports the operating point of the rounded device. It writes `sizing.txt` and exits non-zero when the bias unit misses its limit at ss and -55 C (gm/ID of at least 20 /V and VDSAT of at most 80 mV).
+`size.tcl` sizes each block at its target gm/ID, rounds the width to fingers near 10 um (the pair to 8 fingers a side, which its common-centroid layout needs) and reports the operating point of the rounded device. It writes `sizing.txt` and exits non-zero when the bias unit misses its limit at ss and -55 C (gm/ID of at least 20 /V and VDSAT of at most 80 mV).
 
 | block | device | L (um) | current | target |
 | --- | --- | --- | --- | --- |
