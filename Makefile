@@ -5,7 +5,7 @@ BENCH ?= regulator
 CORNER ?= tt
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist gmid layout sim regulator test signoff unit clean
+.PHONY: all netlist gmid layout sim regulator test signoff unit crossings clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
@@ -21,6 +21,9 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.tcl
 # layout: each script runs in build/layout and writes its cells there; a
 # script starts from an empty cell, since load reads an old .mag back
 layout: build/layout/niprail.mag
+
+build/layout/niprail.mag: build/layout/niprail_open.mag
+build/layout/niprail_open.mag: $(LEAVES:%=build/layout/%.mag) spice/niprail.spice $(NETLISTS)
 
 build/layout/%.mag: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
@@ -45,6 +48,11 @@ regulator: netlist
 # the leaves' own short benches at the typical corner
 unit: netlist
 	for deck in bench/unit/*.sp; do tclsh bench/unit/sweep.tcl $$deck tt:27:5.0 || exit 1; done
+
+# every block's short benches at the crossings of the specification's ranges
+crossings: netlist
+	mkdir -p build/crossings
+	tclsh scripts/crossings.tcl > build/crossings/table.md
 
 test: netlist
 	tclsh tests/all.tcl

@@ -64,11 +64,11 @@ foreach order $rows row {A B} centre {0 -34.5} {
         box [expr {$x - 2.29}]um [expr {$centre - 6.785}]um [expr {$x - 2.29}]um [expr {$centre - 6.785}]um
         magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 M$row$index {*}$unit
         set pad [expr {$centre + $sign * 6.5}]
-        set strip_end [expr {$centre - $sign * 6.655}]
+        set strip_end [expr {$centre - $sign * 6.3}]
         set drain [expr {$x + $sign * 2.145}]
         set source [expr {$x - $sign * 2.145}]
 
-        # Source strip to the tap
+        # Source strip to the tap, overlapping the device's own strip
         rect m1 [expr {$source - 0.115}] [expr {min($strip_end, $tap)}] [expr {$source + 0.115}] [expr {max($strip_end, $tap)}]
         if {$kind eq "X"} {
             rect m1 [expr {$drain - 0.115}] [expr {min($strip_end, $tap)}] [expr {$drain + 0.115}] [expr {max($strip_end, $tap)}]

@@ -1,0 +1,322 @@
+# Supply supervisor
+source [file join [file dirname [info script]] common.tcl]
+load niprail_supervisor
+
+# Set the geometry
+# The NMOS row and the short PMOS row face one channel of metal 3 tracks.
+# The long stack devices sit above the VCC rail in three wells. The MIM
+# capacitors cover the stack, so nothing under them uses metal 3 or 4.
+set vss_rail 0.7
+set n_edge 4.35
+set p_edge 10.75
+set first_track 5.05
+set track_step 0.7
+set vcc_rail 13.45
+set stack_x 7.88
+set mim_y 11.31
+set east 57.98
+
+# Round a coordinate to the grid
+proc um {value} {
+    format %.3f $value
+}
+
+# Paint a via from metal 1 to metal 2 centred on a point
+proc via12 {x y} {
+    rect m1 [um [expr {$x - 0.13}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.16}]]
+    rect m2 [um [expr {$x - 0.13}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.16}]]
+    rect via1 [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+}
+
+# Paint a via from metal 2 to metal 3 centred on a point
+proc via23 {x y} {
+    rect m2 [um [expr {$x - 0.14}]] [um [expr {$y - 0.185}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.185}]]
+    rect m3 [um [expr {$x - 0.165}]] [um [expr {$y - 0.165}]] [um [expr {$x + 0.165}]] [um [expr {$y + 0.165}]]
+    rect via2 [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+}
+
+# Paint a via from metal 3 to metal 4 centred on a point
+proc via34 {x y} {
+    rect m3 [um [expr {$x - 0.19}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.19}]] [um [expr {$y + 0.16}]]
+    rect m4 [um [expr {$x - 0.165}]] [um [expr {$y - 0.165}]] [um [expr {$x + 0.165}]] [um [expr {$y + 0.165}]]
+    rect via3 [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+}
+
+# Place one transistor by its diffusion corner
+proc device {name type w l x bottom topc} {
+    if {$type eq "n"} {
+        set corner_x $x
+        set corner_y [expr {$bottom - ($topc ? 0.13 : 0.44)}]
+    } else {
+        set corner_x [expr {$x - 0.18}]
+        set corner_y [expr {$bottom - ($topc ? 0.31 : 0.50)}]
+    }
+    set p [sky130::sky130_fd_pr__${type}fet_g5v0d10v5_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p topc $topc
+    dict set p botc [expr {1 - $topc}]
+    box [um $corner_x]um [um $corner_y]um [um $corner_x]um [um $corner_y]um
+    magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name {*}$p
+}
+
+# Place a channel-row transistor and record its channel terminals
+proc transistor {name type w l x nets} {
+    global n_edge p_edge vcc_rail vss_rail terminals
+    if {$type eq "n"} {
+        set toward 1
+        set edge $n_edge
+        set rail $vss_rail
+        set bottom [expr {$edge - $w}]
+        set gate_gap 0.275
+    } else {
+        set toward -1
+        set edge $p_edge
+        set rail $vcc_rail
+        set bottom $edge
+        set gate_gap 0.32
+    }
+    device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
+
+    # Tie rail terminals, keep the others for the channel
+    lassign $nets left gate right
+    set middle [expr {$bottom + $w / 2.0}]
+    set via_y [expr {$edge - $toward * 0.16}]
+    foreach net [list $left $right] strip [list [expr {$x + 0.145}] [expr {$x + $l + 0.435}]] {
+        if {$net in {VCC VSS}} {
+            rect m1 [um [expr {$strip - 0.115}]] [um [expr {min($middle, $rail)}]] \
+                [um [expr {$strip + 0.115}]] [um [expr {max($middle, $rail)}]]
+        } else {
+            lappend terminals($net) [list sd $strip $via_y]
+        }
+    }
+    lappend terminals($gate) [list gate [expr {$x + 0.29 + $l / 2.0}] [expr {$edge + $toward * $gate_gap}]]
+}
+
+# Find the x of a margin slot
+proc slot_x {slot} {
+    expr {3.3 + 0.5 * $slot}
+}
+
+# Draw a signal pin and carry it to its margin slot
+proc signal_pin {net slot bottom} {
+    global column column_y
+    set y [expr {$bottom + 1.0}]
+    set x [slot_x $slot]
+    pin m3 0 $bottom 2 [expr {$bottom + 2}] $net
+    via23 1.0 $y
+    via12 1.0 $y
+    wire m1 0.3 1.0 $y $x $y
+    via12 $x $y
+    set column($net) $slot
+    lappend column_y($net) $y
+}
+
+# Draw one net's track, its stubs and its margin column
+proc draw_net {net track {straps {}}} {
+    global first_track track_step terminals column column_y
+    set y [expr {$first_track + $track_step * $track}]
+    set xs {}
+    foreach terminal $terminals($net) {
+        lassign $terminal kind x start
+        if {$kind eq "sd"} {
+            via12 $x $start
+            wire m2 0.14 $x $start $x $y
+        } else {
+            wire m1 0.14 $x $start $x $y
+            via12 $x $y
+        }
+        via23 $x $y
+        lappend xs $x
+    }
+    foreach x $straps {
+        via34 $x $y
+        lappend xs $x
+    }
+    if {[info exists column($net)]} {
+        set x [slot_x $column($net)]
+        via23 $x $y
+        lappend xs $x
+        lappend column_y($net) $y
+    }
+    set xs [lsort -real $xs]
+    rect m3 [um [expr {[lindex $xs 0] - 0.2}]] [um [expr {$y - 0.17}]] [um [expr {[lindex $xs end] + 0.2}]] [um [expr {$y + 0.17}]]
+}
+
+# Paint a metal 1 strap over a tap row
+proc tap_row {y x1 x2 tap half} {
+    rect m1 $x1 [um [expr {$y - $half}]] $x2 [um [expr {$y + $half}]]
+    rect $tap $x1 [um [expr {$y - 0.25}]] $x2 [um [expr {$y + 0.25}]]
+    rect locali [um [expr {$x1 + 0.12}]] [um [expr {$y - 0.165}]] [um [expr {$x2 - 0.12}]] [um [expr {$y + 0.165}]]
+    rect ${tap}cont [um [expr {$x1 + 0.2}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.2}]] [um [expr {$y + 0.085}]]
+    rect mcon [um [expr {$x1 + 0.2}]] [um [expr {$y - 0.085}]] [um [expr {$x2 - 0.2}]] [um [expr {$y + 0.085}]]
+}
+
+puts "supervisor: placing the channel rows"
+
+# Place the enable switches and the comparator tail
+transistor MSEN n 1 0.5 6.50 {VSS EN_REF FOOT}
+transistor MDSW n 1 0.5 7.88 {NOBIAS EN_REF DETECT}
+transistor MDOFF p 1 0.5 7.88 {NOBIAS EN_REF VCC}
+transistor MTSW n 1 0.5 9.26 {TAIL EN_REF SINK}
+transistor MT n 1 8 10.64 {SINK NBIAS VSS}
+
+# Place the comparator with its mirror and hysteresis
+transistor M3 p 2 4 11.10 {MIRROR MIRROR MIRRORTOP}
+transistor M4 p 2 4 15.98 {MIRRORTOP MIRROR ABOVE}
+transistor M1 n 1 4 19.52 {TAIL TAP MIRROR}
+transistor MHSW n 1 0.5 24.40 {MIRROR OK HYST}
+transistor M1H n 3 4 25.78 {HYST TAP TAIL}
+transistor M2 n 1 4 30.66 {TAIL VREF ABOVE}
+transistor MMS p 1 0.5 35.54 {VCC NOBIAS MIRRORTOP}
+transistor MCLR n 1 0.5 35.54 {ABOVE NOBIAS VSS}
+
+# Place the output stages
+transistor MIP p 1 8 36.92 {VCC ABOVE BELOW}
+transistor MIN n 1 8 36.92 {VSS ABOVE BELOW}
+transistor MOP1 p 2 0.5 45.80 {OUTMID BELOW VCC}
+transistor MON1 n 1 0.5 45.80 {VSS BELOW OK}
+transistor MOP2 p 2 0.5 47.18 {OK NOBIAS OUTMID}
+transistor MON2 n 1 0.5 47.18 {OK NOBIAS VSS}
+
+puts "supervisor: placing the stack"
+
+# Place the long devices in pairs, one pair a row
+# Each pair shares one gate bus, and the middle node is a short bridge.
+set pair_x [expr {$stack_x + 20.88}]
+set right_strip [expr {$pair_x + 20.435}]
+device MPUB p 0.42 20 $stack_x 14.15 1
+device MPUA p 0.42 20 $pair_x 14.15 1
+device MS1B p 0.5 20 $stack_x 15.81 0
+device MS1A p 0.5 20 $pair_x 15.81 0
+device MS2A p 0.5 20 $stack_x 20.0 1
+device MS2B p 0.5 20 $pair_x 20.0 1
+device MS3B p 0.5 20 $stack_x 24.35 1
+device MS3A p 0.5 20 $pair_x 24.35 1
+
+# Bridge the middle nodes
+foreach bottom {14.15 15.81 20.0 24.35} w {0.42 0.5 0.5 0.5} {
+    rect m1 28.2 $bottom 29.02 [um [expr {$bottom + $w}]]
+}
+
+# Join the gate buses
+rect m1 7.91 14.775 49.03 15.605
+rect m1 8.19 20.705 49.925 20.935
+rect m1 7.91 25.055 49.03 25.285
+
+# Tie STACK1 from the first pair up to the second pair and its tap
+rect m1 7.91 15.5 8.14 20.2
+tap_row 19.3 7.9 48.9 mvnsubdiff 0.3
+
+# Tie TAP from the second pair's bus up to the third pair and its tap
+rect m1 49.08 20.4 49.31 20.8
+rect m1 49.08 20.85 49.31 24.5
+tap_row 23.65 8.5 49.31 mvnsubdiff 0.3
+
+# Tie FOOT to the third pair's bus and take it down to MSEN
+# FOOT lines up with MSEN's drain, so it needs no track.
+rect m1 7.91 24.6 8.14 25.2
+rect m1 7.3 24.45 8.14 24.75
+via12 7.435 24.6
+via12 7.435 [expr {$n_edge - 0.16}]
+wire m2 0.14 7.435 24.6 7.435 [expr {$n_edge - 0.16}]
+
+# Tie the VCC ends of the first two pairs
+rect m1 49.08 $vcc_rail 49.31 14.36
+via12 $right_strip 14.36
+via12 $right_strip 16.06
+wire m2 0.26 $right_strip 14.36 $right_strip 16.06
+
+# Take NOBIAS and TAP down to the channel
+lappend terminals(NOBIAS) [list sd [expr {$stack_x + 0.145}] 14.36]
+lappend terminals(TAP) [list sd 49.795 20.82]
+
+puts "supervisor: placing the capacitors"
+
+# Place the deglitch units and the BELOW capacitor over the stack
+set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set p w 22.6
+dict set p l 22.6
+box 3.2um ${mim_y}um 3.2um ${mim_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CNB1 {*}$p
+box 27.66um ${mim_y}um 27.66um ${mim_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CNB2 {*}$p
+set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set p w 4
+dict set p l 4
+box 52.12um ${mim_y}um 52.12um ${mim_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CV {*}$p
+
+# Strap the top plates down to their tracks
+rect m4 11.7 8.4 12.3 12.2
+rect m4 39.7 8.4 40.3 12.2
+rect m4 53.7 6.3 54.3 12.2
+
+# Tie the bottom plates to the VCC rail beside the first unit
+rect m2 26.15 13.1 26.95 13.8
+rect via1 26.2 13.15 26.9 13.75
+rect via2 26.2 13.15 26.9 13.75
+
+puts "supervisor: drawing pins"
+
+# Draw the signal pins on their margin slots
+signal_pin DETECT 4 6
+signal_pin EN_REF 2 17.45
+signal_pin NBIAS 1 21.45
+signal_pin VREF 0 25.45
+signal_pin OK 3 29.45
+
+puts "supervisor: routing"
+
+# Route the channel, counting tracks up from the NMOS row
+draw_net VREF 0
+draw_net OUTMID 0
+draw_net NBIAS 1
+draw_net ABOVE 1
+draw_net EN_REF 2
+draw_net MIRROR 2
+draw_net HYST 2
+draw_net BELOW 2 54.0
+draw_net OK 3
+draw_net DETECT 4
+draw_net SINK 4
+draw_net MIRRORTOP 4
+draw_net NOBIAS 5 {12.0 40.0}
+draw_net TAIL 6
+draw_net TAP 7
+
+# Join each margin column from end to end
+foreach net [array names column] {
+    set ys [lsort -real $column_y($net)]
+    wire m2 0.28 [slot_x $column($net)] [lindex $ys 0] [slot_x $column($net)] [lindex $ys end]
+}
+
+puts "supervisor: drawing rails and wells"
+
+# Draw the supply rails over their taps
+# The rails run to the east edge because the capacitor cells' own box stops
+# short of their plates, and the cell's box must cover them.
+tap_row $vss_rail 6.2 57.5 mvpsubdiff 0.4
+rect m1 0.2 0.3 $east 1.1
+tap_row $vcc_rail 7.8 49.3 mvnsubdiff 0.4
+rect m1 0.2 13.05 $east 13.85
+
+# Draw the VCC, STACK1 and TAP wells
+rect nwell 7.4 10.25 49.75 16.65
+rect nwell 7.4 18.7 49.75 21.0
+rect nwell 7.4 23.05 49.75 25.35
+
+# Draw the supply pins
+pin m3 0 0 2 4 VSS
+rect m2 0.3 0.3 1.7 1.1
+rect via1 0.4 0.4 1.6 1.0
+rect via2 0.4 0.4 1.6 1.0
+pin m3 0 11.45 2 15.45 VCC
+rect m2 0.3 13.05 1.7 13.85
+rect via1 0.4 13.15 1.6 13.75
+rect via2 0.4 13.15 1.6 13.75
+
+puts "supervisor: writing cells"
+writeall force
+quit -noprompt
