@@ -5,7 +5,7 @@ BENCH ?= regulator
 CORNER ?= tt
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist gmid layout sim regulator test signoff unit crossings clean
+.PHONY: all netlist gmid layout picture sim regulator test signoff unit crossings clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
@@ -31,6 +31,14 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl
 	cd build/layout && $(MAGIC) ../../$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	tclsh layout/check.tcl build/layout $* || { tail -20 build/layout/$*.log; exit 1; }
 
+# the datasheet's layout picture
+picture: doc/niprail_layout.png
+
+doc/niprail_layout.png: build/layout/niprail.mag scripts/layout_png.py
+	cd build/layout && echo 'load niprail; gds write niprail.gds; quit -noprompt' > gds.tcl && $(MAGIC) gds.tcl </dev/null >gds.log 2>&1
+	test -s build/layout/niprail.gds
+	klayout -zz -rd gds=build/layout/niprail.gds -rd png=$@ -r scripts/layout_png.py
+
 # gm/ID tables and the pass-device sweep
 gmid:
 	tclsh gmid/characterise.tcl build/gmid
@@ -38,11 +46,11 @@ gmid:
 	tclsh gmid/size.tcl build/gmid
 
 # one bench at one corner
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/niprail.toml $(BENCH) --corner $(CORNER)
 
 # the whole regulator at the typical corner
-regulator: netlist
+regulator: netlist layout
 	signoff sim signoff/niprail.toml regulator --corner tt
 
 # the leaves' own short benches at the typical corner
@@ -57,8 +65,9 @@ crossings: netlist
 test: netlist
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/niprail.toml
+	signoff run signoff/niprail_layout.toml
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 * the regulator held off, and a swept .dc stepped into it at one mismatch
 * sample. So each point is its own operating point, steered by these nodesets,
 * and the figure enabled shows whether every point reached the enabled state.
-.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0
+.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0 v(xdut.xcore.gate)={vdd-1.2}
 
 .control
 set outputs = ( )
@@ -41,9 +41,10 @@ foreach supply 4.5 4.75 5.0 5.25 5.5
     let output = v(vout)
     let tail = v(xdut.xcore.tail)
     let state = (v(xdut.xcore.en_h) gt 0.5*v(vcc)) and (v(xdut.xcore.clamp) lt 0.5)
-    set outputs = ( $outputs $&output )
-    set tails = ( $tails $&tail )
-    set states = ( $states $&state )
+    * Keep each value in parentheses: compose reads 1.8 -0.001 as one difference.
+    set outputs = ( $outputs ($&output) )
+    set tails = ( $tails ($&tail) )
+    set states = ( $states ($&state) )
     destroy all
   end
 end

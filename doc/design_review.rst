@@ -6,7 +6,10 @@ were given only the requirements and the plan. They worked concrete cases by han
 from the kit's model parameters and ran no simulation. Each case below failed the
 plan as it then stood. The table gives the fix that was made and the row or run
 that shows it. Rows are those of ``signoff/niprail.toml`` and the locked limits.
-The failing cases are the reviewers' hand figures. Figures in the Fix column
+The failing cases of R1 to R11 and S1 are the reviewers' hand figures. The
+second review (L1 to L5, S2 and S3) read the layout plan against the sign-off
+command and simulated the first cut under supply steps; the repairs (F1 to F4)
+came from a review of the first cut. Figures in the Fix column
 come from schematic-level runs: the supervisor's from its unit bench sweep in
 ``doc/notes/supervisor_control.md``, the others from the sign-off run in the
 README.
@@ -108,7 +111,7 @@ README.
      - Verification
      - Each block's shortest bench runs once at the crossings before the corners
        count as closed.
-     - Crossing run, not built yet (listed in ``signoff/pending``)
+     - Crossing run, ``make crossings``, recorded in ``doc/notes/crossings.md``
    * - S1
      - Wire resistance. A 100 um strap, 4 um wide in metal 1, between the
        divider's sense point and the VOUT pin adds about 15 mV at 4.9 mA and
@@ -119,5 +122,90 @@ README.
        loop. The schematic view carries the VCC and VOUT straps as kit metal
        resistors. The extracted rows are to run on the assembled regulator with
        its strap resistance.
-     - Locked row ``line_load_regulation``; the extracted part waits for the
-       layout (listed in ``signoff/pending``)
+     - Locked row ``line_load_regulation``, run on the extracted
+       ``niprail_open``, whose straps are drawn as ``res_generic_m4``
+   * - L1
+     - Layout scripts that end with ``save`` write only the top cell, so the
+       generated devices are missing when the layout is read again.
+     - Sign-off
+     - Every leaf script ends with ``writeall force``. The assembly and the
+       delivered cell write only the cells they create, since writing a leaf's
+       devices again from their session rounds them (see the design failures).
+       ``layout/check.tcl`` fails the build when a used cell has no .mag.
+     - ``make layout`` in CI, and DRC and LVS of ``niprail_layout``
+   * - L2
+     - ``niprail_open`` instantiated the wire-load estimates, and the straps
+       lived in their file, so extraction stopped on a missing subcircuit or on
+       ideal elements.
+     - Sign-off
+     - The straps are in the SPICE level and the wire-load file is gone.
+       ``niprail_open`` carries its extracted capacitance.
+     - LVS of ``niprail_open`` and ``niprail``, and every row on the extraction
+   * - L3
+     - Probes through a leaf instance (``xamp.tail``, ``xpass.clamp``) are not
+       renamed in the flat extraction, so the benches would void their runs.
+     - Sign-off
+     - TAIL and CLAMP are leaf ports and nets of ``niprail_open``, labelled in
+       its top cell with every other probed net, and probed as
+       ``v(xdut.xcore.tail)``.
+     - Every row on the extraction, and the planted layout fault
+       ``divider_tap``, which fails ``output_high`` through those probes
+   * - L4
+     - Four first-cut sizes could not be drawn: a 32 um MIM side, 23 Miller
+       units as a shared-plate array, the pair at nf = 7 a side, and the bias
+       units spread over three leaves.
+     - LVS, matching
+     - The deglitch capacitor is two 22.6 um units, the Miller capacitor 23
+       separate units in a 5 x 5 grid with two shorted dummies, the pair
+       nf = 8 a side in common centroid, and the tail, bleed, IREF diode and
+       detector are the leaf ``niprail_units``, drawn as one interleaved row.
+     - LVS, and the mismatch rows on the extraction
+   * - L5
+     - With ``niprail_open`` as the only cell, a command bench cannot name the
+       leaves, and the delivered cell's FB to FBG wire is never checked.
+     - Model row, product
+     - The leaves stay listed as schematic-only cells. The delivered ``niprail``
+       is drawn as ``niprail_open`` and one metal-2 bridge, and is checked in
+       ``signoff/niprail_layout.toml``.
+     - DRC, LVS and row ``settled_error`` of ``niprail_layout``
+   * - S2
+     - A 1 V/us step of VCC at ff and 125 C: the deglitch capacitor's 2 uA
+       outran the 1 uA bias detector and VOUT was discharged for 10 to 14 us.
+     - Function
+     - The detector is four bias units (4 uA of sink, no more static current).
+       The deglitch capacitor still holds NOBIAS high at power-up.
+     - Own row ``line_step_enabled``, every corner
+   * - S3
+     - Supply steps move VOUT by about 1.5 Cc dVCC/dt / gm1, which leaves the
+       window with edges faster than a few us.
+     - Margin
+     - None within this architecture. The window holds with 10 us edges, and
+       the deviation with 1 us edges is printed.
+     - Own rows ``line_step_low`` and ``line_step_high``; stretch rows
+       ``line_step_fast_low`` and ``line_step_fast_high``, missed
+   * - F1
+     - ``xschem/compare.tcl`` was a netlist comparator used only by its own
+       tests, which duplicated the sign-off's LVS.
+     - Process
+     - Removed with its tests and cases. LVS is the sign-off's.
+     - LVS of both configurations
+   * - F2
+     - The gm/ID sizing proposed the pass device at nf = 100, while
+       ``niprail_pass`` had nf = 50.
+     - Consistency
+     - The pass sweep uses 20 um fingers, as drawn, and the pair is sized at
+       8 fingers a side. ``make gmid`` proposes W = 1000 um at nf = 50 and
+       W = 70 um at nf = 8.
+     - ``make gmid`` in CI
+   * - F3
+     - The README called the regulator stable at no load, where the loop bench
+       shows 38 to 42 deg and, at ss_cold, about 10 dB of gain margin.
+     - Documentation
+     - The README and the pin table give the no-load margins as measured.
+     - Own row ``phase_margin_no_load``, every corner
+   * - F4
+     - The no-bias start-up output reached 0.073 V at ss, 125 C and 5.5 V,
+       against its own 0.1 V row.
+     - Margin
+     - Recorded with its cause in the crossing note.
+     - Own row ``startup_no_bias``, and the crossing run

@@ -88,3 +88,76 @@ with EN_H and OK a few tens of millivolts outside the rails. The ``enabled``
 figure read 0 there. The regulation bench now solves each of its 20 points as
 an operating point of its own from the nodesets, and a row holds ``enabled``
 over every mismatch sample as well.
+
+A 1 V/us supply step dropped the regulator
+------------------------------------------
+
+The line_step bench stepped VCC from 4.5 to 5.5 V with 1 us edges at ff and
+125 C. The 2 pF deglitch capacitor from NOBIAS to VCC pushed about 2 uA into the
+bias detector, which copied IREF and could sink only 1 uA. NOBIAS rose, OK and
+EN_H fell, and VOUT was discharged to 0 V (enabled read 0, the lowest VOUT
+-0.006 V, schematic view). The detector is now four bias units of the unit row
+and can sink 4 uA. It draws no more static current, since the pull-up still
+sets the current through it. The same bench then reads enabled = 1 at all four
+corners. The trip level of IREF fell from 0.13 to 0.17 uA to 0.05 to 0.06 uA,
+and a late IREF now releases the regulator about 5 us after it arrives.
+
+Unit row shorted through its drain risers
+-----------------------------------------
+
+The first unit row took every drain from the right-hand strip. A riser from row
+A down to its bus and a riser from row B up to its bus then shared a column in
+metal 2, and where their spans overlapped they shorted TAIL, VOUT and NBIAS
+together. Row B now takes its drains from the left-hand strip, so the risers of
+the two rows never share a column.
+
+Generated devices placed by their corner
+----------------------------------------
+
+The unit row was first drawn with the box at each device's centre. The
+generator places a device's lower-left corner at the box, so every gate and
+strip was 2.29 um and 6.785 um away from its wiring, and LVS found floating
+gates. The script now offsets the box by the device's half size. A script run
+again also kept the shapes of its previous run, because ``load`` reads an
+existing cell back from disk; the make rule now deletes a cell's .mag before its
+script runs.
+
+Wires that only abutted a generated device
+------------------------------------------
+
+The unit row passed LVS on its own but its sources were open in the assembled
+regulator. The source straps ended exactly on the bottom edge of the device's
+own metal-1 strip, at an odd multiple of 5 nm, and in the flattened GDS the two
+edges landed 5 nm apart. Every strap now overlaps the device's strip by 0.35 um.
+
+The assembly rounded the leaves' devices
+----------------------------------------
+
+After the assembly was built, the divider failed LVS on its own with 12
+resistors where 4 were expected. The assembly script ended with
+``writeall force``, which wrote every loaded cell again, and the divider's
+generated resistor array came back at a 10 nm grid with its 5 nm details
+rounded, which opened its chain. The assembly and the delivered cell now write
+only the cells that they create.
+
+Metal-3 leads without enclosure at the channel
+----------------------------------------------
+
+The first full DRC of ``niprail`` reported 96 KLayout and 32 Magic errors of
+metal-3 enclosure of via2, all at the leads that take the west column's pins
+down to metal 1. The lead ended on the via stack's edge. It now runs 0.3 um past
+the stack.
+
+A collapsed DC point hidden in the lowest output
+------------------------------------------------
+
+At the crossing of tt, -55 C and 4.5 V, mismatch sample 17 of the regulation
+bench read ``enabled = 0`` but a lowest output of 1.798 V. The point at 4.5 V
+and 2.5 mA had solved, after dynamic gmin stepping failed, to VOUT = -1.2 mV
+with the release clamp on. That state is no equilibrium of the circuit, since
+the fully-on pass device could source far more than the load and the clamp sink.
+The bench's list of outputs then read ``1.7993 -0.0012`` and ``compose`` took it
+as one difference, 1.7981 V. Each listed value is now in parentheses, with a
+test of a point below 0 V, and the operating points are also steered by a
+nodeset on GATE, near VCC - 1.2 V. The sample then solves enabled at every
+point.

@@ -39,3 +39,143 @@ proc pin {layer x1 y1 x2 y2 name} {
     label $name c $layer
     port make
 }
+
+# Round a coordinate to 1 nm
+proc um {value} {
+    format %.3f $value
+}
+
+# Paint a via between two adjacent metals, with metal pads a little larger than its cut area
+proc via {from to x1 y1 x2 y2} {
+    set pad 0.06
+    foreach layer [list $from $to] {
+        rect $layer [um [expr {$x1 - $pad}]] [um [expr {$y1 - $pad}]] [um [expr {$x2 + $pad}]] [um [expr {$y2 + $pad}]]
+    }
+    vias $from $to [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+# Paint a small via from metal 1 to metal 2 centred on a point
+proc via12 {x y} {
+    rect m1 [um [expr {$x - 0.13}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.16}]]
+    rect m2 [um [expr {$x - 0.13}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.16}]]
+    rect via1 [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+}
+
+# Paint a small via from metal 2 to metal 3 centred on a point
+proc via23 {x y} {
+    rect m2 [um [expr {$x - 0.14}]] [um [expr {$y - 0.185}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.185}]]
+    rect m3 [um [expr {$x - 0.165}]] [um [expr {$y - 0.165}]] [um [expr {$x + 0.165}]] [um [expr {$y + 0.165}]]
+    rect via2 [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+}
+
+# Paint a small via from metal 3 to metal 4 centred on a point
+proc via34 {x y} {
+    rect m3 [um [expr {$x - 0.19}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.19}]] [um [expr {$y + 0.16}]]
+    rect m4 [um [expr {$x - 0.165}]] [um [expr {$y - 0.165}]] [um [expr {$x + 0.165}]] [um [expr {$y + 0.165}]]
+    rect via3 [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+}
+
+# Paint a horizontal bar of a layer
+proc bar {layer width x1 x2 y} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Draw a tap ring (diffusion, contacts, li and m1) inside an outer rectangle
+proc tap_ring {diffusion contact x1 y1 x2 y2} {
+    set band 0.6
+    set half [expr {$band / 2.0}]
+    set xa [expr {$x1 + $half}]
+    set xb [expr {$x2 - $half}]
+    set ya [expr {$y1 + $half}]
+    set yb [expr {$y2 - $half}]
+    foreach {layer width} [list $diffusion $band li 0.4] {
+        wire $layer $width $xa $ya $xb $ya
+        wire $layer $width $xa $yb $xb $yb
+        wire $layer $width $xa $ya $xa $yb
+        wire $layer $width $xb $ya $xb $yb
+    }
+
+    # Run the m1 band 0.2 um past the diffusion, over the thick-oxide marker that the GDS grows around the tap.
+    set edge 0.2
+    set inner 0.5
+    rect m1 [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y1 + $inner}]
+    rect m1 [expr {$x1 - $edge}] [expr {$y2 - $inner}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
+    rect m1 [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x1 + $inner}] [expr {$y2 + $edge}]
+    rect m1 [expr {$x2 - $inner}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
+
+    # Keep the side contacts clear of the corner ones.
+    set gap 0.6
+    foreach cut [list $contact viali] {
+        wire $cut 0.17 [expr {$xa + $gap}] $ya [expr {$xb - $gap}] $ya
+        wire $cut 0.17 [expr {$xa + $gap}] $yb [expr {$xb - $gap}] $yb
+        wire $cut 0.17 $xa [expr {$ya + $gap}] $xa [expr {$yb - $gap}]
+        wire $cut 0.17 $xb [expr {$ya + $gap}] $xb [expr {$yb - $gap}]
+    }
+}
+
+# Register metal 3 tracks, and draw them once every drop onto them is known
+set tracks [dict create]
+
+proc track {name y width} {
+    dict set ::tracks $name [list $y $width {}]
+}
+
+proc reach {name x} {
+    lassign [dict get $::tracks $name] y width reached
+    lappend reached $x
+    dict set ::tracks $name [list $y $width $reached]
+}
+
+proc track_y {name} {
+    return [lindex [dict get $::tracks $name] 0]
+}
+
+proc draw_tracks {} {
+    dict for {name value} $::tracks {
+        lassign $value y width reached
+        set half [expr {$width / 2.0}]
+        rect m3 [um [expr {max(0.0, [tcl::mathfunc::min {*}$reached] - 0.3)}]] [um [expr {$y - $half}]] \
+            [um [expr {[tcl::mathfunc::max {*}$reached] + 0.3}]] [um [expr {$y + $half}]]
+    }
+}
+
+# Run metal 2 from (x, y) to a track and drop a via onto it
+proc drop {name x y} {
+    set track_y [track_y $name]
+    set low [expr {min($y, $track_y) - 0.3}]
+    set high [expr {max($y, $track_y) + 0.3}]
+    rect m2 [um [expr {$x - 0.15}]] [um $low] [um [expr {$x + 0.15}]] [um $high]
+    via m2 m3 [expr {$x - 0.2}] [expr {$track_y - 0.2}] [expr {$x + 0.2}] [expr {$track_y + 0.2}]
+    reach $name $x
+}
+
+# Return the rectangle of a label in the edit cell, in um, or fail
+proc label_box {name} {
+    box values -999999 -999999 -999999 -999999
+    findlabel $name
+    set rect [box values]
+    if {[lindex $rect 0] == -999999} {
+        error "[cellname list self] has no label $name"
+    }
+    lmap value $rect {expr {$value * 0.005}}
+}
+
+# Find the x of a margin slot
+proc slot_x {slot} {
+    expr {3.3 + 0.5 * $slot}
+}
+
+# Draw a signal pin and carry it to its margin slot
+proc signal_pin {net slot bottom} {
+    global column column_y
+    set y [expr {$bottom + 1.0}]
+    set x [slot_x $slot]
+    pin m3 0 $bottom 2 [expr {$bottom + 2}] $net
+    via23 1.0 $y
+    via12 1.0 $y
+    wire m1 0.3 1.0 $y $x $y
+    via12 $x $y
+    set column($net) $slot
+    lappend column_y($net) $y
+}

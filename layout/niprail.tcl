@@ -1,25 +1,18 @@
 # Delivered regulator
 source [file join [file dirname [info script]] common.tcl]
-set scale 0.005
 
 # Read the open view's pins
 load niprail_open
 select top cell
-set bounds [box values]
+set corner [lmap value [lrange [box values] 0 1] {expr {$value * 0.005}}]
 set pins {}
 foreach port {VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B FB FBG} {
-    box values -999999 -999999 -999999 -999999
-    findlabel $port
-    set rect [box values]
-    if {[lindex $rect 0] == -999999} {
-        error "niprail_open has no label $port"
-    }
-    dict set pins $port [lmap value $rect {expr {$value * $scale}}]
+    dict set pins $port [label_box $port]
 }
 
 # Place the open view at the origin
 load niprail
-box [expr {[lindex $bounds 0] * $scale}]um [expr {[lindex $bounds 1] * $scale}]um [expr {[lindex $bounds 0] * $scale}]um [expr {[lindex $bounds 1] * $scale}]um
+box [lindex $corner 0]um [lindex $corner 1]um [lindex $corner 0]um [lindex $corner 1]um
 getcell niprail_open
 
 # Close the loop: a short metal-2 bridge from FB to FBG at the bottom edge

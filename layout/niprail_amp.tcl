@@ -17,53 +17,6 @@ proc device {kind name x y settings} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# Paint a horizontal track of a given width whose ends are exactly x1 and x2
-proc track {layer width x1 x2 y} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# Paint a via between two adjacent metals with its metal pads
-proc via {from to x1 y1 x2 y2} {
-    set pad 0.06
-    rect $from [expr {$x1 - $pad}] [expr {$y1 - $pad}] [expr {$x2 + $pad}] [expr {$y2 + $pad}]
-    rect $to [expr {$x1 - $pad}] [expr {$y1 - $pad}] [expr {$x2 + $pad}] [expr {$y2 + $pad}]
-    vias $from $to $x1 $y1 $x2 $y2
-}
-
-# Draw a tap ring (diffusion, contacts, li and m1) inside an outer rectangle
-proc tap_ring {diffusion contact x1 y1 x2 y2} {
-    set band 0.6
-    set half [expr {$band / 2.0}]
-    set xa [expr {$x1 + $half}]
-    set xb [expr {$x2 - $half}]
-    set ya [expr {$y1 + $half}]
-    set yb [expr {$y2 - $half}]
-    foreach {layer width} [list $diffusion $band li 0.4] {
-        wire $layer $width $xa $ya $xb $ya
-        wire $layer $width $xa $yb $xb $yb
-        wire $layer $width $xa $ya $xa $yb
-        wire $layer $width $xb $ya $xb $yb
-    }
-
-    # Run the m1 band 0.2 um past the diffusion, over the thick-oxide marker that the GDS grows around the tap.
-    set edge 0.2
-    set inner 0.5
-    rect m1 [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y1 + $inner}]
-    rect m1 [expr {$x1 - $edge}] [expr {$y2 - $inner}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
-    rect m1 [expr {$x1 - $edge}] [expr {$y1 - $edge}] [expr {$x1 + $inner}] [expr {$y2 + $edge}]
-    rect m1 [expr {$x2 - $inner}] [expr {$y1 - $edge}] [expr {$x2 + $edge}] [expr {$y2 + $edge}]
-
-    # Keep the side contacts clear of the corner ones.
-    set gap 0.6
-    foreach cut [list $contact viali] {
-        wire $cut 0.17 [expr {$xa + $gap}] $ya [expr {$xb - $gap}] $ya
-        wire $cut 0.17 [expr {$xa + $gap}] $yb [expr {$xb - $gap}] $yb
-        wire $cut 0.17 $xa [expr {$ya + $gap}] $xa [expr {$yb - $gap}]
-        wire $cut 0.17 $xb [expr {$ya + $gap}] $xb [expr {$yb - $gap}]
-    }
-}
-
 # Geometry
 # The generator's outline reaches 0.44 um past the nfet diffusion, and 0.5 um (0.18 um at the sides) past the pfet's
 # because of its own well. Its gate contact rows put m1 from w/2 + 0.16 to w/2 + 0.39 on the nfet and from w/2 + 0.205
@@ -143,9 +96,9 @@ set pair_line(OUT) [expr {$pair_y - $offset}]
 
 # Pair drain and tail lines
 foreach net {D1 OUT} {
-    track m2 $line [expr {$first_drain - 0.3}] [expr {$last_drain + 0.3}] $pair_line($net)
+    bar m2 $line [expr {$first_drain - 0.3}] [expr {$last_drain + 0.3}] $pair_line($net)
 }
-track m2 $line 0.4 [expr {$top_strip + 0.3}] $pair_line(TAIL)
+bar m2 $line 0.4 [expr {$top_strip + 0.3}] $pair_line(TAIL)
 for {set k 0} {$k <= $pair_fingers} {incr k} {
     set x [strip $pair_x $pair_pitch $pair_fingers $k]
     if {$k % 2 == 0} {
@@ -161,8 +114,8 @@ set pad_bottom [expr {$pair_y + $pair_w / 2.0 + 0.16}]
 set bus(B) [expr {$pair_y + $pair_w / 2.0 + 1.225}]
 set bus(A) [expr {$bus(B) + 1.1}]
 set last_gate [gate $pair_x $pair_pitch $pair_fingers [expr {$pair_fingers - 1}]]
-track m2 0.6 0.4 [expr {$last_gate + 0.3}] $bus(B)
-track m2 0.6 3.2 [expr {$last_gate + 0.3}] $bus(A)
+bar m2 0.6 0.4 [expr {$last_gate + 0.3}] $bus(B)
+bar m2 0.6 3.2 [expr {$last_gate + 0.3}] $bus(A)
 for {set f 0} {$f < $pair_fingers} {incr f} {
     set x [gate $pair_x $pair_pitch $pair_fingers $f]
     set side [lindex $pair_groups [expr {$f / 2}]]
@@ -189,11 +142,11 @@ set load_line(VCC) $load_y
 set load_line(OUT) [expr {$load_y - $offset}]
 set first_drain [strip $load_x $load_pitch $load_fingers 2]
 set last_drain [strip $load_x $load_pitch $load_fingers [expr {$load_fingers - 2}]]
-track m2 $line [expr {$first_drain - 0.3}] [expr {$last_drain + 0.3}] $load_line(D1)
-track m2 $line 0.4 [expr {$last_drain + 0.3}] $load_line(OUT)
+bar m2 $line [expr {$first_drain - 0.3}] [expr {$last_drain + 0.3}] $load_line(D1)
+bar m2 $line 0.4 [expr {$last_drain + 0.3}] $load_line(OUT)
 set ring_west [expr {$centre - $load_ring_half + 0.3}]
 set ring_east [expr {$centre + $load_ring_half - 0.3}]
-track m2 $line [expr {$ring_west - 0.2}] [expr {$ring_east + 0.2}] $load_line(VCC)
+bar m2 $line [expr {$ring_west - 0.2}] [expr {$ring_east + 0.2}] $load_line(VCC)
 foreach x [list $ring_west $ring_east] {
     tap_line $x $load_line(VCC)
 }

@@ -14,25 +14,6 @@ array set first_track {1 8.05 2 46.75}
 array set track_step {1 0.7 2 -0.7}
 set east 39.4
 
-# Round a coordinate to the grid
-proc um {value} {
-    format %.3f $value
-}
-
-# Paint a via from metal 1 to metal 2 centred on a point
-proc via12 {x y} {
-    rect m1 [um [expr {$x - 0.13}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.16}]]
-    rect m2 [um [expr {$x - 0.13}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.16}]]
-    rect via1 [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-}
-
-# Paint a via from metal 2 to metal 3 centred on a point
-proc via23 {x y} {
-    rect m2 [um [expr {$x - 0.14}]] [um [expr {$y - 0.185}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.185}]]
-    rect m3 [um [expr {$x - 0.165}]] [um [expr {$y - 0.165}]] [um [expr {$x + 0.165}]] [um [expr {$y + 0.165}]]
-    rect via2 [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-}
-
 # Place one transistor and record its channel terminals
 # The diffusion's left edge is at x; its channel-side edge is the row edge.
 proc transistor {tier name type w l x nets} {
@@ -81,25 +62,6 @@ proc transistor {tier name type w l x nets} {
         }
     }
     lappend terminals($tier,$gate) [list gate [expr {$x + 0.29 + $l / 2.0}] [expr {$edge + $toward * $gate_gap}]]
-}
-
-# Find the x of a margin slot
-proc slot_x {slot} {
-    expr {3.3 + 0.5 * $slot}
-}
-
-# Draw a signal pin and carry it to its margin slot
-proc signal_pin {net slot bottom} {
-    global column column_y
-    set y [expr {$bottom + 1.0}]
-    set x [slot_x $slot]
-    pin m3 0 $bottom 2 [expr {$bottom + 2}] $net
-    via23 1.0 $y
-    via12 1.0 $y
-    wire m1 0.3 1.0 $y $x $y
-    via12 $x $y
-    set column($net) $slot
-    lappend column_y($net) $y
 }
 
 # Draw one net's track, its stubs and its margin column

@@ -3,56 +3,6 @@ source [file join [file dirname [info script]] common.tcl]
 
 load niprail_divider
 
-# Round a coordinate to the grid, in um
-proc um {value} {
-    return [format %.3f $value]
-}
-
-# Paint a via with metal pads a little larger than its cut area
-proc via {from to x1 y1 x2 y2} {
-    set pad 0.06
-    foreach layer [list $from $to] {
-        rect $layer [um [expr {$x1 - $pad}]] [um [expr {$y1 - $pad}]] [um [expr {$x2 + $pad}]] [um [expr {$y2 + $pad}]]
-    }
-    vias $from $to [um $x1] [um $y1] [um $x2] [um $y2]
-}
-
-# Register metal 3 tracks, and draw them once every drop onto them is known
-set tracks [dict create]
-
-proc track {name y width} {
-    dict set ::tracks $name [list $y $width {}]
-}
-
-proc reach {name x} {
-    lassign [dict get $::tracks $name] y width reached
-    lappend reached $x
-    dict set ::tracks $name [list $y $width $reached]
-}
-
-proc track_y {name} {
-    return [lindex [dict get $::tracks $name] 0]
-}
-
-proc draw_tracks {} {
-    dict for {name value} $::tracks {
-        lassign $value y width reached
-        set half [expr {$width / 2.0}]
-        rect m3 [um [expr {max(0.0, [tcl::mathfunc::min {*}$reached] - 0.3)}]] [um [expr {$y - $half}]] \
-            [um [expr {[tcl::mathfunc::max {*}$reached] + 0.3}]] [um [expr {$y + $half}]]
-    }
-}
-
-# Run metal 2 from (x, y) to a track and drop a via onto it
-proc drop {name x y} {
-    set track_y [track_y $name]
-    set low [expr {min($y, $track_y) - 0.3}]
-    set high [expr {max($y, $track_y) + 0.3}]
-    rect m2 [um [expr {$x - 0.15}]] [um $low] [um [expr {$x + 0.15}]] [um $high]
-    via m2 m3 [expr {$x - 0.2}] [expr {$track_y - 0.2}] [expr {$x + 0.2}] [expr {$track_y + 0.2}]
-    reach $name $x
-}
-
 # Run metal 1 from (x, y) to a track and stack vias up to it
 proc drop_m1 {name x y} {
     set track_y [track_y $name]

@@ -3,11 +3,6 @@ source [file join [file dirname [info script]] common.tcl]
 
 load niprail_miller
 
-# Round a coordinate to the grid, in um
-proc um {value} {
-    return [format %.3f $value]
-}
-
 # Set the floor plan
 # A unit's bottom plate is 31.86 um by 30.4 um with its contact column on the east side, and
 # the gaps keep 1.2 um between the MIM layers of neighbours.

@@ -9,8 +9,8 @@ set east {niprail_pass niprail_divider niprail_amp niprail_units niprail_bias}
 set gap 4.0
 set channel_margin 4.0
 
-# Channel tracks, west to east, with their widths
-set tracks {
+# Channel lanes, metal-2 tracks west to east, with their widths
+set lanes {
     VOUT 2 VSS 3 GATE 1 NBIAS 1 NB 1 VCC 2 VCC_PASS 1 EN_REF 1 EN_H 1 EN_B 1
     TAIL 1 DETECT 1 FBG 1 FB 1 VREF 1 IREF 1 TAPA 1 TAPB 1 OK 1 EN 1
     SEL_A 1 SEL_B 1 TAP_A 1 TAP_B 1
@@ -57,13 +57,7 @@ foreach cell [concat $west $east] {
     set bounds [lmap value [box values] {expr {$value * $scale}}]
     set pins {}
     foreach port [ports_of [file join $root build netlist $cell.spice] $cell] {
-        box values -999999 -999999 -999999 -999999
-        findlabel $port
-        set rect [box values]
-        if {[lindex $rect 0] == -999999} {
-            error "$cell has no label $port"
-        }
-        dict set pins $port [lmap value $rect {expr {$value * $scale}}]
+        dict set pins $port [label_box $port]
     }
     dict set leaves $cell [dict create bounds $bounds pins $pins]
 }
@@ -79,7 +73,7 @@ proc height {cell} {
 }
 set west_width [tcl::mathfunc::max {*}[lmap cell $west {width $cell}]]
 set channel_width [expr {2 * $channel_margin - $spacing}]
-foreach {net size} $tracks {
+foreach {net size} $lanes {
     set channel_width [expr {$channel_width + $size + $spacing}]
 }
 set west_height [expr {([llength $west] - 1) * $gap}]
@@ -125,15 +119,15 @@ foreach side {west east} cells [list $west $east] {
 }
 set bottom [expr {$top - max($west_height, $east_height)}]
 
-# Track positions
+# Lane positions
 set x [expr {$channel_west + $channel_margin}]
-set track_x {}
-foreach {net size} $tracks {
-    dict set track_x $net [expr {$x + $size / 2.0}]
+set lane_x {}
+foreach {net size} $lanes {
+    dict set lane_x $net [expr {$x + $size / 2.0}]
     set x [expr {$x + $size + $spacing}]
 }
-proc track {net} {
-    list [dict get $::track_x $net] [dict get $::tracks $net]
+proc lane {net} {
+    list [dict get $::lane_x $net] [dict get $::lanes $net]
 }
 
 # Straps: metal 4 resistors over the channel, their top ends on the pass
@@ -148,7 +142,7 @@ foreach net {VCC_PASS VOUT_PASS} track {VCC VOUT} name {RVCC RVOUT} {
             lassign [lindex $entry 1] px1 py1 px2 py2
         }
     }
-    lassign [track $track] tx size
+    lassign [lane $track] tx size
     set sx [expr {$tx - $size / 2.0}]
     set sy [expr {$py1 + 1 - 200.57}]
     box ${sx}um ${sy}um ${sx}um ${sy}um
@@ -170,10 +164,10 @@ foreach net {VCC_PASS VOUT_PASS} track {VCC VOUT} name {RVCC RVOUT} {
 
 # Stubs: east pins in metal 3, west pins in metal 1 from a short metal-3 lead
 foreach {net entries} $pins {
-    if {![dict exists $track_x $net]} {
+    if {![dict exists $lane_x $net]} {
         continue
     }
-    lassign [track $net] tx size
+    lassign [lane $net] tx size
     set low [expr {$net in $external ? $bottom : 1e9}]
     set high -1e9
     foreach entry $entries {
@@ -190,7 +184,7 @@ foreach {net entries} $pins {
             }
             west {
                 set lead [expr {$x2 + 3}]
-                rect m3 $x1 $y1 $lead $y2
+                rect m3 $x1 $y1 [expr {$lead + 0.3}] $y2
                 vias m1 m3 [expr {$lead - 1.5}] [expr {$y1 + 0.3}] $lead [expr {$y2 - 0.3}]
                 rect m1 [expr {$lead - 1.5}] $y1 $right $y2
                 vias m1 m2 $left [expr {$y1 + 0.3}] $right [expr {$y2 - 0.3}]

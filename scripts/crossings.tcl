@@ -14,17 +14,20 @@ set failures 0
 foreach corner $corners {
     foreach bench $benches {
         puts stderr "crossings: $bench at $corner"
-        if {[catch {exec signoff sim bench/crossings.toml $bench --corner $corner 2>@1} log]} {
+        # A missed row makes signoff sim exit non-zero; only a run with no row lines did not run
+        catch {exec signoff sim bench/crossings.toml $bench --corner $corner 2>@1} log
+        if {![regexp -line {^row } $log]} {
             puts stderr "crossings: $bench at $corner did not run: [lindex [split $log \n] end]"
-            lappend rows [list $corner $bench - "did not run" -]
+            lappend rows [list $corner $bench - "did not run" - -]
             incr failures
             continue
         }
+        set view [expr {[string match "*Configured netlists*" $log] ? "extracted" : "schematic"}]
         foreach {- row verdict value} [regexp -all -inline -line {^row (\S+), (met|missed|not measured)[^:]*: (.*)$} $log] {
             if {$verdict ne "met"} {
                 incr failures
             }
-            lappend rows [list $corner $bench $row $verdict [string trim $value]]
+            lappend rows [list $corner $bench $row $verdict $view [string trim $value]]
         }
     }
 }
@@ -34,16 +37,16 @@ foreach {corner point} $units {
     foreach deck {bench/unit/supervisor.sp bench/unit/control.sp} {
         puts stderr "crossings: $deck at $point"
         if {[catch {exec tclsh bench/unit/sweep.tcl $deck $point 2>@1} log]} {
-            lappend rows [list $corner [file rootname [file tail $deck]] - "did not run" [lindex [split $log \n] end]]
+            lappend rows [list $corner [file rootname [file tail $deck]] - "did not run" schematic [lindex [split $log \n] end]]
             incr failures
             continue
         }
-        lappend rows [list $corner [file rootname [file tail $deck]] - printed [string map {\n " "} [string trim $log]]]
+        lappend rows [list $corner [file rootname [file tail $deck]] - printed schematic [string map {\n " "} [string trim $log]]]
     }
 }
 
-puts "| Crossing | Bench | Row | Verdict | Figure |"
-puts "|---|---|---|---|---|"
+puts "| Crossing | Bench | Row | Verdict | View | Figure |"
+puts "|---|---|---|---|---|---|"
 foreach row $rows {
     puts "| [join $row { | }] |"
 }

@@ -88,6 +88,11 @@ test regulation-clamped {a point with the release clamp on clears the enabled fi
     expr {[measure::figure $figures enabled] == 0}
 } -result 1
 
+test regulation-negative {a point below 0 V is the lowest output, not merged with the point before it} -body {
+    set figures [measure::run [bench regulation] [case measure_regulation_negative]]
+    list [near [measure::figure $figures vout_min_v] -0.01 1e-6] [near [measure::figure $figures vout_max_v] 1.8 1e-6]
+} -result {1 1}
+
 test load-step {undershoot from the light-load level and the release peak} -body {
     set figures [measure::run [bench load_step] [case measure_load_step]]
     list [near [measure::figure $figures undershoot_mv] 60 0.05] [near [measure::figure $figures peak_v] 1.88 1e-4]
@@ -138,6 +143,18 @@ test loop {phase and gain margins of three known poles} -body {
 
 test loop-clamped {an operating point with the release clamp on clears the enabled figure} -body {
     set figures [measure::run [bench loop] [case measure_loop_clamped]]
+    expr {[measure::figure $figures enabled] == 0}
+} -result 1
+
+test line-step {window from the 10 us cases, deviation from the 1 us cases, lowest and highest in both orders} -body {
+    set figures [measure::run [bench line_step] [case measure_line_step]]
+    list [near [measure::figure $figures vout_min_v] 1.75 1e-4] [near [measure::figure $figures vout_max_v] 1.86 1e-4] \
+        [near [measure::figure $figures fast_min_v] 1.2 1e-4] [near [measure::figure $figures fast_max_v] 2.4 1e-4] \
+        [expr {[measure::figure $figures enabled] == 1}]
+} -result {1 1 1 1 1}
+
+test line-step-dropped {a hold-off during a fast step clears the enabled figure} -body {
+    set figures [measure::run [bench line_step] [case measure_line_step_dropped]]
     expr {[measure::figure $figures enabled] == 0}
 } -result 1
 

@@ -15,9 +15,6 @@ xdut vcc hold
 .subckt hold vcc
 Ren en_h vcc 1
 Rload en_h 0 1meg
-xpass pass
-.ends
-.subckt pass
 Vclamp clamp 0 5
 .ends
 .end

@@ -10,13 +10,7 @@ xcore vcc core
 .subckt core vcc
 Rh en_h vcc 1
 Rhl en_h 0 1meg
-xamp vcc amp
-xpass pass
-.ends
-.subckt pass
-Rclamp clamp 0 1k
-.ends
-.subckt amp vcc
 Btail tail 0 V = 0.15 + 0.01*v(vcc)
+Rclamp clamp 0 1k
 .ends
 .end

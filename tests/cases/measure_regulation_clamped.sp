@@ -10,13 +10,7 @@ xcore vcc core
 .subckt core vcc
 Rh en_h vcc 1
 Rhl en_h 0 1meg
-xamp vcc amp
-xpass vcc pass
-.ends
-.subckt amp vcc
 Btail tail 0 V = 0.2
-.ends
-.subckt pass vcc
 Bclamp clamp 0 V = v(vcc) < 4.6 ? v(vcc) : 0
 .ends
 .end

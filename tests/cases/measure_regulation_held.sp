@@ -9,13 +9,7 @@ xcore vcc core
 .ends
 .subckt core vcc
 Ben_h en_h 0 V = v(vcc) > 5.4 ? 0 : v(vcc)
-xamp vcc amp
-xpass pass
-.ends
-.subckt pass
-Rclamp clamp 0 1k
-.ends
-.subckt amp vcc
 Btail tail 0 V = 0.2
+Rclamp clamp 0 1k
 .ends
 .end

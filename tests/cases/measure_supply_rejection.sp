@@ -11,9 +11,6 @@ xcore vcc core
 .subckt core vcc
 Ren en_h vcc 1
 Rload en_h 0 1meg
-xpass pass
-.ends
-.subckt pass
 Rclamp clamp 0 1k
 .ends
 .end
