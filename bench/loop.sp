@@ -30,7 +30,7 @@ Cinject fbg inject 1
 Vinject inject 0 dc 0 ac 1
 
 * steer the operating point to the enabled state, which enabled checks
-.nodeset v(vout)=1.8 v(xdut.nbias)=0.9 v(xdut.nb)=0.9 v(xdut.clamp)=0 v(xdut.gate)={vdd-1.2}
+.nodeset v(vout)=1.8 v(xdut.nbias)=0.9 v(xdut.nb)=0.9 v(xdut.clamp)=0
 
 * Use stronger pivoting: with the default, the AC solution at ss and -55 C
 * with no load moved from point to point and gave a false notch.

@@ -25,7 +25,7 @@ xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 * the regulator held off, and a swept .dc stepped into it at one mismatch
 * sample. So each point is its own operating point, steered by these nodesets,
 * and the figure enabled shows whether every point reached the enabled state.
-.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0 v(xdut.xcore.gate)={vdd-1.2}
+.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0
 
 .control
 set outputs = ( )

@@ -22,7 +22,7 @@ Ctapb tap_b 0 0.5p
 xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 
 * steer the operating point to the enabled state, which enabled checks
-.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0 v(xdut.xcore.gate)={vdd-1.2}
+.nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0
 
 * Use stronger pivoting: with the default, the AC solution at ss and -55 C
 * with no load moved from point to point and gave a false notch.

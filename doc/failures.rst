@@ -154,10 +154,12 @@ A collapsed DC point hidden in the lowest output
 At the crossing of tt, -55 C and 4.5 V, mismatch sample 17 of the regulation
 bench read ``enabled = 0`` but a lowest output of 1.798 V. The point at 4.5 V
 and 2.5 mA had solved, after dynamic gmin stepping failed, to VOUT = -1.2 mV
-with the release clamp on. That state is no equilibrium of the circuit, since
-the fully-on pass device could source far more than the load and the clamp sink.
+with the release clamp on, GATE at 4.0 V and FB at -0.9 mV. That state is no
+equilibrium of the circuit: with FB at 0 V the pair's REF side takes the whole
+16 uA tail current from GATE, which nothing at 4.0 V can supply.
 The bench's list of outputs then read ``1.7993 -0.0012`` and ``compose`` took it
 as one difference, 1.7981 V. Each listed value is now in parentheses, with a
-test of a point below 0 V, and the operating points are also steered by a
-nodeset on GATE, near VCC - 1.2 V. The sample then solves enabled at every
-point.
+test of a point below 0 V, so such a point fails the output rows as well as
+``enabled``. A nodeset on GATE near VCC - 1.2 V solved that sample, but sent
+three samples at ff_hot to VOUT = 0.29 V, so it was taken out again, and the
+crossing sample is listed in ``signoff/pending``.

@@ -31,49 +31,33 @@ comparators.
 
 ## Results
 
-Every figure below comes from the schematic view: the xschem netlists of the
-leaves with junction areas, under the hand-written top level with its wire-load
-and strap estimates. No row runs on an extracted layout yet. The table was made
-by `signoff run signoff/niprail.toml` inside `.ci/run` on 2026-12-24 and printed
-by `tclsh scripts/results.tcl build/signoff/niprail/spec/table.md
-signoff/niprail.limits.toml signoff/niprail.toml`. Worst is the value nearest
-its limit over the four corners (tt, ss_cold, ss_hot, ff_hot), and over 30
-mismatch samples at each corner for the mismatch rows. The run ended in
-SIGNOFF OPEN, with the model row pending.
+@@RESULTS@@
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| `function_typical` | at most 90 | 1.0123 | mV | tt | met on the schematic |
-| `function` | at most 90 | 3.7017 | mV | ff_hot | met on the schematic |
-| `output_low` | at least 1.71 | 1.7996 | V | ss_hot | met on the schematic |
-| `output_high` | at most 1.89 | 1.8037 | V | ff_hot | met on the schematic |
-| `output_low_mismatch` | at least 1.71 | 1.7947 | V | ss_hot sample 19 | met on the schematic |
-| `output_high_mismatch` | at most 1.89 | 1.8079 | V | ff_hot sample 5 | met on the schematic |
-| `line_load_regulation` | at most 20 | 4.06 | mV | ff_hot | met on the schematic |
-| `phase_margin` | at least 45 | 69.182 | deg | ss_cold iload=100u | met on the schematic |
-| `gain_margin` | at least 10 | 17.557 | dB | ss_cold iload=100u | met on the schematic |
-| `startup` | at most 200 | 174.09 | us | ss_cold | met on the schematic |
-| `undershoot` | at most 150 | 62.242 | mV | ss_hot | met on the schematic |
-| `quiescent` | at most 100 | 44.902 | uA | tt | met on the schematic |
-| `quiescent_stretch` | at most 50 | 44.902 | uA | tt | met on the schematic (stretch) |
-| `supply_rejection` | at least 40 | 47.586 | dB | ss_hot | met on the schematic |
-| `supply_rejection_stretch` | at least 20 | 8.2217 | dB | ss_hot | missed on the schematic (stretch) |
-| `model_agreement` | at most 5 | none | mV |  | not measured |
-| `regulator_peak` | at most 1.95 | 1.883 | V | ss_hot | met on the schematic |
-| `startup_peak` | at most 1.95 | 1.8537 | V | ff_hot | met on the schematic |
-| `load_step_peak` | at most 1.95 | 1.8814 | V | ss_hot | met on the schematic |
-| `tap_selected` | at most 5 | 0.31511 | mV | ff_hot | met on the schematic |
-| `tap_deselected` | at most 5 | 0.00053201 | mV | ff_hot | met on the schematic |
-| `shutdown_current` | at most 1 | 0.03624 | uA | ff_hot | met on the schematic |
-| `shutdown_output` | at most 0.05 | 1.9244e-06 | V | ff_hot | met on the schematic |
-| `startup_no_bias` | at most 0.1 | 0.064417 | V | ss_hot | met on the schematic |
-| `reference_current` | at least 0.97, at most 1.03 | 1.0005 | uA | ff_hot | met on the schematic |
-| `regulation_enabled` | at least 1 | 1 |  | tt | met on the schematic |
-| `regulation_enabled_mismatch` | at least 1 | 1 |  | tt sample 1 | met on the schematic |
-| `tail_headroom` | at least 0.1 | 0.18734 | V | ss_cold | met on the schematic |
-| `phase_margin_no_load` | at least 30 | 39.555 | deg | ss_cold iload=0 | met on the schematic |
-| `loop_enabled` | at least 1 | 1 |  | tt | met on the schematic |
-| `supply_rejection_enabled` | at least 1 | 1 |  | tt | met on the schematic |
+## Layout
+
+![niprail layout](doc/niprail_layout.png)
+
+The picture shows the delivered cell `niprail` as built by `make layout` and
+rendered by `make picture` (`scripts/layout_png.py`, KLayout in batch). Each leaf
+is drawn by a short Magic Tcl script under `layout/` with the kit's device
+generators, and labels its ports on metal 3 along one edge. The assembly
+(`layout/niprail_open.tcl`) places two columns about a channel of metal-2
+tracks: the Miller array, the supervisor and the control logic on the west, the
+pass device, divider, amplifier, unit row and bias switches on the east. The
+VCC and VOUT straps are metal-4 resistors (`res_generic_m4`, 10 by 200 um, near
+0.94 ohm each) drawn over the channel, and the divider senses VOUT at the pin,
+so the output strap is inside the loop. `layout/niprail.tcl` adds the one
+metal-2 bridge from FB to FBG that closes the loop in the delivered cell.
+
+| Matched group | How it is drawn |
+|---|---|
+| input pair | 16 fingers of 8.75 / 2 um in the order ABBA ABBA, a dummy device at each end |
+| mirror load | fingers AA BB BB AA between two tied-off dummy fingers |
+| divider | 31 units in one row, the 18 lower and 9 upper units interleaved about the centre, two dummies at each end |
+| bias units | 36 units and 4 dummies in two mirrored rows, tail and bleed alternating about the IREF diode |
+| Miller capacitor | 23 units of 30 x 30 um in a 5 x 5 grid, two dummies with shorted plates, top plates on GATE |
+
+@@AREA@@
 
 ## Sizing
 
@@ -85,15 +69,19 @@ schematic-level sweep in its note.
 
 | Device | Size | Operating point |
 |---|---|---|
-| input pair | 70 / 2 um, 7 fingers | 8 uA a side, gm/ID 18 at tt and 27 C, gm 144 uS |
+| input pair | 70 / 2 um, 8 fingers a side, common centroid | 8 uA a side, gm/ID 18 at tt and 27 C, gm 144 uS |
 | mirror load | 38 / 4 um, 4 fingers | gm/ID 9, VSG 1.22 V at tt and 27 C |
 | bias unit | 13 / 4 um | 1 uA, gm/ID 22 and VDSAT 62 mV at ss and -55 C |
-| tail, bleed | 16 and 15 bias units | 16 uA and 15 uA |
+| tail, bleed, bias detector | 16, 15 and 4 bias units, in one interleaved row with the IREF diode | 16 uA and 15 uA; the detector can sink 4 uA |
 | pass device | 1000 / 0.5 um, 50 fingers | 5 mA at ss, 4.5 V and 125 C with VSG 1.12 V; gm 1.53 mS at 0.11 mA |
 | Miller capacitor | 23 cap_mim_m3_1 units of 30 x 30 um | 41.8 pF, from the sweep in `doc/notes/miller_sweep.md` |
 | divider | 27 res_high_po_1p41 units, L = 28.5 um | 180 kohm, 10 uA |
 
-The supervisor and control leaves are described in
+The bias units are separate devices in the leaf `niprail_units`, so that the
+row can interleave them with the IREF diode. The supervisor's bias detector is
+four units rather than one, so it outruns the deglitch capacitor's current on a
+1 V/us supply edge, and the deglitch capacitor is two 22.6 um MIM units. The
+supervisor and control leaves are described in
 `doc/notes/supervisor_control.md`, the review of the plan in
 `doc/design_review.rst` and each failure met while designing in
 `doc/failures.rst`.
