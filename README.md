@@ -12,7 +12,10 @@ capacitor from the amplifier output to VOUT splits the two loop poles. A bias
 mirror scales the 1 uA reference current into the amplifier tail and a 15 uA
 bleed. A supervisor holds the regulator off until VCC and the reference current
 are present, and the divider brings out two monitor taps for later brown-out
-comparators.
+comparators. The whole regulator is drawn in Magic from short Tcl scripts and
+signed off on its extraction. There is no clocked logic: enable and the tap
+selects are pins, and the control leaf is transistor-level static CMOS, so the
+project has no logic bench or logic flow.
 
 ```
  VCC ──────┬───────────────┬────────────────────────┐
@@ -31,7 +34,72 @@ comparators.
 
 ## Results
 
-@@RESULTS@@
+Every row below runs on the extracted layout: `niprail_open` as drawn, with
+the capacitance that Magic extracts and the VCC and VOUT straps as metal-4
+resistors, under the benches' sources and loads. The table was made by the
+`signoff run signoff/niprail.toml` inside `.ci/run` in a fresh clone on
+2026-12-25 and printed by `tclsh scripts/results.tcl
+build/signoff/niprail/spec/table.md signoff/niprail.limits.toml
+signoff/niprail.toml`. Worst is the value nearest its limit over the four
+corners (tt, ss_cold, ss_hot, ff_hot), and over 30 fixed-seed mismatch samples
+at each corner for the mismatch rows. The run ended in SIGNOFF OPEN, with only
+the model's row open.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| `function_typical` | at most 90 | 1.0449 | mV | tt | met, extracted |
+| `function` | at most 90 | 3.7505 | mV | ff_hot | met, extracted |
+| `output_low` | at least 1.71 | 1.7996 | V | ss_hot | met, extracted |
+| `output_high` | at most 1.89 | 1.8037 | V | ff_hot | met, extracted |
+| `output_low_mismatch` | at least 1.71 | 1.7961 | V | ss_hot sample 6 | met, extracted |
+| `output_high_mismatch` | at most 1.89 | 1.8064 | V | ff_hot sample 30 | met, extracted |
+| `line_load_regulation` | at most 20 | 4.06 | mV | ff_hot | met, extracted |
+| `phase_margin` | at least 45 | 69.59 | deg | ss_cold iload=100u | met, extracted |
+| `gain_margin` | at least 10 | 17.866 | dB | ss_cold iload=100u | met, extracted |
+| `startup` | at most 200 | 169.08 | us | ss_cold | met, extracted |
+| `undershoot` | at most 150 | 63.964 | mV | ss_hot | met, extracted |
+| `quiescent` | at most 100 | 44.917 | uA | tt | met, extracted |
+| `quiescent_stretch` | at most 50 | 44.917 | uA | tt | met, extracted (stretch) |
+| `supply_rejection` | at least 40 | 47.211 | dB | ss_hot | met, extracted |
+| `supply_rejection_stretch` | at least 20 | 7.8957 | dB | ss_hot | missed, extracted (stretch) |
+| `model_agreement` | at most 5 | none | mV |  | not measured |
+| `regulator_peak` | at most 1.95 | 1.8855 | V | ss_hot | met, extracted |
+| `startup_peak` | at most 1.95 | 1.8548 | V | ff_hot | met, extracted |
+| `load_step_peak` | at most 1.95 | 1.8838 | V | ss_hot | met, extracted |
+| `tap_selected` | at most 5 | 0.2936 | mV | ff_hot | met, extracted |
+| `tap_deselected` | at most 5 | 0.00049465 | mV | ff_hot | met, extracted |
+| `shutdown_current` | at most 1 | 0.038119 | uA | ff_hot | met, extracted |
+| `shutdown_output` | at most 0.05 | 1.8581e-06 | V | ff_hot | met, extracted |
+| `startup_no_bias` | at most 0.1 | 0.066066 | V | ss_hot | met, extracted |
+| `reference_current` | at least 0.97, at most 1.03 | 1.0005 | uA | ff_hot | met, extracted |
+| `regulation_enabled` | at least 1 | 1 |  | tt | met, extracted |
+| `regulation_enabled_mismatch` | at least 1 | 1 |  | tt sample 1 | met, extracted |
+| `tail_headroom` | at least 0.1 | 0.18717 | V | ss_cold | met, extracted |
+| `phase_margin_no_load` | at least 30 | 40.269 | deg | ss_cold iload=0 | met, extracted |
+| `loop_enabled` | at least 1 | 1 |  | tt | met, extracted |
+| `supply_rejection_enabled` | at least 1 | 1 |  | tt | met, extracted |
+| `line_step_enabled` | at least 1 | 1 |  | tt | met, extracted |
+| `line_step_low` | at least 1.71 | 1.7275 | V | ss_hot | met, extracted |
+| `line_step_high` | at most 1.89 | 1.8729 | V | ss_hot | met, extracted |
+| `line_step_fast_low` | at least 1.71 | 1.0282 | V | ss_hot | missed, extracted (stretch) |
+| `line_step_fast_high` | at most 1.89 | 2.5121 | V | ss_hot | missed, extracted (stretch) |
+
+Quiescent current on the schematic (the leaf netlists without layout, from
+`signoff sim signoff/niprail.toml quiescent --corner tt --schematic`) is
+44.90 uA at tt, against 44.92 uA on the extraction above.
+
+The delivered cell `niprail` ends in SIGNOFF PASS in
+`signoff run signoff/niprail_layout.toml` (same CI run): zero DRC errors in
+KLayout's and Magic's decks, an LVS match, and a worst settled output error of
+3.75 mV (ff_hot) against 90 mV on its extraction at tt, ss_cold and ff_hot.
+
+At no load the loop is stable but with less margin than the locked rows ask at
+0.1 mA. The CI run gives 40.3 to 42.0 deg of phase margin and 10.3 to 11.7 dB
+of gain margin at no load (iload = 0), the lowest at ss_cold. A sweep of the
+loop bench on the extraction (`signoff sim signoff/niprail.toml loop --corner C
+--at iload=5u,10u,20u`) reaches 44.8 to 46.9 deg at 5 uA and 48.4 to 50.8 deg at
+10 uA, so the phase margin is under 45 deg below about 5 uA of load at every
+corner. The own row `phase_margin_no_load` holds 30 deg at no load.
 
 ## Layout
 
@@ -57,7 +125,13 @@ metal-2 bridge from FB to FBG that closes the loop in the delivered cell.
 | bias units | 36 units and 4 dummies in two mirrored rows, tail and bleed alternating about the IREF diode |
 | Miller capacitor | 23 units of 30 x 30 um in a 5 x 5 grid, two dummies with shorted plates, top plates on GATE |
 
-@@AREA@@
+The cell measures 335.6 by 262.2 um, 0.088 mm2 (`niprail.area_um2` = 87994 in
+the CI run), against a goal of 0.04 mm2 and 0.0675 mm2 for the 0.35 um block.
+The goal is missed. The Miller capacitor alone is 163.9 by 159.2 um (0.026 mm2)
+at the MIM's 2 fF/um2, and the leaves together take 0.050 mm2 before any
+wiring, so the goal cannot be reached with a 41.8 pF MIM capacitor. The rest of
+the overhead is the wiring channel (about 65 um wide) and the empty corner
+below the Miller array.
 
 ## Sizing
 
@@ -91,25 +165,29 @@ supervisor and control leaves are described in
 You need a machine with the tools listed below. Two commands do everything:
 
 ```
-make regulator     # netlists the leaves, then runs the whole regulator at the typical corner
+make regulator     # builds the netlists and the layout, then runs the whole regulator at the typical corner
 .ci/run            # builds everything, runs the tests and signs off every configuration
 ```
 
 `make regulator` prints the regulator bench's figures (settled error from 1.8 V,
-peak VOUT, IREF pin current, tap voltages). `.ci/run` runs `make test`, which
-ends with a line `N passed, N failed`, then `signoff run` on each configuration
-in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` in a fresh clone
-took 79 s on 8 cores, of which the sign-off run took 31 s.
+peak VOUT, IREF pin current, tap voltages) on the extracted `niprail_open`.
+`.ci/run` builds the netlists, the gm/ID tables and the layout, runs
+`make test`, which ends with a line `N passed, N failed`, then `signoff run` on
+each configuration in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` in a fresh clone with an
+empty HOME took 274 s on 8 cores on 2026-12-25.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every leaf from its xschem schematic into `build/netlist/` |
+| `make layout` | runs the Magic scripts under `layout/` and writes the cells to `build/layout/` |
+| `make picture` | renders the delivered cell to `doc/niprail_layout.png` |
 | `make gmid` | writes the gm/ID tables, the pass-device sweep and the sizing report to `build/gmid/` |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make test` | runs the project's own tests |
-| `make signoff` | runs `signoff run signoff/niprail.toml` |
+| `make signoff` | runs `signoff run` on both configurations |
+| `make crossings` | runs the short benches at the crossing corners of `bench/crossings.toml`, outside CI (see `doc/notes/crossings.md`) |
 
 ## Tools
 
@@ -118,13 +196,17 @@ Other targets:
 | `signoff` | the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
 | ngspice 45 | every simulation |
 | xschem | the leaf schematics and their netlists |
-| sky130A under `PDK_ROOT` | device models and symbols |
+| Magic 8.3 | the layout scripts, and the sign-off's extraction and DRC |
+| netgen | the sign-off's LVS |
+| KLayout | the sign-off's DRC, and the layout picture |
+| sky130A under `PDK_ROOT` | device models, symbols, device generators and rule decks |
 | tclsh 8.6 with tcllib | scripts and tests |
 | GNU make | the targets above |
 
-`.ci/run` installs tcl, tcllib, make and rsync from Debian where they are
-missing, and stops with an error when ngspice, xschem, signoff or the kit is
-absent, since no package registry serves those.
+`.ci/run` installs tcl, tcllib, make, rsync and KLayout from Debian where they
+are missing. It stops with an error when ngspice, xschem, Magic, netgen,
+signoff or the kit is absent, since the project relies on the builds that this
+machine carries and no package registry serves them in those versions.
 
 ## Pins
 
@@ -132,7 +214,7 @@ absent, since no package registry serves those.
 |---|---|---|---|
 | VCC | supply | 4.5 to 5.5 V | pad supply, also the logic level of EN and SEL |
 | VSS | ground | 0 V | |
-| VOUT | output | 1.8 V | regulated rail, 0.1 to 5 mA, stable at no load |
+| VOUT | output | 1.8 V | regulated rail, 0.1 to 5 mA; at no load the margins are lower (see Results) |
 | VREF | input | 1.2 V | reference from the bandgap, a gate input |
 | IREF | input | 1 uA | reference current, sunk by the bias mirror |
 | EN | input | VCC logic | high enables; low opens every branch and discharges VOUT |
@@ -143,19 +225,30 @@ absent, since no package registry serves those.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and the netlisting script |
-| `spice/` | the hand-written level above the leaves (`niprail`, `niprail_open`) and the wire-load estimates |
-| `bench/` | the ngspice benches that signoff runs, and the bench sources |
+| `xschem/` | leaf schematics, the scripts that type out the regular ones, and the netlisting script |
+| `spice/` | the hand-written level above the leaves (`niprail`, `niprail_open`, the straps) |
+| `layout/` | the Magic Tcl scripts of the leaves, the assembly and the delivered cell, and the build check |
+| `bench/` | the ngspice benches that signoff runs, the bench sources and the crossing corners |
 | `bench/unit/` | short benches of single leaves |
 | `gmid/` | gm/ID characterisation and sizing |
-| `signoff/` | the configuration, the copied locked limits and the pending list |
-| `doc/` | design review, design failures and design notes |
-| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
+| `signoff/` | both configurations, the copied locked limits and the pending list |
+| `scripts/` | the results table, the crossing run and the layout picture |
+| `doc/` | design review, design failures, design notes and the layout picture |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Open items
 
 Everything not yet met or built is listed in `signoff/pending`, which CI
-prints. The Verilog-A model, the layout, the planted faults, the crossing run
-and the datasheet are not built yet. The supply-rejection stretch row at
-100 kHz is missed (8.2 dB at ss_hot in the run above), as the loop gain there
-is near 10 dB.
+prints. The Verilog-A model with its bench and sweeps, the planted fault that
+moves a model figure, and the datasheet with its porting note are not built
+yet. The crossing run is recorded in `doc/notes/crossings.md`; one mismatch
+sample at one crossing, outside CI, is listed there and in `signoff/pending`.
+
+Three stretch rows are missed in the run above, and stretch rows cannot be
+listed as pending. Supply rejection at 100 kHz is 7.9 dB at ss_hot against
+20 dB, because the loop gain there is near 10 dB. With 1 us supply edges VOUT
+swings from 1.03 to 2.51 V (ss_hot), because the gate follows VCC and the
+Miller capacitor must be recharged by the pair's current; with 10 us edges it
+stays within 1.728 to 1.873 V. Both need the Miller current taken from a node
+that does not follow VCC, or a slew boost, which is later work. The area goal
+is missed as described under Layout.

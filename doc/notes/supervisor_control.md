@@ -12,7 +12,7 @@ A comparator compares TAP with VREF. Its NMOS pair (XM1, XM2) runs in weak inver
 
 While OK is high, XMHSW adds XM1H, three more XM1 units, to the TAP side of the pair. The pair then trips at a lower TAP, so the falling threshold sits 0.18 to 0.33 V below the rising one. The hysteresis grows with temperature, as the weak-inversion slope of the pair does.
 
-XMDET is an exact copy of the IREF diode unit of niprail_bias, with its gate on NBIAS. It pulls NOBIAS down against a pull-up that copies the top stack element at minimum width (at most 0.25 uA). NOBIAS stays high until IREF exceeds 0.05 to 0.21 uA. While NOBIAS is high, XMMS cuts the comparator load and XMCLR holds ABOVE low. Cutting the load matters, because with the load on, clamping ABOVE lets the pair conduct backwards and draw 3.5 uA.
+The detector is four copies of the IREF diode unit, drawn in the unit row niprail_units with their gates on NBIAS and their drains on the port DETECT. Through XMDSW it pulls NOBIAS down against a pull-up that copies the top stack element at minimum width (at most 0.25 uA), so it draws no more than the pull-up's current, while it can sink 4 uA when a supply edge couples charge into NOBIAS. NOBIAS stays high until IREF exceeds 0.05 to 0.07 uA. While NOBIAS is high, XMMS cuts the comparator load and XMCLR holds ABOVE low. Cutting the load matters, because with the load on, clamping ABOVE lets the pair conduct backwards and draw 3.5 uA.
 
 OK is NOR(BELOW, NOBIAS), where BELOW is ABOVE inverted by long devices. XCV (32 fF) couples BELOW to VCC. On power-up BELOW therefore rises with VCC before its inverter can conduct, and OK is held low.
 
@@ -23,27 +23,28 @@ EN_REF low opens the stack foot (XMSEN), the tail (XMTSW) and the detector (XMDS
 | VCC | supply | 4.5 to 5.5 V, also the logic level |
 | VSS | ground | |
 | VREF | input | 1.2 V reference, gate only |
-| NBIAS | input | gate of the IREF diode in niprail_bias, gates only |
+| NBIAS | input | gate of the IREF diode in niprail_units, gates only |
+| DETECT | inout | drain of the four detector units in niprail_units |
 | EN_REF | input | high enables the supervisor's branches |
 | OK | output | high while VCC is above threshold and IREF flows |
 
-The leaf contains 28 MOS devices and two cap_mim_m3_1.
+The leaf contains 27 MOS devices and three cap_mim_m3_1: CNB1 and CNB2 (22.6 x 22.6 um each, 2 pF together) from NOBIAS to VCC, and XCV.
 
 ### Results
 
-The figures below come from the schematic: the xschem netlist of the leaf, with junction areas and no wire loads. They were made by `tclsh bench/unit/sweep.tcl bench/unit/supervisor.sp` at 5.0 V for each process and temperature, after `make netlist`. The thresholds moved by less than 1 mV with vdd in an earlier sweep at 4.5, 5.0 and 5.5 V, before CNB was added.
+The figures below come from the schematic: the xschem netlist of the leaf, with junction areas and no wire loads, and the four detector units drawn in the testbench. They were made on 2026-12-25 by `tclsh bench/unit/sweep.tcl bench/unit/supervisor.sp` at 5.0 V for each process and temperature, after `make netlist`. The thresholds moved by less than 1 mV with vdd in an earlier sweep at 4.5, 5.0 and 5.5 V, before CNB was added.
 
 | Process | Temp (C) | Rising (V) | Falling (V) | Hysteresis (V) | VCC current (uA) | Disabled (nA) | OK peak on the ramp (V) | IREF trip (uA) | Delay after a late IREF (us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -55 | 3.599 | 3.410 | 0.188 | 0.22 | 0.04 | 0.28 | 0.14 | 12.5 |
-| tt | 27 | 3.597 | 3.349 | 0.247 | 0.22 | 0.05 | 0.12 | 0.15 | 12.6 |
-| tt | 125 | 3.596 | 3.283 | 0.313 | 0.24 | 1.2 | 0.02 | 0.15 | 13.1 |
-| ss | -55 | 3.600 | 3.398 | 0.202 | 0.18 | 0.04 | 0.30 | 0.13 | 12.2 |
-| ss | 27 | 3.598 | 3.335 | 0.263 | 0.19 | 0.04 | 0.16 | 0.13 | 12.6 |
-| ss | 125 | 3.596 | 3.265 | 0.332 | 0.20 | 0.53 | 0.03 | 0.14 | 13.0 |
-| ff | -55 | 3.598 | 3.422 | 0.175 | 0.29 | 0.04 | 0.25 | 0.16 | 12.6 |
-| ff | 27 | 3.596 | 3.363 | 0.232 | 0.29 | 0.08 | 0.09 | 0.16 | 12.9 |
-| ff | 125 | 3.598 | 3.304 | 0.295 | 0.30 | 2.8 | 0.01 | 0.17 | 13.2 |
+| tt | -55 | 3.599 | 3.410 | 0.189 | 0.22 | 0.04 | 0.28 | 0.057 | 5.7 |
+| tt | 27 | 3.597 | 3.350 | 0.247 | 0.22 | 0.05 | 0.12 | 0.058 | 5.3 |
+| tt | 125 | 3.596 | 3.283 | 0.313 | 0.24 | 1.2 | 0.02 | 0.059 | 5.0 |
+| ss | -55 | 3.600 | 3.398 | 0.202 | 0.18 | 0.04 | 0.30 | 0.055 | 5.7 |
+| ss | 27 | 3.598 | 3.335 | 0.263 | 0.19 | 0.04 | 0.16 | 0.055 | 5.5 |
+| ss | 125 | 3.596 | 3.265 | 0.332 | 0.20 | 0.53 | 0.03 | 0.057 | 5.2 |
+| ff | -55 | 3.598 | 3.422 | 0.176 | 0.29 | 0.04 | 0.25 | 0.061 | 5.3 |
+| ff | 27 | 3.596 | 3.364 | 0.232 | 0.29 | 0.08 | 0.09 | 0.061 | 5.4 |
+| ff | 125 | 3.598 | 3.303 | 0.295 | 0.30 | 2.8 | 0.01 | 0.064 | 5.5 |
 
 The VCC current includes the tail and the detector branch, both drawn through NBIAS copies. At every point OK stayed low with IREF absent for any VCC up to 5.5 V, with EN_REF low, and until a late IREF arrived. The OK peak on the 100 us ramp is reached below 1 V of VCC, where no device conducts yet, and from about 1 V on OK is held near 0 V.
 
@@ -51,7 +52,7 @@ The leaf has no resistor, so the resistor corners do not apply. In the earlier s
 
 ### Changing the bias unit
 
-XMDET must stay an exact copy of the IREF diode in niprail_bias, which is W = 13 um, L = 4 um. The detector then sinks the full 1 uA whatever the unit size. If the unit changes, you change the W and L of MDET in the schematic to match, and the diodes XMB1, XMB2, XMB4 and XMB5 in the testbench. The tail XMT (W = 1 um, L = 8 um) follows the unit's W/L, so you keep it between 10 and 50 nA by changing its L. Runs with units of W = 10 um and W = 5 um at L = 2 um moved the thresholds by less than 10 mV and the supply current by less than 0.03 uA.
+The detector units are the same unit as the IREF diode, W = 13 um, L = 4 um, since they sit in one row of niprail_units. The detector then sinks four times IREF whatever the unit size. If the unit changes, you change it in the unit row, and the diodes XMB1, XMB2, XMB4 and XMB5 and the detectors XMD1 to XMD5 in the testbench. The tail XMT (W = 1 um, L = 8 um) follows the unit's W/L, so you keep it between 10 and 50 nA by changing its L. Runs with units of W = 10 um and W = 5 um at L = 2 um moved the thresholds by less than 10 mV and the supply current by less than 0.03 uA.
 
 ## niprail_control
 
@@ -122,6 +123,7 @@ Both testbenches use gear integration. With the default trapezoidal method a set
 | Problem | Cause | Fix |
 |---|---|---|
 | The regulator toggled on and off at the typical corner and never started | Connecting NBIAS to the discharged mirror gates pulled it low for a few us, so the detector released OK, which shunted the gates again | CNB, 2 pF from NOBIAS to VCC, deglitches the detector |
+| A 1 V/us supply step at ff and 125 C dropped the regulator for 10 to 14 us | CNB pushed 2 uA into NOBIAS, beyond the single detector unit's 1 uA | The detector is four units, which can sink 4 uA at no extra static current |
 | 3.5 uA from VCC with IREF absent or EN_REF low | ABOVE was clamped to VSS while the mirror load stayed on, so XM3, XM1 and XM2 (backwards) formed a path to the clamp | XMMS cuts the mirror load whenever NOBIAS is high |
 | EN_H crossed mid-supply 0.5 ns before EN_B on an edge driven by OK | EN_B came straight from the NAND, whose edge is slow when its input has a 100 ns edge | EN_B is buffered by two inverters and EN_H is driven by a weak inverter |
 | TAPA pulled to 4 mV for a few ns when a tap was deselected (ff, 125 C) | The fast fall of the switch gate kicked TAPA down, which turned the switch back on just as the pull-down engaged | Switch gate drivers with L = 4 um and a PMOS as wide as the NMOS, so the deselect dip is at most 0.43 V |
