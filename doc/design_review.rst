@@ -199,9 +199,11 @@ README.
      - ``make gmid`` in CI
    * - F3
      - The README called the regulator stable at no load, where the loop bench
-       shows 38 to 42 deg and, at ss_cold, about 10 dB of gain margin.
+       shows about 40 deg of phase margin, about 10 dB of gain margin at
+       ss_cold, and under 45 deg below a few microamps of load.
      - Documentation
-     - The README and the pin table give the no-load margins as measured.
+     - The README gives the no-load margins of the extracted CI run (40.3 to
+       42.0 deg, 10.3 to 11.7 dB) and the 45 deg crossing near 5 uA.
      - Own row ``phase_margin_no_load``, every corner
    * - F4
      - The no-bias start-up output reached 0.073 V at ss, 125 C and 5.5 V,

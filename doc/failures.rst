@@ -162,4 +162,5 @@ as one difference, 1.7981 V. Each listed value is now in parentheses, with a
 test of a point below 0 V, so such a point fails the output rows as well as
 ``enabled``. A nodeset on GATE near VCC - 1.2 V solved that sample, but sent
 three samples at ff_hot to VOUT = 0.29 V, so it was taken out again, and the
-crossing sample is listed in ``signoff/pending``.
+crossing samples (this one and sample 20 at ff, -55 C and 4.5 V) are listed in
+``signoff/pending``.
