@@ -69,5 +69,13 @@ signoff: netlist layout
 	signoff run signoff/niprail.toml
 	signoff run signoff/niprail_layout.toml
 
+# the behavioural model, compiled for ngspice's OSDI loader
+.PHONY: model
+model: build/model/niprail.osdi
+
+build/model/niprail.osdi: model/niprail.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 clean:
 	rm -rf build

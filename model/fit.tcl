@@ -1,0 +1,455 @@
+# Model fit and agreement
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root gmid spice.tcl]
+set spice::jobs 2
+
+# Read the corner that signoff sets
+foreach name {CORNER VDD TEMP DIR HEADER NETLIST} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        puts stderr "fit: SIGNOFF_$name is not set"
+        exit 2
+    }
+}
+set corner $::env(SIGNOFF_CORNER)
+set vdd $::env(SIGNOFF_VDD)
+set temperature $::env(SIGNOFF_TEMP)
+set dir $::env(SIGNOFF_DIR)
+set osdi [file join $root build model niprail.osdi]
+spice::folder $dir
+set ut [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+
+# Start a deck with the corner's models, the netlists and the bench sources
+proc prologue {title} {
+    join [list "* $title" ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $::root bench sources.spice]"] \n
+}
+
+# Run decks and return the figures that each printed as name = number
+proc run {decks} {
+    dict for {name text} $decks {
+        spice::deck $::dir $name $text
+    }
+    spice::run $::dir [dict keys $decks]
+    set figures {}
+    foreach name [dict keys $decks] {
+        set channel [open [file join $::dir $name.log]]
+        set log [read $channel]
+        close $channel
+        foreach {- key value} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $log] {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Read one figure, failing when a deck did not print it
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name was printed"
+    }
+    dict get $figures $name
+}
+
+# Read a wrdata table into columns
+proc columns {path} {
+    set channel [open [file join $::dir $path]]
+    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set result {}
+    foreach row $rows {
+        set index 0
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "$path: bad number '$value'"
+            }
+            dict lappend result $index $value
+            incr index
+        }
+    }
+    if {![dict size $result]} {
+        error "$path holds no data"
+    }
+    return $result
+}
+
+# EKV interpolation, weak to strong inversion
+proc ekv {x slope} {
+    set u [expr {$x / (2.0 * $slope * $::ut)}]
+    set soft [expr {$u > 40 ? $u : log(1.0 + exp($u))}]
+    expr {$soft * $soft}
+}
+
+# Fit I = is * F(v - vt) over points, in the log domain, by a grid over vt and n
+proc fit_ekv {voltages currents lows highs} {
+    lassign $lows vt_low n_low
+    lassign $highs vt_high n_high
+    set best {}
+    for {set vt $vt_low} {$vt <= $vt_high} {set vt [expr {$vt + 0.005}]} {
+        for {set n $n_low} {$n <= $n_high} {set n [expr {$n + 0.01}]} {
+            set sum 0.0
+            set count 0
+            foreach v $voltages i $currents {
+                set sum [expr {$sum + log($i) - log([ekv [expr {$v - $vt}] $n])}]
+                incr count
+            }
+            set logis [expr {$sum / $count}]
+            set error 0.0
+            foreach v $voltages i $currents {
+                set error [expr {$error + pow(log($i) - $logis - log([ekv [expr {$v - $vt}] $n]), 2)}]
+            }
+            if {$best eq "" || $error < [lindex $best 0]} {
+                set best [list $error [expr {exp($logis)}] $vt $n]
+            }
+        }
+    }
+    lrange $best 1 end
+}
+
+# Keep points whose current lies in a range; a current of the wrong sign is dropped
+proc within {voltages currents low high} {
+    set kept {{} {}}
+    foreach v $voltages i $currents {
+        if {$i >= $low && $i <= $high} {
+            lset kept 0 end+1 $v
+            lset kept 1 end+1 $i
+        }
+    }
+    return $kept
+}
+
+puts "fit: leaf simulations at $corner"
+set decks {}
+
+# Bias: IREF diode, tail and bleed units
+dict set decks bias "[prologue {bias units}]
+Vcc vcc 0 {vdd}
+Iref 0 iref 1u
+xbias iref nbias nb vcc vcc 0 0 niprail_bias
+xunits nbias nb tail vout detect 0 niprail_units
+Vtail tail 0 0.3
+Vvout vout 0 1.8
+Vdetect detect 0 1.0
+.control
+set num_threads=1
+dc Iref 0.1u 4u 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata bias.dat v(iref)
+op
+let ntail = -i(vtail)/1u
+let nbleed = -i(vvout)/1u
+print ntail nbleed
+.endc
+.end"
+
+# Amplifier: transfer at a held output, then output resistance at balance
+dict set decks amp "[prologue amplifier]
+Vcc vcc 0 {vdd}
+Vref ref 0 1.2
+Vfb fb ref 0
+Itail tail 0 16u
+Vout out 0 {vdd-1.2}
+xamp vcc 0 fb ref out tail niprail_amp
+.control
+set num_threads=1
+dc Vfb -0.2 0.2 0.001
+set wr_singlescale
+set wr_vecnames
+wrdata amp_transfer.dat i(vout)
+dc Vout [expr {$vdd - 2.2}] [expr {$vdd - 0.4}] 0.01
+wrdata amp_output.dat i(vout)
+.endc
+.end"
+
+# Pass device: current against VSG at two drain voltages, and gate capacitance
+dict set decks pass "[prologue {pass device}]
+Vcc vcc 0 {vdd}
+Vsg vcc gate dc 1.0 ac 1
+Vdrain vcc vout 2.7
+Vdrain_low vcc vout_low 1.2
+xpass vcc 0 gate vout 0 vcc 0 clamp niprail_pass
+xpass_low vcc 0 gate vout_low 0 vcc 0 clamp_low niprail_pass
+.control
+set num_threads=1
+dc Vsg 0.3 2.0 0.005
+set wr_singlescale
+set wr_vecnames
+wrdata pass.dat i(vdrain) i(vdrain_low)
+alter Vsg dc=1.1
+ac lin 1 1k 1k
+let cgate = imag(i(vsg))/(2*pi*1k)/2
+print cgate
+.endc
+.end"
+
+# Divider ratio and resistance; Miller capacitance
+dict set decks passives "[prologue passives]
+Vvout vout 0 dc 1.8 ac 1
+xdiv vout fb tapa tapb 0 en niprail_divider
+Ven en 0 {vdd}
+Vtop top 0 dc 0 ac 1
+xmiller top 0 niprail_miller
+.control
+set num_threads=1
+op
+let kfb = v(fb)/1.8
+let kta = v(tapa)/1.8
+let ktb = v(tapb)/1.8
+let rdiv = -1.8/i(vvout)
+print kfb kta ktb rdiv
+ac lin 1 1k 1k
+let cc = -imag(i(vtop))/(2*pi*1k)
+print cc
+.endc
+.end"
+
+# Supervisor: rising threshold and supply current with the bias present
+dict set decks supervisor "[prologue supervisor]
+Vcc vcc 0 PWL(0 0 100u 2.5 4.1m $vdd)
+Iref 0 iref 1u
+xbias iref nbias nb vcc vcc 0 0 niprail_bias
+xunits nbias nb tail vout detect 0 niprail_units
+Vtail tail 0 0.3
+Vvout vout 0 1.8
+xsup vcc 0 vref nbias vcc ok detect niprail_supervisor
+Vref vref 0 1.2
+.control
+set num_threads=1
+* A slow ramp, since a DC sweep can start on the supervisor's held side.
+tran 2u 4.1m
+* The 0.1 V offset and the delay keep the crossing off the start of the ramp.
+let okhalf = v(ok) - 0.5*v(vcc) - 0.1
+meas tran vcc_on find v(vcc) when okhalf=0 rise=1 td=150u
+meas tran isup avg i(vcc) from=4m to=4.1m
+let isup = -isup
+print vcc_on isup
+.endc
+.end"
+
+set figures [run $decks]
+# Fit the IREF diode from 0.2 to 4 uA
+set table [columns bias.dat]
+lassign [within [dict get $table 1] [dict get $table 0] 0.2e-6 4e-6] voltages currents
+lassign [fit_ekv $voltages $currents {0.3 1.0} {1.0 2.5}] is_ref vt_ref n_ref
+
+# Fit the pass device at VSD = 2.7 V over the regulator's range of 1 uA to 20 mA, and its
+# output slope at 5 mA. Below 1 uA the hot corners' leakage bends the curve, and
+# at the lowest VSG the release clamp sinks current the other way.
+set table [columns pass.dat]
+set vsg [dict get $table 0]
+set high [lmap i [dict get $table 1] {expr {-$i}}]
+set low [lmap i [dict get $table 2] {expr {-$i}}]
+lassign [within $vsg $high 1e-6 2e-2] voltages currents
+lassign [fit_ekv $voltages $currents {0.3 1.0} {1.6 3.0}] is_pass vt_pass n_pass
+set at -1
+foreach v $vsg i $high {
+    if {$i >= 5e-3} {
+        set at [lsearch -exact $vsg $v]
+        break
+    }
+}
+if {$at < 0} {
+    error "the pass device never reaches 5 mA at VSD = 2.7 V"
+}
+set ratio [expr {[lindex $high $at] / [lindex $low $at]}]
+set lambda_pass [expr {max(0.0, ($ratio - 1.0) / (2.7 - 1.2 * $ratio))}]
+set is_pass [expr {$is_pass / (1.0 + 2.7 * $lambda_pass)}]
+
+# Amplifier: transconductance and offset at the balance point, output resistance
+set table [columns amp_transfer.dat]
+set zero ""
+foreach vd [dict get $table 0] i [dict get $table 1] {
+    if {$zero eq "" && $i > 0} {
+        set zero [list $vd $i]
+    }
+    if {$zero eq ""} {
+        set previous [list $vd $i]
+    }
+}
+if {$zero eq "" || ![info exists previous]} {
+    error "the amplifier's output current never changes sign"
+}
+lassign $previous v1 i1
+lassign $zero v2 i2
+set gm1 [expr {($i2 - $i1) / ($v2 - $v1)}]
+set vos [expr {-($v1 - $i1 / $gm1)}]
+set itail [expr {16e-6}]
+set gmi [expr {2.0 * abs($gm1) / $itail}]
+set table [columns amp_output.dat]
+set vout [dict get $table 0]
+set iout [dict get $table 1]
+set middle [expr {[llength $vout] / 2}]
+set slope [expr {([lindex $iout [expr {$middle + 5}]] - [lindex $iout [expr {$middle - 5}]]) / ([lindex $vout [expr {$middle + 5}]] - [lindex $vout [expr {$middle - 5}]])}]
+set ro [expr {1.0 / abs($slope)}]
+set rest [expr {[lindex $vout $middle] + [lindex $iout $middle] / abs($slope)}]
+set vsg_load [expr {$vdd - $rest}]
+
+# Write the corner's parameters
+set parameters [dict create \
+    rdiv [figure $figures rdiv] kfb [figure $figures kfb] kta [figure $figures kta] ktb [figure $figures ktb] \
+    is_ref $is_ref vt_ref $vt_ref n_ref $n_ref ntail [figure $figures ntail] nbleed [figure $figures nbleed] \
+    gmi $gmi vos $vos ro $ro vsg_load $vsg_load \
+    is_pass $is_pass vt_pass $vt_pass n_pass $n_pass lambda_pass $lambda_pass \
+    cc [figure $figures cc] cgate [expr {abs([figure $figures cgate])}] vcc_on [figure $figures vcc_on] isup [figure $figures isup]]
+file mkdir [file join $root build model fit]
+set path [file join $root build model fit $corner.param]
+set channel [open $path w]
+dict for {key value} $parameters {
+    puts $channel "$key [format %.6g $value]"
+}
+close $channel
+puts "fit: parameters of $corner written to $path"
+dict for {key value} $parameters {
+    puts "fit: $key [format %.6g $value]"
+}
+
+# The model with this corner's parameters
+set card ".model niprail_fit niprail [join [lmap {key value} $parameters {format %s=%.6g $key $value}]]"
+
+# Return a device under test: the extracted transistors or the model
+proc dut {kind name vcc vout iref en tap_a tap_b {broken 0}} {
+    if {$kind eq "transistor"} {
+        set fb [expr {$broken ? "${name}_fb ${name}_fbg" : "${name}_fb ${name}_fb"}]
+        return "x$name $vcc 0 $vout vref $iref $en 0 0 $tap_a $tap_b $fb niprail_open"
+    }
+    set card [expr {$broken ? "niprail_open_loop" : "niprail_fit"}]
+    return "N$name $vcc 0 $vout vref $iref $en 0 0 $tap_a $tap_b $card"
+}
+
+# Return the lines that load the model, for its decks only
+proc loader {kind} {
+    if {$kind eq "transistor"} {
+        return ""
+    }
+    return "pre_osdi $::osdi"
+}
+
+set decks {}
+foreach kind {transistor model} {
+    set models [expr {$kind eq "model" ? "$card\n[string map {niprail_fit niprail_open_loop} $card] loopbreak=1" : ""}]
+    set steer [expr {$kind eq "transistor" ? ".nodeset v(vout)=1.8 v(xdc.nbias)=0.9 v(xdc.nb)=0.9 v(xdc.clamp)=0" : ""}]
+
+    # Output at 5 mA
+    dict set decks dc_$kind "[prologue "$kind output at 5 mA"]
+$models
+Vcc vcc 0 {vdd}
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Iset set 0 1u
+xiref vcc iref set bench_iref
+Ren vcc en 1k
+Iload vcc load 5m
+xload vout load 0 bench_load
+Cload vout 0 200p
+[dut $kind dc vcc vout iref en tap_a tap_b]
+$steer
+.control
+[loader $kind]
+set num_threads=1
+op
+let vout_$kind = v(vout)
+print vout_$kind
+.endc
+.end"
+
+    # Loop-break phase margin at 0.1 and 5 mA
+    foreach load {100u 5m} label {light full} {
+        if {$kind eq "transistor"} {
+            set break "Lbreak loop_fb loop_fbg 1e6\nCinject loop_fbg inject 1"
+            set probe "-v(loop_fb)/v(loop_fbg)"
+            set steer ".nodeset v(vout)=1.8 v(xloop.nbias)=0.9 v(xloop.nb)=0.9 v(xloop.clamp)=0"
+        } else {
+            set break "Lbreak tap_a tap_b 1e6\nCinject tap_b inject 1"
+            set probe "-v(tap_a)/v(tap_b)"
+            set steer ""
+        }
+        dict set decks loop_${label}_$kind "[prologue "$kind loop at $load"]
+$models
+Vcc vcc 0 {vdd}
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Iset set 0 1u
+xiref vcc iref set bench_iref
+Ren vcc en 1k
+Iload vcc load $load
+xload vout load 0 bench_load
+Cload vout 0 200p
+Ctapa tap_a 0 0.5p
+Ctapb tap_b 0 0.5p
+[dut $kind loop vcc vout iref en tap_a tap_b 1]
+$break
+Vinject inject 0 dc 0 ac 1
+$steer
+.option pivrel=0.1
+.control
+[loader $kind]
+set num_threads=1
+op
+ac dec 50 10 1g
+let loop_gain = $probe
+let loop_db = db(loop_gain)
+let loop_deg = 180/pi*cph(loop_gain)
+meas ac unity_deg find loop_deg when loop_db=0 fall=1
+let folded = unity_deg - 360*floor(unity_deg/360)
+let folded = folded - 360*(folded gt 0)
+let pm_${label}_$kind = folded + 180
+print pm_${label}_$kind
+.endc
+.end"
+    }
+
+    # Start-up at 0.1 mA with EN tied to the ramp, and the supply current at no load
+    dict set decks start_$kind "[prologue "$kind start-up and quiescent current"]
+$models
+Vcc vcc 0 PWL(0 0 100u {vdd})
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Ren vcc en 1k
+Iset set 0 PWL(0 0 1u 1u)
+xiref vcc iref set bench_iref
+Iload vcc load 0.1m
+xload vout load 0 bench_load
+Cload vout 0 200p
+[dut $kind st vcc vout iref en tap_a tap_b]
+Vmeter vcc vcc_idle 0
+Iset_idle set_idle 0 PWL(0 0 1u 1u)
+xiref_idle vcc iref_idle set_idle bench_iref
+Vmeter_ref iref_idle iref_pin 0
+Cload_idle vout_idle 0 200p
+[dut $kind idle vcc_idle vout_idle iref_pin en tap_ai tap_bi]
+.control
+[loader $kind]
+set num_threads=1
+tran 0.1u 400u
+meas tran final avg v(vout) from=380u to=400u
+let level = 0.95*final
+meas tran reach when v(vout)=\$&level cross=last
+meas tran supply avg i(vmeter) from=300u to=400u
+meas tran reference avg i(vmeter_ref) from=300u to=400u
+let startup_$kind = 1e6*reach
+let iq_$kind = 1e6*(supply + reference)
+print startup_$kind iq_$kind
+.endc
+.end"
+}
+
+puts "fit: model and transistor simulations at $corner"
+set spice::jobs 3
+set figures [run $decks]
+
+# Compare the model with the extracted transistors
+set results {}
+foreach name {vout pm_light pm_full startup iq} {
+    dict set results ${name}_model [figure $figures ${name}_model]
+    dict set results ${name}_transistor [figure $figures ${name}_transistor]
+}
+dict set results vout_error_mv [expr {1000.0 * abs([dict get $results vout_model] - [dict get $results vout_transistor])}]
+dict set results iq_error_pct [expr {100.0 * abs([dict get $results iq_model] / [dict get $results iq_transistor] - 1.0)}]
+dict set results pm_light_error_deg [expr {abs([dict get $results pm_light_model] - [dict get $results pm_light_transistor])}]
+dict set results pm_full_error_deg [expr {abs([dict get $results pm_full_model] - [dict get $results pm_full_transistor])}]
+dict set results startup_error_pct [expr {100.0 * abs([dict get $results startup_model] / [dict get $results startup_transistor] - 1.0)}]
+dict for {key value} $results {
+    puts "$key = [format %.6g $value]"
+}
