@@ -77,5 +77,27 @@ build/model/niprail.osdi: model/niprail.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# the model's fitted parameters, written by the model bench at every corner
+FIT_PARAMS := $(foreach corner,tt ss_cold ss_hot ff_hot,build/model/fit/$(corner).param)
+
+.PHONY: fit sweep-regulation sweep-load-step plots
+fit: netlist layout model
+	signoff sim signoff/niprail.toml model || { echo "fit: signoff sim signoff/niprail.toml model failed, so the model has no fitted parameters" >&2; exit 1; }
+	for path in $(FIT_PARAMS); do test -s $$path || { echo "fit: $$path was not written" >&2; exit 1; }; done
+
+$(FIT_PARAMS) &:
+	$(MAKE) --no-print-directory fit
+
+# model sweeps and datasheet plots, outside CI
+sweep-regulation: model $(FIT_PARAMS)
+	tclsh model/sweep.tcl regulation
+
+sweep-load-step: model $(FIT_PARAMS)
+	tclsh model/sweep.tcl load_step
+
+plots: sweep-regulation
+	command -v gnuplot || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
+	tclsh scripts/plots.tcl
+
 clean:
 	rm -rf build

@@ -211,3 +211,22 @@ README.
      - Margin
      - Recorded with its cause in the crossing note.
      - Own row ``startup_no_bias``, and the crossing run
+   * - M1
+     - OpenVAF compiles ``cross``, ``timer``, ``transition``, ``idtmod`` and
+       ``absdelay`` and gives wrong results, so a model that switches its
+       enable with events would simulate wrongly without an error.
+     - Model
+     - The model uses none of them. Enable, supervisor and taps act through
+       tanh steps of VCC, EN, IREF and the selects.
+     - ``make model`` in CI, and the model bench at every corner
+   * - M2
+     - A model compared with the transistors on the DC output alone can be
+       wrong in the loop, the bias current or the start-up and still pass.
+     - Model
+     - The model bench also prints the model's and the extracted transistors'
+       quiescent current, phase margins at 0.1 and 5 mA and start-up time, each
+       with an own row on the difference.
+     - Own rows ``model_iq_agreement``, ``model_pm_light_agreement``,
+       ``model_pm_full_agreement`` and ``model_startup_agreement``, every
+       corner; planted fault ``divider_schematic_tap``
+

@@ -164,3 +164,34 @@ test of a point below 0 V, so such a point fails the output rows as well as
 three samples at ff_hot to VOUT = 0.29 V, so it was taken out again, and the
 crossing samples (this one and sample 20 at ff, -55 C and 4.5 V) are listed in
 ``signoff/pending``.
+
+False operating points of the model
+-----------------------------------
+
+The first model let the amplifier's tail current run through its 10 Mohm
+output resistance with nothing to stop it, and one operating point put GATE
+near 160 V. With the channel-length term written as (1 + lambda vsd), a large
+reverse voltage turned the pass device's law around and gave VOUT = 55 V. GATE
+is now clamped softly to VCC and VSS, and the term uses the magnitude of vsd.
+The IREF pin also carries a leak of gmin, because an ideal source into a diode
+that is still off left the matrix singular.
+
+A pass-device fit pulled off by the release clamp
+-------------------------------------------------
+
+At ss_cold the first fit of the pass device's law ended on the edge of its
+search grid (threshold 0.3 V, slope factor 3.0), and the model's phase margin
+at 0.1 mA read 51 to 56 deg against the transistors' 75.6 deg. Below a VSG of
+0.6 V the pass leaf's release clamp sinks about 0.44 mA from VOUT, which the fit
+took as pass current because it used the magnitude of the current. The fit now
+keeps only current in the pass device's own direction, from 1 uA to 20 mA. The
+ss_cold fit is then 1.11 V and 1.77, and the phase margins agree within 2 deg.
+
+A supervisor threshold read at the start of the ramp
+----------------------------------------------------
+
+At ss_hot and ff_hot the fitted VCC threshold came out as 0.3 mV, and the
+model started 57 us before the transistors. The measure found the crossing of
+OK with VCC/2 at the very start of the ramp, where both are near zero. It now
+compares OK with VCC/2 + 0.1 V and looks from 150 us on, and the threshold reads
+3.605 to 3.610 V there.

@@ -3,6 +3,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gmid spice.tcl]
+source [file join $root model fitlib.tcl]
 set spice::jobs 2
 
 # Read the corner that signoff sets
@@ -42,81 +43,6 @@ proc run {decks} {
         }
     }
     return $figures
-}
-
-# Read one figure, failing when a deck did not print it
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no figure $name was printed"
-    }
-    dict get $figures $name
-}
-
-# Read a wrdata table into columns
-proc columns {path} {
-    set channel [open [file join $::dir $path]]
-    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
-    close $channel
-    set result {}
-    foreach row $rows {
-        set index 0
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                error "$path: bad number '$value'"
-            }
-            dict lappend result $index $value
-            incr index
-        }
-    }
-    if {![dict size $result]} {
-        error "$path holds no data"
-    }
-    return $result
-}
-
-# EKV interpolation, weak to strong inversion
-proc ekv {x slope} {
-    set u [expr {$x / (2.0 * $slope * $::ut)}]
-    set soft [expr {$u > 40 ? $u : log(1.0 + exp($u))}]
-    expr {$soft * $soft}
-}
-
-# Fit I = is * F(v - vt) over points, in the log domain, by a grid over vt and n
-proc fit_ekv {voltages currents lows highs} {
-    lassign $lows vt_low n_low
-    lassign $highs vt_high n_high
-    set best {}
-    for {set vt $vt_low} {$vt <= $vt_high} {set vt [expr {$vt + 0.005}]} {
-        for {set n $n_low} {$n <= $n_high} {set n [expr {$n + 0.01}]} {
-            set sum 0.0
-            set count 0
-            foreach v $voltages i $currents {
-                set sum [expr {$sum + log($i) - log([ekv [expr {$v - $vt}] $n])}]
-                incr count
-            }
-            set logis [expr {$sum / $count}]
-            set error 0.0
-            foreach v $voltages i $currents {
-                set error [expr {$error + pow(log($i) - $logis - log([ekv [expr {$v - $vt}] $n]), 2)}]
-            }
-            if {$best eq "" || $error < [lindex $best 0]} {
-                set best [list $error [expr {exp($logis)}] $vt $n]
-            }
-        }
-    }
-    lrange $best 1 end
-}
-
-# Keep points whose current lies in a range; a current of the wrong sign is dropped
-proc within {voltages currents low high} {
-    set kept {{} {}}
-    foreach v $voltages i $currents {
-        if {$i >= $low && $i <= $high} {
-            lset kept 0 end+1 $v
-            lset kept 1 end+1 $i
-        }
-    }
-    return $kept
 }
 
 puts "fit: leaf simulations at $corner"
@@ -230,14 +156,14 @@ print vcc_on isup
 
 set figures [run $decks]
 # Fit the IREF diode from 0.2 to 4 uA
-set table [columns bias.dat]
+set table [columns [file join $dir bias.dat]]
 lassign [within [dict get $table 1] [dict get $table 0] 0.2e-6 4e-6] voltages currents
 lassign [fit_ekv $voltages $currents {0.3 1.0} {1.0 2.5}] is_ref vt_ref n_ref
 
 # Fit the pass device at VSD = 2.7 V over the regulator's range of 1 uA to 20 mA, and its
 # output slope at 5 mA. Below 1 uA the hot corners' leakage bends the curve, and
 # at the lowest VSG the release clamp sinks current the other way.
-set table [columns pass.dat]
+set table [columns [file join $dir pass.dat]]
 set vsg [dict get $table 0]
 set high [lmap i [dict get $table 1] {expr {-$i}}]
 set low [lmap i [dict get $table 2] {expr {-$i}}]
@@ -258,7 +184,7 @@ set lambda_pass [expr {max(0.0, ($ratio - 1.0) / (2.7 - 1.2 * $ratio))}]
 set is_pass [expr {$is_pass / (1.0 + 2.7 * $lambda_pass)}]
 
 # Amplifier: transconductance and offset at the balance point, output resistance
-set table [columns amp_transfer.dat]
+set table [columns [file join $dir amp_transfer.dat]]
 set zero ""
 foreach vd [dict get $table 0] i [dict get $table 1] {
     if {$zero eq "" && $i > 0} {
@@ -277,7 +203,7 @@ set gm1 [expr {($i2 - $i1) / ($v2 - $v1)}]
 set vos [expr {-($v1 - $i1 / $gm1)}]
 set itail [expr {16e-6}]
 set gmi [expr {2.0 * abs($gm1) / $itail}]
-set table [columns amp_output.dat]
+set table [columns [file join $dir amp_output.dat]]
 set vout [dict get $table 0]
 set iout [dict get $table 1]
 set middle [expr {[llength $vout] / 2}]
