@@ -42,8 +42,8 @@ resistors, under the benches' sources and loads. The table was made by the
 build/signoff/niprail/spec/table.md signoff/niprail.limits.toml
 signoff/niprail.toml`. Worst is the value nearest its limit over the four
 corners (tt, ss_cold, ss_hot, ff_hot), and over 30 fixed-seed mismatch samples
-at each corner for the mismatch rows. The run ended in SIGNOFF OPEN, with only
-the model's row open.
+at each corner for the mismatch rows. The run ended in SIGNOFF PASS. The model
+rows compare the Verilog-A model with the extracted transistors (see Model).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ the model's row open.
 | `quiescent_stretch` | at most 50 | 44.917 | uA | tt | met, extracted (stretch) |
 | `supply_rejection` | at least 40 | 47.211 | dB | ss_hot | met, extracted |
 | `supply_rejection_stretch` | at least 20 | 7.8957 | dB | ss_hot | missed, extracted (stretch) |
-| `model_agreement` | at most 5 | none | mV |  | not measured |
+| `model_agreement` | at most 5 | 1.512 | mV | ff_hot | met, model against extracted |
 | `regulator_peak` | at most 1.95 | 1.8855 | V | ss_hot | met, extracted |
 | `startup_peak` | at most 1.95 | 1.8548 | V | ff_hot | met, extracted |
 | `load_step_peak` | at most 1.95 | 1.8838 | V | ss_hot | met, extracted |
@@ -83,6 +83,10 @@ the model's row open.
 | `line_step_high` | at most 1.89 | 1.8729 | V | ss_hot | met, extracted |
 | `line_step_fast_low` | at least 1.71 | 1.0282 | V | ss_hot | missed, extracted (stretch) |
 | `line_step_fast_high` | at most 1.89 | 2.5121 | V | ss_hot | missed, extracted (stretch) |
+| `model_iq_agreement` | at most 20 | 14.503 | % | ff_hot | met, model against extracted |
+| `model_pm_light_agreement` | at most 5 | 1.2429 | deg | ss_cold | met, model against extracted |
+| `model_pm_full_agreement` | at most 5 | 2.0116 | deg | ss_cold | met, model against extracted |
+| `model_startup_agreement` | at most 20 | 9.5117 | % | ss_cold | met, model against extracted |
 
 Quiescent current on the schematic (the leaf netlists without layout, from
 `signoff sim signoff/niprail.toml quiescent --corner tt --schematic`) is
@@ -133,6 +137,40 @@ wiring, so the goal cannot be reached with a 41.8 pF MIM capacitor. The rest of
 the overhead is the wiring channel (about 65 um wide) and the empty corner
 below the Miller array.
 
+## Model
+
+`model/niprail.va` is a Verilog-A model with the pins of `niprail`, compiled by
+OpenVAF (`make model`) and loaded through the configuration's `[spice] osdi`.
+The divider ratio and VREF set the target; the amplifier is a tanh-limited
+transconductor whose slew limit is the tail current, with its output
+resistance and offset; the pass device follows an EKV law from weak to strong
+inversion; the Miller, gate and load capacitances set the poles; the bias,
+bleed, divider and supervisor currents make up the quiescent current; and EN,
+the supervisor's VCC threshold and IREF act through smooth steps. It has no
+event functions, which OpenVAF compiles but simulates wrongly.
+
+The command bench `model` (`model/fit.tcl`) fits the parameters at each corner
+from simulations of the leaves (the bias units and IREF diode, the amplifier's
+transfer and output resistance, the pass device's current at VSD = 2.7 and
+1.2 V and its gate capacitance, the divider, the Miller capacitor and the
+supervisor's threshold and current), writes them to
+`build/model/fit/CORNER.param`, and then simulates the model and the extracted
+`niprail_open` side by side. In the run above the model's output at 5 mA lies
+within 1.51 mV of the extracted transistors' at every corner, against the
+locked 5 mV. Its quiescent current is within 14.5 %, its phase margins within
+2.0 deg and its start-up time within 9.5 %, against own rows of 20 %, 5 deg
+and 20 % whose reasons are in `signoff/niprail.toml`. signoff reports these
+rows as "on the schematic" because the bench also names the schematic leaves
+it fits from; the transistor side of every comparison is the extracted
+`niprail_open`.
+
+The model's sweeps run outside CI: `make sweep-regulation` (temperature -55 to
+125 C by supply 4.5 to 5.5 V at 0.1 and 5 mA) and `make sweep-load-step` (steps
+up to 5 mA with 1, 3 and 10 us edges), each at every corner's fit. Their tables
+are `doc/sweeps/regulation.md` and `doc/sweeps/load_step.md`, with the command
+and date that made them. The datasheet is `doc/datasheet.md`, with its curves
+from `make plots` and its porting note.
+
 ## Sizing
 
 The sizes come from gm/ID tables of the kit's g5v0d10v5 devices at tt, ss and
@@ -174,7 +212,7 @@ peak VOUT, IREF pin current, tap voltages) on the extracted `niprail_open`.
 `.ci/run` builds the netlists, the gm/ID tables and the layout, runs
 `make test`, which ends with a line `N passed, N failed`, then `signoff run` on
 each configuration in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` in a fresh clone with an
-empty HOME took 274 s on 8 cores on 2026-12-25.
+empty HOME took 349 s on 8 cores on 2026-12-25, with "71 passed, 0 failed" from the tests.
 
 Other targets:
 
@@ -188,6 +226,10 @@ Other targets:
 | `make test` | runs the project's own tests |
 | `make signoff` | runs `signoff run` on both configurations |
 | `make crossings` | runs the short benches at the crossing corners of `bench/crossings.toml`, outside CI (see `doc/notes/crossings.md`) |
+| `make model` | compiles the Verilog-A model to `build/model/niprail.osdi` |
+| `make fit` | runs the model bench at every corner, which writes the fitted parameters |
+| `make sweep-regulation`, `make sweep-load-step` | the model's sweeps, outside CI, into `doc/sweeps/` |
+| `make plots` | installs gnuplot from Debian if missing and draws the datasheet's curves into `doc/plots/` |
 
 ## Tools
 
@@ -199,13 +241,15 @@ Other targets:
 | Magic 8.3 | the layout scripts, and the sign-off's extraction and DRC |
 | netgen | the sign-off's LVS |
 | KLayout | the sign-off's DRC, and the layout picture |
+| OpenVAF | compiles the Verilog-A model |
+| gnuplot | the datasheet's curves (`make plots` installs it) |
 | sky130A under `PDK_ROOT` | device models, symbols, device generators and rule decks |
 | tclsh 8.6 with tcllib | scripts and tests |
 | GNU make | the targets above |
 
 `.ci/run` installs tcl, tcllib, make, rsync and KLayout from Debian where they
 are missing. It stops with an error when ngspice, xschem, Magic, netgen,
-signoff or the kit is absent, since the project relies on the builds that this
+OpenVAF, signoff or the kit is absent, since the project relies on the builds that this
 machine carries and no package registry serves them in those versions.
 
 ## Pins
@@ -232,17 +276,17 @@ machine carries and no package registry serves them in those versions.
 | `bench/unit/` | short benches of single leaves |
 | `gmid/` | gm/ID characterisation and sizing |
 | `signoff/` | both configurations, the copied locked limits and the pending list |
-| `scripts/` | the results table, the crossing run and the layout picture |
-| `doc/` | design review, design failures, design notes and the layout picture |
+| `scripts/` | the results table, the crossing run, the layout picture and the datasheet's plots |
+| `doc/` | the datasheet, design review, design failures, design notes, the model's sweep tables and the plots |
+| `model/` | the Verilog-A model, its fit bench and its sweeps |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Open items
 
 Everything not yet met or built is listed in `signoff/pending`, which CI
-prints. The Verilog-A model with its bench and sweeps, the planted fault that
-moves a model figure, and the datasheet with its porting note are not built
-yet. The crossing run is recorded in `doc/notes/crossings.md`; one mismatch
-sample at one crossing, outside CI, is listed there and in `signoff/pending`.
+prints. The one row there is outside CI: at two crossings of the crossing run,
+one mismatch sample of the regulation bench solves one DC point off
+equilibrium (see `doc/notes/crossings.md`).
 
 Three stretch rows are missed in the run above, and stretch rows cannot be
 listed as pending. Supply rejection at 100 kHz is 7.9 dB at ss_hot against
