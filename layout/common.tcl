@@ -179,3 +179,34 @@ proc signal_pin {net slot bottom} {
     set column($net) $slot
     lappend column_y($net) $y
 }
+
+# Draw one net's metal-3 track at height y: each terminal's riser, any metal-4
+# straps, and the net's margin column
+proc net_track {net y terminals {straps {}}} {
+    global column column_y
+    set xs {}
+    foreach terminal $terminals {
+        lassign $terminal kind x start
+        if {$kind eq "sd"} {
+            via12 $x $start
+            wire m2 0.14 $x $start $x $y
+        } else {
+            wire m1 0.14 $x $start $x $y
+            via12 $x $y
+        }
+        via23 $x $y
+        lappend xs $x
+    }
+    foreach x $straps {
+        via34 $x $y
+        lappend xs $x
+    }
+    if {[info exists column($net)]} {
+        set x [slot_x $column($net)]
+        via23 $x $y
+        lappend xs $x
+        lappend column_y($net) $y
+    }
+    set xs [lsort -real $xs]
+    rect m3 [um [expr {[lindex $xs 0] - 0.2}]] [um [expr {$y - 0.17}]] [um [expr {[lindex $xs end] + 0.2}]] [um [expr {$y + 0.17}]]
+}

@@ -66,29 +66,8 @@ proc transistor {tier name type w l x nets} {
 
 # Draw one net's track, its stubs and its margin column
 proc draw_net {tier net track} {
-    global first_track track_step terminals column column_y
-    set y [expr {$first_track($tier) + $track_step($tier) * $track}]
-    set xs {}
-    foreach terminal $terminals($tier,$net) {
-        lassign $terminal kind x start
-        if {$kind eq "sd"} {
-            via12 $x $start
-            wire m2 0.14 $x $start $x $y
-        } else {
-            wire m1 0.14 $x $start $x $y
-            via12 $x $y
-        }
-        via23 $x $y
-        lappend xs $x
-    }
-    if {[info exists column($net)]} {
-        set x [slot_x $column($net)]
-        via23 $x $y
-        lappend xs $x
-        lappend column_y($net) $y
-    }
-    set xs [lsort -real $xs]
-    rect m3 [um [expr {[lindex $xs 0] - 0.2}]] [um [expr {$y - 0.17}]] [um [expr {[lindex $xs end] + 0.2}]] [um [expr {$y + 0.17}]]
+    global first_track track_step terminals
+    net_track $net [expr {$first_track($tier) + $track_step($tier) * $track}] $terminals($tier,$net)
 }
 
 # Paint a supply rail over a tap row

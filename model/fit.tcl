@@ -252,6 +252,19 @@ proc loader {kind} {
     return "pre_osdi $::osdi"
 }
 
+# Return the DC supply, references, enable and core load of one regulator
+proc sources {load} {
+    return "Vcc vcc 0 {vdd}
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Iset set 0 1u
+xiref vcc iref set bench_iref
+Ren vcc en 1k
+Iload vcc load $load
+xload vout load 0 bench_load
+Cload vout 0 200p"
+}
+
 set decks {}
 foreach kind {transistor model} {
     set models [expr {$kind eq "model" ? "$card\n[string map {niprail_fit niprail_open_loop} $card] loopbreak=1" : ""}]
@@ -260,15 +273,7 @@ foreach kind {transistor model} {
     # Output at 5 mA
     dict set decks dc_$kind "[prologue "$kind output at 5 mA"]
 $models
-Vcc vcc 0 {vdd}
-Vref vref_src 0 1.2
-Rref vref_src vref 10k
-Iset set 0 1u
-xiref vcc iref set bench_iref
-Ren vcc en 1k
-Iload vcc load 5m
-xload vout load 0 bench_load
-Cload vout 0 200p
+[sources 5m]
 [dut $kind dc vcc vout iref en tap_a tap_b]
 $steer
 .control
@@ -293,15 +298,7 @@ print vout_$kind
         }
         dict set decks loop_${label}_$kind "[prologue "$kind loop at $load"]
 $models
-Vcc vcc 0 {vdd}
-Vref vref_src 0 1.2
-Rref vref_src vref 10k
-Iset set 0 1u
-xiref vcc iref set bench_iref
-Ren vcc en 1k
-Iload vcc load $load
-xload vout load 0 bench_load
-Cload vout 0 200p
+[sources $load]
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
 [dut $kind loop vcc vout iref en tap_a tap_b 1]
