@@ -195,3 +195,14 @@ model started 57 us before the transistors. The measure found the crossing of
 OK with VCC/2 at the very start of the ramp, where both are near zero. It now
 compares OK with VCC/2 + 0.1 V and looks from 150 us on, and the threshold reads
 3.605 to 3.610 V there.
+
+The model's loop gain turned to noise
+-------------------------------------
+
+Broken with the loop bench's 1 MH inductor and 1 F injection capacitor, the
+model's loop gain became noise above about 20 kHz, which gave -16 deg of phase
+margin at 0.1 mA in the model's check deck. The sparse solver was losing
+accuracy behind the very large elements. The check and plot decks now break
+the loop with 1 kH and 1 uF, and the plot decks and the fit bench, which keeps
+the large elements of the transistor loop bench, set ``.option pivrel=0.1`` as
+that bench does.

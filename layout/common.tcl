@@ -210,3 +210,22 @@ proc net_track {net y terminals {straps {}}} {
     set xs [lsort -real $xs]
     rect m3 [um [expr {[lindex $xs 0] - 0.2}]] [um [expr {$y - 0.17}]] [um [expr {[lindex $xs end] + 0.2}]] [um [expr {$y + 0.17}]]
 }
+
+# Place one transistor by its diffusion corner
+proc row_device {name type w l x bottom topc} {
+    if {$type eq "n"} {
+        set corner_x $x
+        set corner_y [expr {$bottom - ($topc ? 0.13 : 0.44)}]
+    } else {
+        set corner_x [expr {$x - 0.18}]
+        set corner_y [expr {$bottom - ($topc ? 0.31 : 0.50)}]
+    }
+    set p [sky130::sky130_fd_pr__${type}fet_g5v0d10v5_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p guard 0
+    dict set p topc $topc
+    dict set p botc [expr {1 - $topc}]
+    box [um $corner_x]um [um $corner_y]um [um $corner_x]um [um $corner_y]um
+    magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name {*}$p
+}

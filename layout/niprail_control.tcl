@@ -30,24 +30,8 @@ proc transistor {tier name type w l x nets} {
     set topc [expr {$toward > 0 ? 1 : 0}]
     set bottom [expr {$toward > 0 ? $edge - $w : $edge}]
 
-    # Find the generator's cell corner from the diffusion corner
-    if {$type eq "n"} {
-        set corner_x $x
-        set corner_y [expr {$bottom - ($topc ? 0.13 : 0.44)}]
-        set gate_gap 0.275
-    } else {
-        set corner_x [expr {$x - 0.18}]
-        set corner_y [expr {$bottom - ($topc ? 0.31 : 0.50)}]
-        set gate_gap 0.32
-    }
-    set p [sky130::sky130_fd_pr__${type}fet_g5v0d10v5_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p guard 0
-    dict set p topc $topc
-    dict set p botc [expr {1 - $topc}]
-    box [um $corner_x]um [um $corner_y]um [um $corner_x]um [um $corner_y]um
-    magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name {*}$p
+    set gate_gap [expr {$type eq "n" ? 0.275 : 0.32}]
+    row_device $name $type $w $l $x $bottom $topc
 
     # Tie rail terminals, keep the others for the channel
     lassign $nets left gate right

@@ -16,25 +16,6 @@ set stack_x 7.88
 set mim_y 11.31
 set east 57.98
 
-# Place one transistor by its diffusion corner
-proc device {name type w l x bottom topc} {
-    if {$type eq "n"} {
-        set corner_x $x
-        set corner_y [expr {$bottom - ($topc ? 0.13 : 0.44)}]
-    } else {
-        set corner_x [expr {$x - 0.18}]
-        set corner_y [expr {$bottom - ($topc ? 0.31 : 0.50)}]
-    }
-    set p [sky130::sky130_fd_pr__${type}fet_g5v0d10v5_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p guard 0
-    dict set p topc $topc
-    dict set p botc [expr {1 - $topc}]
-    box [um $corner_x]um [um $corner_y]um [um $corner_x]um [um $corner_y]um
-    magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name {*}$p
-}
-
 # Place a channel-row transistor and record its channel terminals
 proc transistor {name type w l x nets} {
     global n_edge p_edge vcc_rail vss_rail terminals
@@ -51,7 +32,7 @@ proc transistor {name type w l x nets} {
         set bottom $edge
         set gate_gap 0.32
     }
-    device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
+    row_device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
 
     # Tie rail terminals, keep the others for the channel
     lassign $nets left gate right
@@ -116,14 +97,14 @@ puts "supervisor: placing the stack"
 # Each pair shares one gate bus, and the middle node is a short bridge.
 set pair_x [expr {$stack_x + 20.88}]
 set right_strip [expr {$pair_x + 20.435}]
-device MPUB p 0.42 20 $stack_x 14.15 1
-device MPUA p 0.42 20 $pair_x 14.15 1
-device MS1B p 0.5 20 $stack_x 15.81 0
-device MS1A p 0.5 20 $pair_x 15.81 0
-device MS2A p 0.5 20 $stack_x 20.0 1
-device MS2B p 0.5 20 $pair_x 20.0 1
-device MS3B p 0.5 20 $stack_x 24.35 1
-device MS3A p 0.5 20 $pair_x 24.35 1
+row_device MPUB p 0.42 20 $stack_x 14.15 1
+row_device MPUA p 0.42 20 $pair_x 14.15 1
+row_device MS1B p 0.5 20 $stack_x 15.81 0
+row_device MS1A p 0.5 20 $pair_x 15.81 0
+row_device MS2A p 0.5 20 $stack_x 20.0 1
+row_device MS2B p 0.5 20 $pair_x 20.0 1
+row_device MS3B p 0.5 20 $stack_x 24.35 1
+row_device MS3A p 0.5 20 $pair_x 24.35 1
 
 # Bridge the middle nodes
 foreach bottom {14.15 15.81 20.0 24.35} w {0.42 0.5 0.5 0.5} {

@@ -25,6 +25,18 @@ proc fail {message} {
     exit 1
 }
 
+# Write a raw table under build/sweeps, a header line and a row a point
+proc write_raw {name header rows} {
+    set path [file join $::root build sweeps $name]
+    set channel [open $path w]
+    puts $channel "# $header"
+    foreach row $rows {
+        puts $channel [join $row]
+    }
+    close $channel
+    say "raw points written to $path"
+}
+
 # Read a corner's fitted parameters
 proc read_fit {corner} {
     set path [file join $::root build model fit $corner.param]
@@ -192,14 +204,7 @@ proc sweep_regulation {} {
     }
 
     # Keep the raw points
-    set path [file join $::root build sweeps regulation.txt]
-    set channel [open $path w]
-    puts $channel "# corner temperature_c vcc_v load_ma vout_v"
-    foreach point $points {
-        puts $channel [join $point]
-    }
-    close $channel
-    say "regulation: raw points written to $path"
+    write_raw regulation.txt "corner temperature_c vcc_v load_ma vout_v" $points
 
     write_regulation_table $points $temperatures
     if {$failures || [llength $broken]} {
@@ -370,14 +375,7 @@ proc sweep_load_step {} {
         lappend results [list $corner $step $edge [format %.6f $light] [format %.6f $lowest] [format %.3f $undershoot] [format %.6f $peak]]
     }
 
-    set path [file join $::root build sweeps load_step.txt]
-    set channel [open $path w]
-    puts $channel "# corner step_ma edge_us light_v lowest_v undershoot_mv peak_v"
-    foreach result $results {
-        puts $channel [join $result]
-    }
-    close $channel
-    say "load step: figures written to $path"
+    write_raw load_step.txt "corner step_ma edge_us light_v lowest_v undershoot_mv peak_v" $results
 
     write_load_step_table $results
     if {$failures || [llength $broken]} {
