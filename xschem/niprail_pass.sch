@@ -18,7 +18,7 @@ T {MSOFF, sense reset: keeps the inverter input} 680 -570 0 0 0.25 0.25 {}
 T {defined while the regulator is held off.} 680 -545 0 0 0.25 0.25 {}
 T {MIP and MIN, sense inverter:} 1140 -680 0 0 0.25 0.25 {}
 T {long devices keep its crossing} 1140 -655 0 0 0.25 0.25 {}
-T {current small.} 1140 -630 0 0 0.25 0.25 {}
+T {current near 0.3 uA with SENSE mid-rail.} 1140 -630 0 0 0.25 0.25 {}
 T {MDIS, output discharge: empties 200 pF} 1420 -680 0 0 0.25 0.25 {}
 T {from 1.8 V in well under 1 us.} 1420 -655 0 0 0.25 0.25 {}
 T {MCL, clamp: 0.26 to 0.51 mA at VOUT = 1.9 V} 1420 -620 0 0 0.25 0.25 {}
@@ -167,7 +167,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -440 0 0 {name=MIP
 W=1
-L=1
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,7 +181,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -300 0 0 {name=MIN
 W=1
-L=1
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
