@@ -55,6 +55,42 @@ proc small {kind name x y w l source drain gate ring} {
     drop $gate $x [gate_via $x $y $w $side]
 }
 
+# Place and wire a one-finger device turned on its side, centred on (x, y)
+# Its gate then runs along y, so a long device takes no more of the row than a
+# short one. The outer stripe and the ring's metal side (top on p, bottom on n)
+# go to the source track, the inner stripe to the drain track.
+proc upright {kind name x y w l source drain gate} {
+    set p [sky130::sky130_fd_pr__${kind}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf 1
+    if {[string match p* $kind]} {
+        set side 1
+        set gate_x [expr {$x - 0.82}]
+        dict set p viagl 100
+    } else {
+        set side -1
+        set gate_x [expr {$x + 0.775}]
+        dict set p viagr 100
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$p
+    rotate 90
+    lassign [lmap value [box values] {expr {$value * 0.005}}] x1 y1 x2 y2
+    move to [um [expr {$x - ($x2 - $x1) / 2.0}]]um [um [expr {$y - ($y2 - $y1) / 2.0}]]um
+
+    set outer [expr {$y + $side * ($l / 2.0 + 0.145)}]
+    set inner [expr {$y - $side * ($l / 2.0 + 0.145)}]
+    set ring [expr {$y + $side * ($l / 2.0 + 0.815)}]
+    rect m1 [um [expr {$x - 0.115}]] [um [expr {min($outer, $ring)}]] [um [expr {$x + 0.115}]] [um [expr {max($outer, $ring)}]]
+    via12 $x $outer
+    via12 $x $inner
+    via12 $gate_x $y
+    drop $source $x $outer
+    drop $drain $x $inner
+    drop $gate $gate_x $y
+}
+
 # Set the floor plan
 set row 30.0
 set fingers 50
@@ -140,7 +176,7 @@ foreach {name side} {vcc_top 1 vout_bottom -1} {
 # Place the gate pull-up, the replica and the inverter's p side
 small pfet_g5v0d10v5 pull_up 52.0 $row 2 0.5 vcc_top gate_top en_h vcc_top
 small pfet_g5v0d10v5 replica 57.1 $row 25 0.5 vcc_top sense_top gate_bottom vcc_top
-small pfet_g5v0d10v5 inverter_p 62.5 $row 1 1 vcc_top clamp_top sense_bottom vcc_top
+upright pfet_g5v0d10v5 inverter_p 63.0 $row 1 8 vcc_top clamp_bottom sense_bottom
 
 # Join the two halves of SENSE and CLAMP between the wells
 foreach {x low high} {66.0 sense_bottom sense_top 67.5 clamp_bottom clamp_top} {
@@ -151,7 +187,7 @@ foreach {x low high} {66.0 sense_bottom sense_top 67.5 clamp_bottom clamp_top} {
 }
 
 # Place the inverter's n side, the sense switch and sink, the discharge and the clamp
-small nfet_g5v0d10v5 inverter_n 70.6 $row 1 1 vss clamp_bottom sense_top vss
+upright nfet_g5v0d10v5 inverter_n 70.6 $row 1 8 vss clamp_top sense_top
 small nfet_g5v0d10v5 sense_off 75.0 $row 1 0.5 vss sense_bottom en_b vss
 small nfet_g5v0d10v5 sink 86.9 $row 13 16 vss sense_bottom nb vss
 small nfet_g5v0d10v5 discharge 98.8 $row 20 0.5 vss vout_bottom en_b vss
