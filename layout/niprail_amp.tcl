@@ -21,7 +21,7 @@ proc device {kind name x y settings} {
 # The generator's outline reaches 0.44 um past the nfet diffusion, and 0.5 um (0.18 um at the sides) past the pfet's
 # because of its own well. Its gate contact rows put m1 from w/2 + 0.16 to w/2 + 0.39 on the nfet and from w/2 + 0.205
 # to w/2 + 0.435 on the pfet.
-set centre 26.5
+set centre 25.1
 set pair_y 7.0
 set load_y 23.2
 set pair_w 8.75
@@ -30,23 +30,16 @@ set pair_pitch [expr {$pair_l + 0.29}]
 set load_w 9.5
 set load_l 4.0
 set load_pitch [expr {$load_l + 0.29}]
-set spacing 0.31
 set line 1.2
 set offset 2.8
 
-# Input pair with its two dummies
-set pair_fingers 16
+# Input pair, 16 fingers between two dummy fingers of the same diffusion
+set pair_fingers 18
 set pair_width [expr {$pair_fingers * $pair_pitch + 0.29}]
-set dummy_width [expr {$pair_pitch + 0.29}]
 set pair_left [expr {$centre - $pair_width / 2.0}]
 set pair_bottom [expr {$pair_y - $pair_w / 2.0 - 0.44}]
 set pair_settings [list w $pair_w l $pair_l nf $pair_fingers]
 lassign [device nfet_g5v0d10v5 pair $pair_left $pair_bottom $pair_settings] pair_x pair_y
-set dummy_settings [list w $pair_w l $pair_l nf 1]
-set west_x [expr {$pair_left - $spacing - $dummy_width}]
-set east_x [expr {$pair_left + $pair_width + $spacing}]
-lassign [device nfet_g5v0d10v5 pair_dummy_west $west_x $pair_bottom $dummy_settings] west_dummy
-lassign [device nfet_g5v0d10v5 pair_dummy_east $east_x $pair_bottom $dummy_settings] east_dummy
 
 # Mirror load, with a dummy finger at each end of the same diffusion
 set load_fingers 10
@@ -73,7 +66,7 @@ proc tap_line {x y} {
 }
 
 # Rings
-set ring_half 24.1
+set ring_half 22.7
 set pair_ring_top 15.2
 tap_ring mvpsubdiff mvpsubdiffcont [expr {$centre - $ring_half}] 1.0 [expr {$centre + $ring_half}] $pair_ring_top
 set load_ring_half 22.7
@@ -84,12 +77,13 @@ set well 0.4
 rect nwell [expr {$centre - $load_ring_half - $well}] [expr {$load_ring_bottom - $well}] \
     [expr {$centre + $load_ring_half + $well}] [expr {$load_ring_top + $well}]
 
-# Pair groups of two fingers in ABBA ABBA order, A being XM1 and B XM2
+# Pair groups of two fingers in ABBA ABBA order, A being XM1 and B XM2, from finger 1
+# The dummy fingers 0 and 17 have both strips on TAIL, so they carry no current.
 set pair_groups {A B B A A B B A}
 set drain_net {A D1 B OUT}
 set top_strip [strip $pair_x $pair_pitch $pair_fingers $pair_fingers]
-set first_drain [strip $pair_x $pair_pitch $pair_fingers 1]
-set last_drain [strip $pair_x $pair_pitch $pair_fingers [expr {$pair_fingers - 1}]]
+set first_drain [strip $pair_x $pair_pitch $pair_fingers 2]
+set last_drain [strip $pair_x $pair_pitch $pair_fingers [expr {$pair_fingers - 2}]]
 set pair_line(D1) [expr {$pair_y + $offset}]
 set pair_line(TAIL) $pair_y
 set pair_line(OUT) [expr {$pair_y - $offset}]
@@ -101,10 +95,10 @@ foreach net {D1 OUT} {
 bar m2 $line 0.4 [expr {$top_strip + 0.3}] $pair_line(TAIL)
 for {set k 0} {$k <= $pair_fingers} {incr k} {
     set x [strip $pair_x $pair_pitch $pair_fingers $k]
-    if {$k % 2 == 0} {
+    if {$k % 2 == 1 || $k == 0 || $k == $pair_fingers} {
         tap_line $x $pair_line(TAIL)
     } else {
-        set net [dict get $drain_net [lindex $pair_groups [expr {($k - 1) / 2}]]]
+        set net [dict get $drain_net [lindex $pair_groups [expr {($k - 2) / 2}]]]
         tap_line $x $pair_line($net)
     }
 }
@@ -113,27 +107,22 @@ for {set k 0} {$k <= $pair_fingers} {incr k} {
 set pad_bottom [expr {$pair_y + $pair_w / 2.0 + 0.16}]
 set bus(B) [expr {$pair_y + $pair_w / 2.0 + 1.225}]
 set bus(A) [expr {$bus(B) + 1.1}]
-set last_gate [gate $pair_x $pair_pitch $pair_fingers [expr {$pair_fingers - 1}]]
+set last_gate [gate $pair_x $pair_pitch $pair_fingers [expr {$pair_fingers - 2}]]
 bar m2 0.6 0.4 [expr {$last_gate + 0.3}] $bus(B)
 bar m2 0.6 3.2 [expr {$last_gate + 0.3}] $bus(A)
-for {set f 0} {$f < $pair_fingers} {incr f} {
+for {set f 1} {$f < $pair_fingers - 1} {incr f} {
     set x [gate $pair_x $pair_pitch $pair_fingers $f]
-    set side [lindex $pair_groups [expr {$f / 2}]]
+    set side [lindex $pair_groups [expr {($f - 1) / 2}]]
     rect m1 [expr {$x - 0.2}] $pad_bottom [expr {$x + 0.2}] [expr {$bus($side) + 0.3}]
     via m1 m2 [expr {$x - 0.13}] [expr {$bus($side) - 0.17}] [expr {$x + 0.13}] [expr {$bus($side) + 0.17}]
 }
 
-# Pair dummies, every terminal on VSS
-set strip_top [expr {$pair_y + $pair_w / 2.0}]
-foreach x [list $west_dummy $east_dummy] {
-    set left [expr {$x - $pair_pitch / 2.0 - 0.115}]
-    set right [expr {$x + $pair_pitch / 2.0 + 0.115}]
-    rect m1 $left [expr {$strip_top - 0.1}] $right [expr {$strip_top + 0.39}]
+# Tie the dummy gates up to the ring, on VSS
+set ring_bottom [expr {$pair_ring_top - 0.5}]
+foreach f [list 0 [expr {$pair_fingers - 1}]] {
+    set x [gate $pair_x $pair_pitch $pair_fingers $f]
+    rect m1 [expr {$x - 0.2}] $pad_bottom [expr {$x + 0.2}] [expr {$ring_bottom + 0.1}]
 }
-set ring_inside [expr {$centre - $ring_half + 0.5}]
-rect m1 $ring_inside [expr {$pair_y - 1.6}] [expr {$west_dummy - $pair_pitch / 2.0}] [expr {$pair_y - 1.0}]
-set ring_inside [expr {$centre + $ring_half - 0.5}]
-rect m1 [expr {$east_dummy + $pair_pitch / 2.0}] [expr {$pair_y - 1.6}] $ring_inside [expr {$pair_y - 1.0}]
 
 # Load fingers: dummy, A A B B B B A A, dummy (A being XM3 and B XM4)
 set load_groups {A B B A}

@@ -13,6 +13,8 @@ T {gm 144 uS, L = 2 um for matching. FB is on the diode side,} 760 -370 0 0 0.3 
 T {so the loop is negative through the pass device.} 760 -340 0 0 0.3 0.3 {}
 T {nf = 8 a side, so the pair and its load interleave in common centroid.} 760 -310 0 0 0.3 0.3 {}
 T {TAIL: 16 bias units of the unit row, 16 uA, VDSAT 62 mV at ss and -55 C.} 760 -260 0 0 0.3 0.3 {}
+T {MD1, MD2: the pair's end dummy fingers, drawn in its own diffusion.} 760 -200 0 0 0.3 0.3 {}
+T {Both strips are on TAIL and the gate on VSS, so they carry no current.} 760 -170 0 0 0.3 0.3 {}
 N 420 -480 500 -480 {}
 N 500 -480 580 -480 {}
 N 500 -480 500 -420 {}
@@ -39,6 +41,14 @@ N 380 -300 500 -300 {}
 N 500 -300 620 -300 {}
 N 620 -300 620 -330 {}
 N 380 -300 340 -300 {}
+N 340 -200 320 -200 {}
+N 380 -230 380 -260 {}
+N 380 -170 380 -140 {}
+N 380 -200 400 -200 {}
+N 660 -200 680 -200 {}
+N 620 -230 620 -260 {}
+N 620 -170 620 -140 {}
+N 620 -200 600 -200 {}
 C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=VCC sim_pinnumber=1}
 C {devices/iopin.sym} 40 -560 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 40 -520 0 0 {name=p3 lab=FB sim_pinnumber=3}
@@ -111,3 +121,39 @@ C {devices/lab_pin.sym} 700 -360 0 1 {name=l7 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 420 -360 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -360 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 -300 0 0 {name=l10 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 -200 0 0 {name=MD1
+W=8.75
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 -200 0 1 {name=MD2
+W=8.75
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 -260 0 1 {name=l12 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 380 -140 0 1 {name=l13 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 400 -200 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -260 0 0 {name=l16 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 620 -140 0 0 {name=l17 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 600 -200 0 0 {name=l18 sig_type=std_logic lab=VSS}
