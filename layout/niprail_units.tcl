@@ -1,4 +1,4 @@
-# Bias unit row
+# Bias unit array
 source [file join [file dirname [info script]] common.tcl]
 load niprail_units
 
@@ -10,108 +10,132 @@ dict set unit guard 0
 dict set unit topc 1
 dict set unit botc 0
 
-# Row order, mirrored between the rows about the centre of the array:
-# T tail, B bleed, R IREF diode, D bias detector, X dummy
+# Array order, top row first: T tail, B bleed, R IREF diode, D bias detector, X dummy
+# T and B fill a checkerboard that is point symmetric about R, so the tail's
+# centroid is R's in both axes. The bleed's odd unit leaves one place of the
+# checkerboard to a dummy, two columns west of R, which moves the bleed's
+# centroid 0.65 um east. The detector pairs sit at the corners. Every unit has
+# the same orientation.
 set rows {
-    {X T B T B T D B T R T B D T B T B T B X}
-    {X B T B T B D T B T B T D B T B T B T X}
+    {D B T B T B T B T B T B D}
+    {X T B T X T R T B T B T X}
+    {D B T B T B T B T B T B D}
 }
 set drains {T TAIL B VOUT R NBIAS D DETECT}
 set gates {T NB B NB R NBIAS D NBIAS}
 set pitch 4.9
+set row_pitch 18.0
 set first 8.0
-set last [expr {$first + $pitch * 19}]
+set last [expr {$first + $pitch * 12}]
 
-# Drain buses between the rows, also the pins
-set buses {TAIL -11 VOUT -15 NBIAS -19 DETECT -23}
-foreach {net y} $buses {
-    pin m3 0 [expr {$y - 1}] 2 [expr {$y + 1}] $net
-    rect m3 2 [expr {$y - 1}] [expr {$last + 7}] [expr {$y + 1}]
+# Metal 3 drain buses over each row and metal 2 gate buses above it, relative to the row's centre
+set drain_slots {TAIL 3.6 VOUT 1.2 NBIAS -1.2 DETECT -3.6}
+set gate_slots {NB 7.4 NBIAS 8.6}
+
+# Metal 4 risers east of the array join each net's buses from row to row
+set risers {}
+foreach net {NB NBIAS TAIL VOUT DETECT} offset {3.6 4.6 5.6 6.6 7.6} {
+    dict set risers $net [expr {$last + $offset}]
 }
 
-# Gate buses above row A and below row B
-set gate_buses [dict create A {NB 9 NBIAS 11} B {NB -43.5 NBIAS -45.5}]
-dict for {row pairs} $gate_buses {
-    foreach {net y} $pairs {
-        rect m2 [expr {$net eq "NB" && $row eq "A" ? 0.4 : 5}] [expr {$y - 0.5}] [expr {$last + 6.1}] [expr {$y + 0.5}]
-    }
-}
+# Pins on the west edge: the row whose bus reaches the edge
+set pinned {TAIL 0 DETECT 0 NBIAS 1 VOUT 2}
 
-# Tap strips, VSS, beside each row
-foreach y {-8 -26.5} {
-    rect mvpsubdiff 5 [expr {$y - 0.5}] [expr {$last + 3}] [expr {$y + 0.5}]
-    rect mvpsubdiffcont 5.3 [expr {$y - 0.2}] [expr {$last + 2.7}] [expr {$y + 0.2}]
-    rect li 5.2 [expr {$y - 0.3}] [expr {$last + 2.8}] [expr {$y + 0.3}]
-    rect mcon 5.3 [expr {$y - 0.2}] [expr {$last + 2.7}] [expr {$y + 0.2}]
-    rect m1 3 [expr {$y - 0.3}] [expr {$last + 2.8}] [expr {$y + 0.3}]
-}
-
-# Place and wire the units; row B is turned over, gate at the bottom, and
-# takes its drains from the left strip so that its drain risers never share
-# a column with row A's. The generator puts a device's lower-left corner at
-# the box.
-foreach order $rows row {A B} centre {0 -34.5} {
-    set sign [expr {$row eq "A" ? 1 : -1}]
-    if {$row eq "B"} {
-        dict set unit topc 0
-        dict set unit botc 1
-    }
-    set tap [expr {$row eq "A" ? -7.7 : -26.8}]
+# Place and wire the units
+# The generator puts a device's lower-left corner at the box.
+puts "units: placing [llength [concat {*}$rows]] units"
+set reached {}
+set row 0
+foreach order $rows {
+    set centre [expr {-$row_pitch * $row}]
+    set used {}
     set index 0
     foreach kind $order {
         set x [expr {$first + $pitch * $index}]
         incr index
         box [expr {$x - 2.29}]um [expr {$centre - 6.785}]um [expr {$x - 2.29}]um [expr {$centre - 6.785}]um
         magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 M$row$index {*}$unit
-        set pad [expr {$centre + $sign * 6.5}]
-        set strip_end [expr {$centre - $sign * 6.3}]
-        set drain [expr {$x + $sign * 2.145}]
-        set source [expr {$x - $sign * 2.145}]
+        set pad [expr {$centre + 6.5}]
+        set strip_end [expr {$centre - 6.3}]
+        set tap [expr {$centre - 7.7}]
+        set drain [expr {$x + 2.145}]
+        set source [expr {$x - 2.145}]
 
-        # Source strip to the tap, overlapping the device's own strip
-        rect m1 [expr {$source - 0.115}] [expr {min($strip_end, $tap)}] [expr {$source + 0.115}] [expr {max($strip_end, $tap)}]
+        # Run the source strip down to the tap
+        rect m1 [expr {$source - 0.115}] $tap [expr {$source + 0.115}] $strip_end
+
+        # Tie a dummy's drain and gate to its source as well
         if {$kind eq "X"} {
-            rect m1 [expr {$drain - 0.115}] [expr {min($strip_end, $tap)}] [expr {$drain + 0.115}] [expr {max($strip_end, $tap)}]
-            set edge [expr {$centre + $sign * 6.3}]
-            rect m1 [expr {min($source - 0.115, $x - $sign * 1.9)}] [expr {min($pad, $edge) - 0.235 * ($sign < 0)}] \
-                [expr {max($source + 0.115, $x - $sign * 1.9)}] [expr {max($pad, $edge) + 0.235 * ($sign > 0)}]
+            rect m1 [expr {$drain - 0.115}] $tap [expr {$drain + 0.115}] $strip_end
+            rect m1 [expr {$source - 0.115}] [expr {$centre + 6.3}] [expr {$x - 1.9}] [expr {$pad + 0.235}]
             continue
         }
 
-        # Drain down (or up) to its bus in metal 2
-        set via [expr {$centre - $sign * 6.14}]
-        rect m1 [expr {$drain - 0.185}] [expr {$via - 0.21}] [expr {$drain + 0.185}] [expr {$via + 0.21}]
-        vias m1 m2 [expr {$drain - 0.16}] [expr {$via - 0.16}] [expr {$drain + 0.16}] [expr {$via + 0.16}]
-        set bus [dict get $buses [dict get $drains $kind]]
-        rect m2 [expr {$drain - 0.2}] [expr {min($via, $bus)}] [expr {$drain + 0.2}] [expr {max($via, $bus)}]
-        vias m2 m3 [expr {$drain - 0.2}] [expr {$bus - 0.2}] [expr {$drain + 0.2}] [expr {$bus + 0.2}]
+        # Drop the drain onto its bus through stacked vias
+        set net [dict get $drains $kind]
+        dict set used $net 1
+        set bus [expr {$centre + [dict get $drain_slots $net]}]
+        via12 $drain $bus
+        via23 $drain $bus
 
-        # Gate up (or down) to its bus
-        set gate [dict get [dict get $gate_buses $row] [dict get $gates $kind]]
-        rect m1 [expr {$x - 0.25}] [expr {min($pad, $gate)}] [expr {$x + 0.25}] [expr {max($pad, $gate)}]
+        # Run the gate up to its bus
+        set gate [expr {$centre + [dict get $gate_slots [dict get $gates $kind]]}]
+        rect m1 [expr {$x - 0.25}] $pad [expr {$x + 0.25}] $gate
         vias m1 m2 [expr {$x - 0.2}] [expr {$gate - 0.2}] [expr {$x + 0.2}] [expr {$gate + 0.2}]
     }
-}
 
-# Join the gate buses of the two rows at the east end, NBIAS also to its drain bus
-foreach net {NB NBIAS} x [list [expr {$last + 3.9}] [expr {$last + 5.4}]] {
-    set top [dict get [dict get $gate_buses A] $net]
-    set bottom [dict get [dict get $gate_buses B] $net]
-    rect m1 [expr {$x - 0.3}] [expr {$bottom - 0.5}] [expr {$x + 0.3}] [expr {$top + 0.5}]
-    foreach y [list $top $bottom] {
-        vias m1 m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    # Draw the tap strip, VSS, below the row
+    set y [expr {$centre - 8}]
+    rect mvpsubdiff 5 [expr {$y - 0.5}] [expr {$last + 3}] [expr {$y + 0.5}]
+    rect mvpsubdiffcont 5.3 [expr {$y - 0.2}] [expr {$last + 2.7}] [expr {$y + 0.2}]
+    rect li 5.2 [expr {$y - 0.3}] [expr {$last + 2.8}] [expr {$y + 0.3}]
+    rect mcon 5.3 [expr {$y - 0.2}] [expr {$last + 2.7}] [expr {$y + 0.2}]
+    rect m1 3 [expr {$y - 0.3}] [expr {$last + 2.8}] [expr {$y + 0.3}]
+
+    # Draw the gate buses out to their risers, NB of the top row out to its pin
+    dict for {net offset} $gate_slots {
+        set y [expr {$centre + $offset}]
+        set riser [dict get $risers $net]
+        set west [expr {$net eq "NB" && $row == 0 ? 0.4 : $first - 2.5}]
+        rect m2 $west [expr {$y - 0.3}] [expr {$riser + 0.3}] [expr {$y + 0.3}]
+        via23 $riser $y
+        via34 $riser $y
+        rect m3 [expr {$riser - 0.3}] [expr {$y - 0.25}] [expr {$riser + 0.3}] [expr {$y + 0.25}]
+        dict lappend reached $net $y
     }
-}
-set x [expr {$last + 5.4}]
-vias m1 m3 [expr {$x - 0.2}] -19.2 [expr {$x + 0.2}] -18.8
 
-# NB and VSS pins at the west edge
-vias m2 m3 0.6 8.6 1.4 9.4
-pin m3 0 8 2 10 NB
-rect m1 3 -26.8 4 17
-vias m1 m3 3 13.5 4 16.5
-rect m3 2 13 4 17
-pin m3 0 13 2 17 VSS
+    # Draw the drain buses that the row uses
+    foreach net [dict keys $used] {
+        set y [expr {$centre + [dict get $drain_slots $net]}]
+        set riser [dict get $risers $net]
+        set west [expr {[dict exists $pinned $net] && [dict get $pinned $net] == $row ? 2 : $first - 2.5}]
+        rect m3 $west [expr {$y - 0.4}] [expr {$riser + 0.3}] [expr {$y + 0.4}]
+        via34 $riser $y
+        dict lappend reached $net $y
+        if {$west == 2} {
+            pin m3 0 [expr {$y - 1}] 2 [expr {$y + 1}] $net
+        }
+    }
+    incr row
+}
+
+# Draw the risers
+dict for {net ys} $reached {
+    set x [dict get $risers $net]
+    rect m4 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+}
+
+# Draw the NB pin on the top row's gate bus
+set y [dict get $gate_slots NB]
+vias m2 m3 0.6 [expr {$y - 0.4}] 1.4 [expr {$y + 0.4}]
+pin m3 0 [expr {$y - 1}] 2 [expr {$y + 1}] NB
+
+# Join the tap strips at the west edge and draw the VSS pin beside the top one
+set bottom_tap [expr {-$row_pitch * ([llength $rows] - 1) - 8}]
+rect m1 3 [expr {$bottom_tap - 0.3}] 4 -7.7
+vias m1 m3 3 -8.8 4 -7.2
+rect m3 2 -9 4 -7
+pin m3 0 -9 2 -7 VSS
 
 writeall force
 quit -noprompt
