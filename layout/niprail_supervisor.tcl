@@ -4,8 +4,9 @@ load niprail_supervisor
 
 # Set the geometry
 # The NMOS row and the short PMOS row face one channel of metal 3 tracks.
-# The long stack devices sit above the VCC rail in three wells. The MIM
-# capacitors cover the stack, so nothing under them uses metal 3 or 4.
+# The long stack devices sit above the VCC rail in three wells. The deglitch
+# MIM units sit above the stack and the BELOW capacitor east of it, because
+# rule capm.10 allows nothing below metal 2 under a MIM plate.
 set vss_rail 0.7
 set n_edge 4.35
 set p_edge 10.75
@@ -13,7 +14,8 @@ set first_track 5.05
 set track_step 0.7
 set vcc_rail 13.45
 set stack_x 7.88
-set mim_y 11.31
+set mim_y 25.8
+set mim_x 5.7
 set east 57.98
 
 # Place a channel-row transistor and record its channel terminals
@@ -145,29 +147,35 @@ lappend terminals(TAP) [list sd 49.795 20.82]
 
 puts "supervisor: placing the capacitors"
 
-# Place the deglitch units and the BELOW capacitor over the stack
+# Place the deglitch units side by side above the stack, their bottom plates abutting
+# The generator puts the bottom plate's lower-left corner at the box.
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set p w 22.6
 dict set p l 22.6
-box 3.2um ${mim_y}um 3.2um ${mim_y}um
+box ${mim_x}um ${mim_y}um ${mim_x}um ${mim_y}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CNB1 {*}$p
-box 27.66um ${mim_y}um 27.66um ${mim_y}um
+set x [expr {$mim_x + 24.46}]
+box ${x}um ${mim_y}um ${x}um ${mim_y}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CNB2 {*}$p
+
+# Place the BELOW capacitor east of the stack
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set p w 4
 dict set p l 4
-box 52.12um ${mim_y}um 52.12um ${mim_y}um
+box 52.12um 14.5um 52.12um 14.5um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CV {*}$p
 
-# Strap the top plates down to their tracks
-rect m4 11.7 8.4 12.3 12.2
-rect m4 39.7 8.4 40.3 12.2
-rect m4 53.7 6.3 54.3 12.2
+# Strap the top plates down to their tracks over the stack
+rect m4 11.7 8.4 12.3 [expr {$mim_y + 0.7}]
+rect m4 39.7 8.4 40.3 [expr {$mim_y + 0.7}]
+rect m4 53.7 6.3 54.3 15.2
 
-# Tie the bottom plates to the VCC rail beside the first unit
+# Tie the bottom plates to the VCC rail, in metal 3 beside the stack's middle
 rect m2 26.15 13.1 26.95 13.8
 rect via1 26.2 13.15 26.9 13.75
 rect via2 26.2 13.15 26.9 13.75
+rect m3 26.15 13.1 26.95 [expr {$mim_y + 0.5}]
+rect m3 52.5 18.5 54.4 [expr {$mim_y + 0.5}]
 
 puts "supervisor: drawing pins"
 
