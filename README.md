@@ -115,27 +115,31 @@ is drawn by a short Magic Tcl script under `layout/` with the kit's device
 generators, and labels its ports on metal 3 along one edge. The assembly
 (`layout/niprail_open.tcl`) places two columns about a channel of metal-2
 tracks: the Miller array, the supervisor and the control logic on the west, the
-pass device, divider, amplifier, unit row and bias switches on the east. The
-VCC and VOUT straps are metal-4 resistors (`res_generic_m4`, 10 by 200 um, near
-0.94 ohm each) drawn over the channel, and the divider senses VOUT at the pin,
-so the output strap is inside the loop. `layout/niprail.tcl` adds the one
+pass device, divider, amplifier, bias unit array and bias switches on the east.
+The VCC and VOUT straps are metal-4 resistors (`res_generic_m4`, 10 by 200 um,
+near 0.94 ohm each) drawn over the channel, and the divider senses VOUT at the
+pin, so the output strap is inside the loop. `layout/niprail.tcl` adds the one
 metal-2 bridge from FB to FBG that closes the loop in the delivered cell.
 
 | Matched group | How it is drawn |
 |---|---|
-| input pair | 16 fingers of 8.75 / 2 um in the order ABBA ABBA, a dummy device at each end |
+| input pair | 16 fingers of 8.75 / 2 um in the order ABBA ABBA, between two dummy fingers of the same diffusion with both strips on TAIL and the gate on VSS |
 | mirror load | fingers AA BB BB AA between two tied-off dummy fingers |
 | divider | 31 units in one row, the 18 lower and 9 upper units interleaved about the centre, two dummies at each end |
-| bias units | 36 units and 4 dummies in two mirrored rows, tail and bleed alternating about the IREF diode |
+| bias units | 36 units and 3 dummies in three rows of 13, all in one orientation. Tail and bleed fill a checkerboard that is point symmetric about the IREF diode, so the tail's centroid is the diode's and the bleed's lies 0.65 um east of it. The detector units sit at the corners |
 | Miller capacitor | 23 units of 30 x 30 um in a 5 x 5 grid, two dummies with shorted plates, top plates on GATE |
 
-The cell measures 335.6 by 262.2 um, 0.088 mm2 (`niprail.area_um2` = 87994 in
-the CI run), against a goal of 0.04 mm2 and 0.0675 mm2 for the 0.35 um block.
-The goal is missed. The Miller capacitor alone is 163.9 by 159.2 um (0.026 mm2)
-at the MIM's 2 fF/um2, and the leaves together take 0.050 mm2 before any
-wiring, so the goal cannot be reached with a 41.8 pF MIM capacitor. The rest of
-the overhead is the wiring channel (about 65 um wide) and the empty corner
-below the Miller array.
+Nothing below metal 2 may lie under a MIM plate (rule capm.10), so the
+supervisor's deglitch capacitors sit above its devices. The release clamp's
+8 um sense inverter is drawn on its side to keep the pass leaf's width. The
+cell measures 333.3 by 270.6 um, 0.090 mm2 (`niprail.area_um2` = 90186 on the
+extracted layout in `signoff run -j 2 signoff/niprail_layout.toml`), against a
+goal of 0.04 mm2 and 0.0675 mm2 for the 0.35 um block. The goal is missed. The
+Miller capacitor alone is 163.9 by 159.2 um (0.026 mm2) at the MIM's
+2 fF/um2, and the leaves together take 0.048 mm2 before any wiring, so the
+goal cannot be reached with a 41.8 pF MIM capacitor. The rest of the overhead
+is the wiring channel (about 65 um wide) and the empty corner below the Miller
+array.
 
 ## Model
 
