@@ -170,7 +170,8 @@ rect m4 11.7 8.4 12.3 [expr {$mim_y + 0.7}]
 rect m4 39.7 8.4 40.3 [expr {$mim_y + 0.7}]
 rect m4 53.7 6.3 54.3 15.2
 
-# Tie the bottom plates to the VCC rail, in metal 3 beside the stack's middle
+# Tie the bottom plates to the VCC rail in metal 3 beside the stack's middle,
+# and the BELOW capacitor's up to the deglitch pair's
 rect m2 26.15 13.1 26.95 13.8
 rect via1 26.2 13.15 26.9 13.75
 rect via2 26.2 13.15 26.9 13.75
