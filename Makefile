@@ -1,6 +1,6 @@
 # niprail build, simulation and sign-off
 
-LEAVES := niprail_bias niprail_units niprail_amp niprail_pass niprail_divider niprail_miller niprail_supervisor niprail_control
+LEAVES := niprail_bias niprail_units niprail_amp niprail_pass niprail_divider niprail_miller niprail_supervisor niprail_control niprail_boost
 BENCH ?= regulator
 CORNER ?= tt
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
