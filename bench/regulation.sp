@@ -28,6 +28,13 @@ xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
 .nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0
 
 .control
+set num_threads=1
+
+* Let a failed operating point's transient fallback run 1 ms rather than its
+* default 10 us, which can end before the hold-off nodes settle and leave a
+* state that is no equilibrium.
+optran 1 1 1 100n 1m 0
+
 set outputs = ( )
 set tails = ( )
 set states = ( )

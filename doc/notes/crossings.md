@@ -52,6 +52,18 @@ Every locked and own row was met at every crossing, with two exceptions.
   `crossing_regulation_dc`, and the bench's handling of such a point is
   described in the design failures.
 
+The regulation bench now lets the transient fallback of a failed operating
+point run for 1 ms (`optran 1 1 1 100n 1m 0`) in place of ngspice's 10 us. Only
+that bench was then run again at the two cold crossings, on 2026-12-25 with
+`signoff sim -j 2 bench/crossings.toml regulation --corner tt_cold_low_supply`
+and the same at `ff_cold_low_supply`, on the extracted `niprail_open` with the
+same 30 samples. gmin and source stepping still fail at
+one point of each sample, but the fallback now settles, and both samples
+regulate at every point of the grid with the regulator enabled. VOUT spans
+1.79868 to 1.80005 V in sample 17 at tt and 1.79835 to 1.79986 V in sample 20
+at ff, and every row of the bench is met at both crossings. The table below is
+from the first run, and the other benches and crossings were not run again.
+
 The no-bias start-up case reads its highest VOUT, 0.075 V at ss, 125 C and
 5.5 V (0.066 V at the locked ss_hot corner), about 20 us into the supply ramp,
 with VCC near 0.9 V. Below about 1 V of VCC no gate of the supervisor or the
