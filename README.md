@@ -203,16 +203,26 @@ supervisor and control leaves are described in
 You need a machine with the tools listed below. Two commands do everything:
 
 ```
-make regulator     # builds the netlists and the layout, then runs the whole regulator at the typical corner
+make regulator     # builds the netlists, the layout and the model, then runs the whole regulator at the typical corner
 .ci/run            # builds everything, runs the tests and signs off every configuration
 ```
 
 `make regulator` prints the regulator bench's figures (settled error from 1.8 V,
 peak VOUT, IREF pin current, tap voltages) on the extracted `niprail_open`.
-`.ci/run` builds the netlists, the gm/ID tables and the layout, runs
-`make test`, which ends with a line `N passed, N failed`, then `signoff run` on
-each configuration in `signoff/`, and prints `signoff/pending`. A whole `.ci/run` in a fresh clone with an
-empty HOME took 349 s on 8 cores on 2026-12-25, with "71 passed, 0 failed" from the tests.
+
+`.ci/run` first runs `make regulator` in a fresh copy of the committed files,
+with no build folder and an empty HOME, and stops if it fails. It then builds
+the netlists, the gm/ID tables, the model and the layout, runs the capm.10
+check (`make capm`) and `make test`, which ends with a line `N passed, N
+failed`, then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`. It fails when the capm.10 check, a test or a configuration
+fails. Set `CI_JOBS` to limit the cores that `signoff run` takes (all of them
+by default). A whole `.ci/run` in a fresh clone with an empty HOME took 349 s
+on 8 cores on 2026-12-25, with "71 passed, 0 failed" from the tests.
+
+The kit is found under `PDK_ROOT` (default `/opt/pdk`) as `PDK` (default
+`sky130A`). niprail is drawn and signed off on sky130A only, so every target
+stops with a message naming the kit when `PDK` is anything else.
 
 Other targets:
 
@@ -221,8 +231,9 @@ Other targets:
 | `make netlist` | netlists every leaf from its xschem schematic into `build/netlist/` |
 | `make layout` | runs the Magic scripts under `layout/` and writes the cells to `build/layout/` |
 | `make picture` | renders the delivered cell to `doc/niprail_layout.png` |
+| `make capm` | writes the GDS of the delivered cell and runs the capm.10 lines of the kit's full KLayout deck on it, and fails on any edge |
 | `make gmid` | writes the gm/ID tables, the pass-device sweep and the sizing report to `build/gmid/` |
-| `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
+| `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner, after building what it loads |
 | `make test` | runs the project's own tests |
 | `make signoff` | runs `signoff run` on both configurations |
 | `make crossings` | runs the short benches at the crossing corners of `bench/crossings.toml`, outside CI (see `doc/notes/crossings.md`) |
@@ -240,15 +251,16 @@ Other targets:
 | xschem | the leaf schematics and their netlists |
 | Magic 8.3 | the layout scripts, and the sign-off's extraction and DRC |
 | netgen | the sign-off's LVS |
-| KLayout | the sign-off's DRC, and the layout picture |
+| KLayout | the sign-off's DRC, the capm.10 check and the layout picture |
 | OpenVAF | compiles the Verilog-A model |
 | gnuplot | the datasheet's curves (`make plots` installs it) |
 | sky130A under `PDK_ROOT` | device models, symbols, device generators and rule decks |
 | tclsh 8.6 with tcllib | scripts and tests |
 | GNU make | the targets above |
+| git | the fresh copy in which CI runs `make regulator` |
 
-`.ci/run` installs tcl, tcllib, make, rsync and KLayout from Debian where they
-are missing. It stops with an error when ngspice, xschem, Magic, netgen,
+`.ci/run` installs tcl, tcllib, make, rsync, git and KLayout from Debian where
+they are missing. It stops with an error when ngspice, xschem, Magic, netgen,
 OpenVAF, signoff or the kit is absent, since the project relies on the builds that this
 machine carries and no package registry serves them in those versions.
 
