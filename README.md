@@ -217,8 +217,11 @@ check (`make capm`) and `make test`, which ends with a line `N passed, N
 failed`, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. It fails when the capm.10 check, a test or a configuration
 fails. Set `CI_JOBS` to limit the cores that `signoff run` takes (all of them
-by default). A whole `.ci/run` in a fresh clone with an empty HOME took 349 s
-on 8 cores on 2026-12-25, with "71 passed, 0 failed" from the tests.
+by default). A whole `.ci/run` in a fresh clone with an empty HOME and
+`CI_JOBS=2` took 884 s on 2026-12-25, with "82 passed, 0 failed" from the
+tests. That run failed on the capm.10 check (522 edges in the supervisor) and
+on the LVS of `niprail`, whose release-clamp inverter is drawn at L = 1 um
+against 8 um in the schematic.
 
 The kit is found under `PDK_ROOT` (default `/opt/pdk`) as `PDK` (default
 `sky130A`). niprail is drawn and signed off on sky130A only, so every target
