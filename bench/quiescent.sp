@@ -30,6 +30,19 @@ Ctapa_off tap_a_off 0 0.5p
 Ctapb_off tap_b_off 0 0.5p
 xdut_off vcc_off 0 vout_off vref iref_pin_off en_off sel_a sel_b tap_a_off tap_b_off niprail
 
+* full load: a third regulator at 5 mA, its pins and its load metered
+Vmeter_full vcc vcc_full 0
+Iset_full iref_set_full 0 PWL(0 0 1u 1u)
+xiref_full vcc iref_full iref_set_full bench_iref
+Viref_full iref_full iref_pin_full 0
+Iload_full vcc load_set_full PWL(0 0 10u 5m)
+Vload_full vout_full load_full 0
+xload_full load_full load_set_full 0 bench_load
+Cload_full vout_full 0 200p
+Ctapa_full tap_a_full 0 0.5p
+Ctapb_full tap_b_full 0 0.5p
+xdut_full vcc_full 0 vout_full vref iref_pin_full en sel_a sel_b tap_a_full tap_b_full niprail
+
 .tran 0.1u 400u
 .meas tran supply_a avg i(vmeter) from=300u to=400u
 .meas tran reference_a avg i(viref) from=300u to=400u
@@ -39,4 +52,9 @@ xdut_off vcc_off 0 vout_off vref iref_pin_off en_off sel_a sel_b tap_a_off tap_b
 .meas tran reference_off_a avg i(viref_off) from=300u to=400u
 .meas tran shutdown_ua param='1e6*(supply_off_a+reference_off_a)'
 .meas tran vout_off_v max v(vout_off) from=300u to=400u
+.meas tran supply_full_a avg i(vmeter_full) from=300u to=400u
+.meas tran reference_full_a avg i(viref_full) from=300u to=400u
+.meas tran load_full_a avg i(vload_full) from=300u to=400u
+.meas tran loaded_supply_ua param='1e6*(supply_full_a+reference_full_a-load_full_a)'
+.meas tran load_full_ma param='1e3*load_full_a'
 .end
