@@ -1,12 +1,53 @@
 # Model fit procedures
 package require Tcl 8.6
 
-# Read one figure, failing when a deck did not print it
+# Tell whether a value is a finite number
+proc number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# Read one figure, failing when a deck did not print it or printed no number
 proc figure {figures name} {
     if {![dict exists $figures $name]} {
         error "no figure $name was printed"
     }
-    dict get $figures $name
+    set value [dict get $figures $name]
+    if {![number $value]} {
+        error "figure $name is no number: '$value'"
+    }
+    return $value
+}
+
+# Read the figures that an ngspice log printed as name = value
+proc printed {path} {
+    set channel [open $path]
+    set log [read $channel]
+    close $channel
+    set figures {}
+    foreach {line key value} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $log] {
+        if {![number $value]} {
+            error "$path: bad figure '[string trim $line]'"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# Return the tail current, from the tail units' share of the bias deck's reference current
+proc tail_current {figures reference} {
+    set units [figure $figures ntail]
+    if {$units < 12 || $units > 20} {
+        error "the tail units carry $units times the reference current, not near their 16 units"
+    }
+    expr {$units * $reference}
+}
+
+# Return the amplifier's normalised transconductance, gm = gmi itail / 2 at balance
+proc amp_gain {gm itail} {
+    if {$itail <= 0} {
+        error "no tail current to normalise the transconductance by"
+    }
+    expr {2.0 * abs($gm) / $itail}
 }
 
 # Read a wrdata table into columns
@@ -18,7 +59,7 @@ proc columns {path} {
     foreach row $rows {
         set index 0
         foreach value $row {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![number $value]} {
                 error "$path: bad number '$value'"
             }
             dict lappend result $index $value
@@ -74,4 +115,30 @@ proc within {voltages currents low high} {
         }
     }
     return $kept
+}
+
+# Read the parameter names that a Verilog-A module declares
+proc declared {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^\s*parameter\s+(?:real|integer)\s+(\w+)} $text] {
+        lappend names $name
+    }
+    if {![llength $names]} {
+        error "$path declares no parameters"
+    }
+    return $names
+}
+
+# Return the declared parameters that are neither fitted nor listed with a reason
+proc unaccounted {declared fitted unfitted} {
+    set missing {}
+    foreach name $declared {
+        if {$name ni $fitted && $name ni $unfitted} {
+            lappend missing $name
+        }
+    }
+    return $missing
 }

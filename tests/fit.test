@@ -64,4 +64,43 @@ test figure-1 {a figure that was not printed fails} -body {
     figure {vout 1.8} iq
 } -returnCodes error -result {no figure iq was printed}
 
+test figure-2 {a figure that is no number fails} -body {
+    figure {vout 1.8.0} vout
+} -returnCodes error -result {figure vout is no number: '1.8.0'}
+
+test printed-1 {the figures of a bias log are read} -body {
+    printed [case fit_bias.txt]
+} -result {ntail 1.568266e+01 nbleed 1.516939e+01 ndetect 4.068157e+00}
+
+test tail-1 {the tail current is the tail units' share of the bias deck's reference current} -body {
+    set tail [tail_current [printed [case fit_bias.txt]] 1e-6]
+    expr {abs($tail / 15.68266e-6 - 1.0) < 1e-9}
+} -result 1
+
+test tail-2 {the transconductance is normalised by the whole tail current} -body {
+    set tail [tail_current [printed [case fit_bias.txt]] 1e-6]
+    expr {abs([amp_gain 1.4072e-4 $tail] - 17.94594) < 1e-4}
+} -result 1
+
+test tail-3 {a garbled tail figure fails} -body {
+    tail_current [printed [case fit_bias_garbled.txt]] 1e-6
+} -returnCodes error -match glob -result {*fit_bias_garbled.txt: bad figure 'ntail = nan'}
+
+test tail-4 {a missing tail figure fails} -body {
+    tail_current [printed [case fit_bias_missing.txt]] 1e-6
+} -returnCodes error -result {no figure ntail was printed}
+
+test tail-5 {a tail figure far from the tail's 16 units fails} -body {
+    tail_current {ntail 1.568266e-05} 1e-6
+} -returnCodes error -match glob -result {*not near their 16 units}
+
+test parameters-1 {the model's parameters are read from its source} -body {
+    set names [declared [file join $root model niprail.va]]
+    list [expr {"ntail" in $names}] [expr {"cgate_amp" in $names}] [expr {"loopbreak" in $names}]
+} -result {1 1 1}
+
+test parameters-2 {a parameter neither fitted nor listed is reported} -body {
+    unaccounted {rdiv ntail rclamp ron_tap} {rdiv ntail} {rclamp}
+} -result ron_tap
+
 cleanupTests
