@@ -18,6 +18,7 @@ set vdd $::env(SIGNOFF_VDD)
 set temperature $::env(SIGNOFF_TEMP)
 set dir $::env(SIGNOFF_DIR)
 set osdi [file join $root build model niprail.osdi]
+set reference 1e-6
 spice::folder $dir
 set ut [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
 
@@ -35,12 +36,7 @@ proc run {decks} {
     spice::run $::dir [dict keys $decks]
     set figures {}
     foreach name [dict keys $decks] {
-        set channel [open [file join $::dir $name.log]]
-        set log [read $channel]
-        close $channel
-        foreach {- key value} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $log] {
-            dict set figures $key $value
-        }
+        set figures [dict merge $figures [printed [file join $::dir $name.log]]]
     }
     return $figures
 }
@@ -48,15 +44,15 @@ proc run {decks} {
 puts "fit: leaf simulations at $corner"
 set decks {}
 
-# Bias: IREF diode, tail and bleed units
+# Bias: IREF diode, then the tail, bleed and detector units at the reference current
 dict set decks bias "[prologue {bias units}]
 Vcc vcc 0 {vdd}
-Iref 0 iref 1u
+Iref 0 iref $reference
 xbias iref nbias nb vcc vcc 0 0 niprail_bias
 xunits nbias nb tail vout detect 0 niprail_units
 Vtail tail 0 0.3
 Vvout vout 0 1.8
-Vdetect detect 0 1.0
+Vdetect detect 0 {vdd/2}
 .control
 set num_threads=1
 dc Iref 0.1u 4u 0.1u
@@ -64,32 +60,35 @@ set wr_singlescale
 set wr_vecnames
 wrdata bias.dat v(iref)
 op
-let ntail = -i(vtail)/1u
-let nbleed = -i(vvout)/1u
-print ntail nbleed
+let ntail = -i(vtail)/$reference
+let nbleed = -i(vvout)/$reference
+let ndetect = -i(vdetect)/$reference
+print ntail nbleed ndetect
 .endc
 .end"
 
-# Amplifier: transfer at a held output, then output resistance at balance
-dict set decks amp "[prologue amplifier]
+# Bias detector: the supervisor's pull-up against DETECT held at mid-supply
+dict set decks detector "[prologue {bias detector}]
 Vcc vcc 0 {vdd}
-Vref ref 0 1.2
-Vfb fb ref 0
-Itail tail 0 16u
-Vout out 0 {vdd-1.2}
-xamp vcc 0 fb ref out tail niprail_amp
+Iref 0 iref $reference
+xbias iref nbias nb vcc vcc 0 0 niprail_bias
+xunits nbias nb tail vout detect_units 0 niprail_units
+Vtail tail 0 0.3
+Vvout vout 0 1.8
+Vunits detect_units 0 {vdd/2}
+Vref vref 0 1.2
+xsup vcc 0 vref nbias vcc ok detect niprail_supervisor
+Vdetect detect 0 {vdd/2}
 .control
 set num_threads=1
-dc Vfb -0.2 0.2 0.001
-set wr_singlescale
-set wr_vecnames
-wrdata amp_transfer.dat i(vout)
-dc Vout [expr {$vdd - 2.2}] [expr {$vdd - 0.4}] 0.01
-wrdata amp_output.dat i(vout)
+op
+let ipull = i(vdetect)
+print ipull
 .endc
 .end"
 
 # Pass device: current against VSG at two drain voltages, and gate capacitance
+# Disabled: the gate pull-up from VSG = 1.1 V, and the discharge of VOUT from 1.8 V
 dict set decks pass "[prologue {pass device}]
 Vcc vcc 0 {vdd}
 Vsg vcc gate dc 1.0 ac 1
@@ -97,6 +96,10 @@ Vdrain vcc vout 2.7
 Vdrain_low vcc vout_low 1.2
 xpass vcc 0 gate vout 0 vcc 0 clamp niprail_pass
 xpass_low vcc 0 gate vout_low 0 vcc 0 clamp_low niprail_pass
+Vpull vcc gate_pull 1.1
+xpull vcc 0 gate_pull vcc 0 0 vcc clamp_pull niprail_pass
+Vdischarge vout_discharge 0 1.8
+xdischarge vcc 0 vcc vout_discharge 0 0 vcc clamp_discharge niprail_pass
 .control
 set num_threads=1
 dc Vsg 0.3 2.0 0.005
@@ -107,6 +110,10 @@ alter Vsg dc=1.1
 ac lin 1 1k 1k
 let cgate = imag(i(vsg))/(2*pi*1k)/2
 print cgate
+op
+let rpull = 1.1/abs(i(vpull))
+let rdis = 1.8/abs(i(vdischarge))
+print rpull rdis
 .endc
 .end"
 
@@ -155,6 +162,34 @@ print vcc_on isup
 .end"
 
 set figures [run $decks]
+
+# Amplifier: transfer at a held output, output resistance and capacitance at balance.
+# Bias it with the tail current measured above, which the model's ntail also carries.
+set itail [tail_current $figures $reference]
+puts "fit: tail current [format %.4g $itail] A from the bias units"
+set decks {}
+dict set decks amp "[prologue amplifier]
+Vcc vcc 0 {vdd}
+Vref ref 0 1.2
+Vfb fb ref 0
+Itail tail 0 $itail
+Vout out 0 dc {vdd-1.2} ac 1
+xamp vcc 0 fb ref out tail niprail_amp
+.control
+set num_threads=1
+dc Vfb -0.2 0.2 0.001
+set wr_singlescale
+set wr_vecnames
+wrdata amp_transfer.dat i(vout)
+dc Vout [expr {$vdd - 2.2}] [expr {$vdd - 0.4}] 0.01
+wrdata amp_output.dat i(vout)
+ac lin 1 100k 100k
+let cgate_amp = -imag(i(vout))/(2*pi*100k)
+print cgate_amp
+.endc
+.end"
+set figures [dict merge $figures [run $decks]]
+
 # Fit the IREF diode from 0.2 to 4 uA
 set table [columns [file join $dir bias.dat]]
 lassign [within [dict get $table 1] [dict get $table 0] 0.2e-6 4e-6] voltages currents
@@ -201,8 +236,7 @@ lassign $previous v1 i1
 lassign $zero v2 i2
 set gm1 [expr {($i2 - $i1) / ($v2 - $v1)}]
 set vos [expr {-($v1 - $i1 / $gm1)}]
-set itail [expr {16e-6}]
-set gmi [expr {2.0 * abs($gm1) / $itail}]
+set gmi [amp_gain $gm1 $itail]
 set table [columns [file join $dir amp_output.dat]]
 set vout [dict get $table 0]
 set iout [dict get $table 1]
@@ -212,13 +246,48 @@ set ro [expr {1.0 / abs($slope)}]
 set rest [expr {[lindex $vout $middle] + [lindex $iout $middle] / abs($slope)}]
 set vsg_load [expr {$vdd - $rest}]
 
-# Write the corner's parameters
+# Find the IREF at which the detector units outrun the supervisor's pull-up
+set ipull [figure $figures ipull]
+if {$ipull <= 0} {
+    error "the supervisor's pull-up sources no current into DETECT"
+}
+set iref_on [expr {$ipull / [figure $figures ndetect]}]
+
+# Collect the corner's parameters
 set parameters [dict create \
     rdiv [figure $figures rdiv] kfb [figure $figures kfb] kta [figure $figures kta] ktb [figure $figures ktb] \
     is_ref $is_ref vt_ref $vt_ref n_ref $n_ref ntail [figure $figures ntail] nbleed [figure $figures nbleed] \
-    gmi $gmi vos $vos ro $ro vsg_load $vsg_load \
+    gmi $gmi vos $vos ro $ro vsg_load $vsg_load cgate_amp [figure $figures cgate_amp] \
     is_pass $is_pass vt_pass $vt_pass n_pass $n_pass lambda_pass $lambda_pass \
-    cc [figure $figures cc] cgate [expr {abs([figure $figures cgate])}] vcc_on [figure $figures vcc_on] isup [figure $figures isup]]
+    cc [figure $figures cc] cgate [expr {abs([figure $figures cgate])}] \
+    vcc_on [figure $figures vcc_on] isup [figure $figures isup] iref_on $iref_on \
+    rpull [figure $figures rpull] rdis [figure $figures rdis]]
+
+# Parameters left at the model's defaults, with the reason for each
+set unfitted {
+    rclamp     "a guard that holds GATE within the rails; it conducts only within a few tenths of a volt of a rail, where the amplifier has left its linear range, so any value far below ro serves"
+    en_width   "EN and SEL switch rail to rail in every bench, so the 0.1 V width about VCC/2 only smooths the step"
+    vcc_width  "smooths the supervisor's VCC threshold; 50 mV is well inside the supervisor's hysteresis"
+    iref_width "smooths the bias detector's threshold; 2 nA is a fifth of the lowest iref_on of the four corners, so the model stays off with IREF absent"
+    vsup_on    "where the supervisor's current appears on a rising VCC, below vcc_on; that current is under 1 % of the quiescent current and moves no compared figure"
+    vsup_width "the width of that step, for the same reason as vsup_on"
+    ron_tap    "the tap switches' on-resistance, 0.5 to 1.3 kohm at the crossing corners in bench/unit/control.sp; this bench does not simulate the control leaf, and with the taps' 0.5 pF the value only places a pole above 100 MHz in the loop-break decks"
+    loopbreak  "a bench switch that breaks the loop at the taps, not a circuit value"
+}
+
+# Check that every parameter of the model is fitted or listed above
+set missing [unaccounted [declared [file join $root model niprail.va]] [dict keys $parameters] [dict keys $unfitted]]
+if {[llength $missing]} {
+    error "model parameters neither fitted nor listed as unfitted: [join $missing {, }]"
+}
+dict for {key reason} $unfitted {
+    if {[dict exists $parameters $key]} {
+        error "model parameter $key is both fitted and listed as unfitted"
+    }
+    puts "fit: $key not fitted, $reason"
+}
+
+# Write the corner's parameters
 file mkdir [file join $root build model fit]
 set path [file join $root build model fit $corner.param]
 set channel [open $path w]

@@ -46,7 +46,7 @@ parameter real en_width = 0.1 from (0:inf);
 parameter real vcc_on = 3.6;
 parameter real vcc_width = 0.05 from (0:inf);
 parameter real iref_on = 0.06e-6;
-parameter real iref_width = 0.01e-6 from (0:inf);
+parameter real iref_width = 2e-9 from (0:inf);
 parameter real rpull = 50e3 from (0:inf);
 parameter real rdis = 2e3 from (0:inf);
 parameter real isup = 0.2e-6;
