@@ -150,18 +150,43 @@ the supervisor's VCC threshold and IREF act through smooth steps. It has no
 event functions, which OpenVAF compiles but simulates wrongly.
 
 The command bench `model` (`model/fit.tcl`) fits the parameters at each corner
-from simulations of the leaves (the bias units and IREF diode, the amplifier's
-transfer and output resistance, the pass device's current at VSD = 2.7 and
-1.2 V and its gate capacitance, the divider, the Miller capacitor and the
-supervisor's threshold and current), writes them to
-`build/model/fit/CORNER.param`, and then simulates the model and the extracted
-`niprail_open` side by side. In the run above the model's output at 5 mA lies
-within 1.51 mV of the extracted transistors' at every corner, against the
-locked 5 mV. Its quiescent current is within 14.5 %, its phase margins within
-2.0 deg and its start-up time within 9.5 %, against own rows of 20 %, 5 deg
-and 20 % whose reasons are in `signoff/niprail.toml`. signoff reports these
-rows as "on the schematic" because the bench also names the schematic leaves
-it fits from; the transistor side of every comparison is the extracted
+from simulations of the leaves, writes them to `build/model/fit/CORNER.param`,
+and then simulates the model and the extracted `niprail_open` side by side.
+The leaf simulations cover the IREF diode and the tail, bleed and detector
+units, the amplifier's transfer, output resistance and output capacitance, the
+pass device's current at VSD = 2.7 and 1.2 V and its gate capacitance, the gate
+pull-up and output discharge of the disabled pass leaf, the divider, the Miller
+capacitor, and the supervisor's threshold, current and bias-detector pull-up.
+The amplifier is biased with the tail current that the bias units carry at the
+corner, which is also the model's tail current (`ntail` times IREF). The bench
+fails when a figure is missing or is no number, and when a parameter of the
+model is neither fitted nor listed below.
+
+| Parameter | Value | Why it is not fitted |
+|---|---|---|
+| `rclamp` | 1 kohm | holds GATE within the rails and conducts only within a few tenths of a volt of a rail, where the amplifier has left its linear range |
+| `en_width` | 0.1 V | EN and SEL switch rail to rail in every bench, so the width about VCC/2 only smooths the step |
+| `vcc_width` | 50 mV | smooths the supervisor's VCC threshold, well inside its hysteresis |
+| `iref_width` | 2 nA | smooths the bias detector's threshold; a fifth of the lowest fitted `iref_on`, so the model stays off with IREF absent |
+| `vsup_on`, `vsup_width` | 1.0 V, 0.1 V | place the supervisor's current on a rising VCC below `vcc_on`; that current is under 1 % of the quiescent current and moves no compared figure |
+| `ron_tap` | 1 kohm | the control leaf's unit bench gives 0.5 to 1.3 kohm at the crossing corners, and the model bench does not simulate that leaf; in the loop-break decks the value only places a pole above 100 MHz |
+| `loopbreak` | 0 | a bench switch that breaks the loop at the taps |
+
+You can compare the model with the leaf netlists instead of the extraction with
+`signoff sim signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot
+--schematic`. In that run the model's output at 5 mA lies within 1.50 mV of the
+transistors' at every corner, against the locked 5 mV. Its quiescent current is
+within 3.60 %, its phase margins within 1.17 deg and its start-up time within
+6.83 %, against own rows of 5 %, 5 deg and 20 % whose reasons are in
+`signoff/niprail.toml`. The quiescent current is 0.1 to 1.6 uA under the
+transistors' (the most at ff_hot), because the model leaves out the pass leaf's
+replica branch and release clamp inverter and the amplifier's junction leakage
+at 125 C. The Results table above was made before the release clamp's sense
+inverter was lengthened to L = 8 um and before the quiescent row was tightened
+from 20 to 5 %, so its 14.5 % still counts the current of the shorter inverter
+(2.7 uA at tt and 5.7 uA at ff_hot). signoff reports the model rows as "on the
+schematic" because the bench also names the schematic leaves it fits from; in
+`signoff run` the transistor side of every comparison is the extracted
 `niprail_open`.
 
 The model's sweeps run outside CI: `make sweep-regulation` (temperature -55 to
