@@ -36,7 +36,7 @@ proc notes {x y lines} {
 
 sheet::text 0 -1320 {niprail supply-slope feed-forward and load-adaptive tail} 0.5
 set number 0
-foreach {kind net} {iopin VCC iopin VSS iopin GATE iopin TAIL ipin NB} {
+foreach {kind net} {iopin VCC iopin VSS iopin GATE iopin TAIL ipin NB ipin VREF} {
     incr number
     sheet::port $kind -200 [expr {-1100 + 40 * $number}] $net $number
 }
@@ -47,15 +47,16 @@ notes 140 -1250 {
     {Each path is mirrored 1:1, then 1:23 into GATE, so the amplifier output follows VCC with the Miller current}
     {supplied from outside the pair. Both capacitors are MIM units and track, so the gain is set by the unit counts.}
     {Every mirror uses repeated unit devices, not wider ones: the kit's narrow and wide devices sit in different bins.}
-    {Rest current: MREST (W = 1.3 um on NB) gives about 0.09 uA, so each path rests near 0.09 uA and the 1:23}
-    {outputs near 2.1 uA, which cancel at GATE. The rest sets the input time constant near 0.3 us at ss and 125 C.}
+    {Rest current: MREST (W = 1.1 um on NB) gives about 0.08 uA, so each path rests near 0.08 uA and the 1:23}
+    {outputs near 1.9 uA, which cancel at GATE. The rest sets the input time constant near 0.3 us at ss and 125 C,}
+    {and is as large as the 50 uA no-load budget allows at ff and 125 C.}
     {PMOS devices whose drain swings far from their diode's have L = 4 um, because at L = 2 um a 2 um wide}
     {thick-oxide PMOS carries three times its diode's current at 3.7 V. NMOS units have L = 2 um (8 % at 3.7 V).}
 }
 
 # Rest bias and the follower stack
 foreach {type name width length drain gate source col line} {
-    n MREST 1.3 4 BIAS_P NB VSS 0 0
+    n MREST 1.1 4 BIAS_P NB VSS 0 0
     p MBIASP 2 4 BIAS_P BIAS_P VCC 1 0
     p MBIASQ 2 4 FOLLOW BIAS_P VCC 2 0
     n MSTACKU 2 2 FOLLOW FOLLOW STACK 3 0
@@ -91,16 +92,20 @@ for {set index 1} {$index <= 23} {incr index} {
 
 # Load-adaptive tail
 notes 140 150 {
-    {MREPLICA is 1/200 of the pass device at the same L, gate on GATE, so it carries about I_pass/200 (0.3 uA at no load,}
-    {25 uA at 5 mA). MTAIL1 to MTAIL3 mirror it 1:3 into the amplifier tail, about I_pass/67 on top of the 16 uA units.}
-    {Its drain sits at a diode voltage, not at VOUT, so the ratio is a bias ratio only.}
+    {MREPLICA is 1/200 of the pass device at the same L, gate on GATE, so it carries about I_pass/200 (0.13 uA at no load,}
+    {25 uA at 5 mA). MTAIL1 to MTAIL4 mirror it 1:4 into the amplifier tail, about I_pass/50 on top of the 16 uA units.}
+    {MCASCODE, gate on VREF, holds the replica's drain near 2 V, so its drain-source voltage is close to the pass}
+    {device's. Without it the replica runs 2.3 times its share at no load and ff, 125 C (drain-induced barrier lowering}
+    {at L = 0.5 um), about 0.9 uA more quiescent current.}
 }
 foreach {type name width length drain gate source col line} {
-    p MREPLICA 5 0.5 REPLICA GATE VCC 0 8
+    p MREPLICA 5 0.5 CASCODE GATE VCC 0 8
+    p MCASCODE 5 0.5 REPLICA VREF CASCODE 1 8
     n MREPLICAD 5 1 REPLICA REPLICA VSS 0 9
     n MTAIL1 5 1 TAIL REPLICA VSS 1 9
     n MTAIL2 5 1 TAIL REPLICA VSS 2 9
     n MTAIL3 5 1 TAIL REPLICA VSS 3 9
+    n MTAIL4 5 1 TAIL REPLICA VSS 4 9
 } {
     fet $type $name $width $length $drain $gate $source $col $line
 }
