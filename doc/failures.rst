@@ -162,8 +162,12 @@ as one difference, 1.7981 V. Each listed value is now in parentheses, with a
 test of a point below 0 V, so such a point fails the output rows as well as
 ``enabled``. A nodeset on GATE near VCC - 1.2 V solved that sample, but sent
 three samples at ff_hot to VOUT = 0.29 V, so it was taken out again, and the
-crossing samples (this one and sample 20 at ff, -55 C and 4.5 V) are listed in
-``signoff/pending``.
+crossing samples (this one and sample 20 at ff, -55 C and 4.5 V) were listed
+as pending. The collapse was ngspice's transient operating point, which runs
+10 us by default once gmin and source stepping fail, and ends wherever the
+hold-off nodes have got to. The regulation bench now lets that fallback run
+1 ms (``optran 1 1 1 100n 1m 0``), and both samples regulate (1.7987 to
+1.8001 V and 1.7984 to 1.7999 V, see the crossing note).
 
 False operating points of the model
 -----------------------------------
@@ -206,3 +210,55 @@ accuracy behind the very large elements. The check and plot decks now break
 the loop with 1 kH and 1 uF, and the plot decks and the fit bench, which keeps
 the large elements of the transistor loop bench, set ``.option pivrel=0.1`` as
 that bench does.
+
+Feed-forward mirrors that did not mirror
+----------------------------------------
+
+The first supply-slope feed-forward at ss and 125 C moved VOUT to 1.835 V at
+0.1 mA, 35 mV off, because its 1:23 output mirrors did not carry 23 times
+their diode's current. A 46 um device with nf = 23 carries only 54 % of 23 two
+micrometre devices, since the kit bins its models by the total width, and a
+2 um wide pfet_g5v0d10v5 at L = 2 um carries three times its diode's current
+at 3.7 V of drain-source voltage. Every ratio in ``niprail_boost`` is now made
+of repeated unit devices, and each PMOS whose drain swings far from its
+diode's has L = 4 um. The offset at 0.1 mA fell to 3.6 mV.
+
+Feed-forward speed against its rest current
+-------------------------------------------
+
+A current mirror of a capacitor's current is only as fast as the node that
+takes that current. With the feed-forward's input resting near 0.09 uA, the
+SLOPE node sits behind about 270 kohm, so the 2 pF slope capacitor gives a
+time constant near 0.5 us, and a 1 us supply edge at 0.1 mA, ss and 125 C
+still moves VOUT from 1.61 to 2.04 V (it was 1.03 to 2.51 V without the
+feed-forward). For a linear feed-forward the output rest current is the
+Miller capacitance times n Vt over twice the time constant, near 22 uA for
+50 ns, which the 50 uA no-load budget cannot carry. Three ways round it were
+tried on the line-step cases at ss and 125 C with 1 us edges:
+
+1. Class-AB input at 0.09 uA, outputs at about 2 uA: 1.612 to 2.035 V at
+   0.1 mA and 1.690 to 1.919 V at 5 mA.
+2. The input at 0.5 to 0.9 uA with most of that rest subtracted again before
+   the 1:23 outputs: 1.680 to 1.943 V at 0.1 mA and 1.723 to 1.875 V at
+   5 mA, but the rest at the outputs is the difference of two larger currents,
+   rose to twice its design value at ff and 125 C and took the no-load
+   current to 54 to 59 uA there, and the subtraction clips the input's share
+   of a large edge, so the rising gain fell 17 % short.
+3. A flipped voltage follower holding SLOPE: its loop sees the 2 pF slope
+   capacitor on its low-impedance node, and it oscillated through the edge
+   (1.633 to 2.097 V).
+
+The first form is kept, at 0.08 uA of rest. The 1 us window rows and the
+1.95 V peak row at 0.1 mA stay open with these attempts (see the pending
+list).
+
+A tail replica that ran high at no load
+---------------------------------------
+
+The load-adaptive tail's 5 um replica had its drain at a diode voltage, about
+4.6 V from its source at ff and 125 C against 3.7 V for the pass device. At
+L = 0.5 um in weak inversion that carried 1/88 of the pass current rather
+than 1/200, and the no-load current at ff and 125 C read 50.27 uA against
+50 uA. A PMOS cascode with its gate on VREF now holds the replica's drain near
+2 V, and the feed-forward's rest bias was trimmed from 1.3 to 1.1 um, which
+gave 48.90 uA.
