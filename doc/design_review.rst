@@ -9,7 +9,9 @@ that shows it. Rows are those of ``signoff/niprail.toml`` and the locked limits.
 The failing cases of R1 to R11 and S1 are the reviewers' hand figures. The
 second review (L1 to L5, S2 and S3) read the layout plan against the sign-off
 command and simulated the first cut under supply steps; the repairs (F1 to F4)
-came from a review of the first cut. Figures in the Fix column
+came from a review of the first cut. The third review (D1 to D11, S4, B1, B3
+and B5) read the drawn regulator and ran it from a fresh clone, and tried the
+plan for supply robustness by hand. Figures in the Fix column
 come from schematic-level runs: the supervisor's from its unit bench sweep in
 ``doc/notes/supervisor_control.md``, the others from the sign-off run in the
 README.
@@ -229,4 +231,118 @@ README.
      - Own rows ``model_iq_agreement``, ``model_pm_light_agreement``,
        ``model_pm_full_agreement`` and ``model_startup_agreement``, every
        corner; planted fault ``divider_schematic_tap``
-
+   * - D1
+     - ``make regulator`` in a fresh clone with an empty HOME stopped with "there
+       is no file build/model/niprail.osdi": the configuration loads the model
+       and no target before it built it.
+     - Set-up
+     - Every target that runs signoff depends on the model. ``.ci/run`` first
+       runs ``make regulator`` in a copy of HEAD without build/.
+     - First step of ``.ci/run``
+   * - D2
+     - With PDK_ROOT unset the Magic command read ``/sky130A/...``, and a
+       wrong PDK name passed every target.
+     - Set-up
+     - The Makefile sets PDK_ROOT and PDK first and stops on any kit other
+       than sky130A, naming it.
+     - ``tests/build.test`` with the made-up kit nokit
+   * - D3
+     - A deleted leaf layout script left the old cell in build/, and
+       ``make layout`` said nothing to do.
+     - Build
+     - Each cell's rule names its script, so a missing script stops the build
+       with its name.
+     - ``tests/build.test``, on a copy of the tracked files
+   * - D4
+     - The release clamp's sense inverter (L = 1 um) sat half on at no load:
+       2.7 uA at tt and 5.7 uA at ff and 125 C, 50.06 uA in all there.
+     - Own row
+     - XMIP and XMIN at L = 8 um (44.40 uA at ff and 125 C before the boost
+       leaf, schematic, ``signoff sim ... quiescent``). The model's quiescent
+       tolerance went from 20 % to 5 %.
+     - Own rows ``quiescent_every_corner`` and ``model_iq_agreement``, every
+       corner
+   * - D5
+     - The input pair's dummies were separate diffusions, so only the outer A
+       fingers saw a diffusion edge (about 2.7 mV at VOUT).
+     - Offset
+     - The pair is one 18-finger diffusion with a tied-off dummy finger at
+       each end (XMD1, XMD2 in the schematic).
+     - Locked mismatch rows on the extraction; README matching table
+   * - D6
+     - The tail units' centroid lay 17.25 um (y) and 2.76 um (x) from the IREF
+       diode, the bleed's 18.4 um.
+     - Matching
+     - Three rows of 13 units, tail and bleed in a checkerboard that is point
+       symmetric about the diode; the tail's centroid is the diode's.
+     - README matching table, read against ``layout/niprail_units.tcl``
+   * - D7
+     - The model fit set the tail to 16 uA and left several parameters
+       unfitted without saying so.
+     - Model
+     - The tail comes from the bias fit; the fit fails if a parameter is
+       neither fitted nor listed with its reason.
+     - Model bench rows, ``tests/fit.test``
+   * - D8
+     - The datasheet's curves disagreed with its table (loop plot with taps
+       deselected, start-up timed differently), and it lacked minimum and
+       maximum quiescent current, ratings, thresholds and a load-capacitance
+       range.
+     - Documentation
+     - Each curve states its conditions and source beside the table's; the
+       missing sections were added.
+     - ``doc/datasheet.md`` against the final run's values
+   * - D9
+     - One mismatch sample at two cold crossings solved a DC point off
+       equilibrium (VOUT near 0 V), which was ngspice's 10 us transient
+       fallback.
+     - Bench
+     - The regulation bench lets the fallback run 1 ms. Both samples regulate
+       (1.7987 to 1.8001 V and 1.7984 to 1.7999 V, extracted).
+     - Crossing run in ``doc/notes/crossings.md``; pending row removed
+   * - D10
+     - Magic adds about 1.9 pF across the Miller array, which raises the
+       extracted no-load margin a little.
+     - Documentation
+     - Stated in the README beside the extracted no-load margins.
+     - README
+   * - D11
+     - The supervisor's MIM units lay over its devices and wiring, 522 capm.10
+       edges that signoff's decks do not check.
+     - Layout
+     - The supervisor and the assembly keep nothing but metal 2 under a MIM
+       plate. ``make capm`` runs the kit's capm.10 lines on ``niprail`` in CI.
+     - ``make capm`` (zero edges), ``tests/capm10.test``, pending row
+       ``capm10`` for the tool's gap
+   * - S4
+     - A 1 us supply edge at ss and 125 C moved VOUT from 1.03 to 2.51 V: the
+       pair had to supply Cc dVCC/dt, 42 uA at 1 V/us, from its 16 uA tail.
+     - Function
+     - See B1. With the feed-forward the same edges give 1.60 to 2.05 V at
+       0.1 mA and 1.68 to 1.93 V at 5 mA (schematic).
+     - Own row ``line_step_fast_peak`` and stretch rows
+       ``line_step_fast_low`` and ``line_step_fast_high``; the 0.1 mA case is
+       open with three attempts
+   * - B1
+     - A larger tail alone cannot hold a 1 us edge, since the pair delivers the
+       Miller current only from an input error.
+     - Function
+     - ``niprail_boost``: a 2 pF MIM unit from VCC into a class-AB input,
+       mirrored 1:1 then 1:23 into GATE, so the Miller current comes from
+       outside the pair. Both capacitors are MIM units and track.
+     - Stretch row ``supply_rejection_stretch`` (met), own rows on the
+       line-step bench
+   * - B3
+     - A faster loop runs into the divider's feedback pole near 4.5 MHz at
+       ss and -55 C.
+     - Margin
+     - The adaptive tail adds I_pass/50 (about 100 uA at 5 mA), which puts
+       the crossover at 5 mA near 1.1 to 1.3 MHz, well under the pole, so no
+       capacitor from VOUT to FB was needed.
+     - Locked ``phase_margin`` at 5 mA (65 deg or more at ss_cold, schematic)
+   * - B5
+     - Circuits under the Miller array break capm.10.
+     - Layout
+     - The assembly is a column beside the array with nothing but metal 2
+       under any plate, within an own area row.
+     - Own row ``area`` of ``niprail_layout`` and ``make capm``
