@@ -31,6 +31,12 @@ test control-tt {truth table and EN_B ahead of EN_H} -body {
     list [dict get $figures truth_ok] [dict get $figures order_ok] [expr {[dict get $figures ron_a_ohm] < 3000}]
 } -result {1 1 1}
 
+test inputs-tt {EN and select thresholds between a third and two thirds of VCC} -body {
+    set figures [unit inputs.sp tt:27:5.0]
+    list [expr {[dict get $figures en_threshold_v] > 5.0 / 3 && [dict get $figures en_threshold_v] < 10.0 / 3}] \
+        [expr {[dict get $figures sel_threshold_v] > 5.0 / 3 && [dict get $figures sel_threshold_v] < 10.0 / 3}]
+} -result {1 1}
+
 test unit-bad-point {a malformed corner point fails} -body {
     unit supervisor.sp tt:27
 } -returnCodes error -match glob -result *
