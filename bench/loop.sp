@@ -2,7 +2,7 @@
 .include ../spice/niprail.spice
 .include sources.spice
 
-.param iload=5m
+.param iload=5m cload=200p
 
 * supply, reference and enables held at DC
 Vcc vcc 0 {vdd}
@@ -19,7 +19,7 @@ Rselb sel_src sel_b 1k
 * core load, both taps loaded and selected
 Iload vcc load_set {iload}
 xload vout load_set 0 bench_load
-Cload vout 0 200p
+Cload vout 0 {cload}
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
 
@@ -44,6 +44,8 @@ ac dec 50 10 1g
 let loop_gain = -v(fb)/v(fbg)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
+set wr_singlescale
+wrdata loop_curve.txt loop_db loop_deg
 meas ac unity_hz when loop_db=0 fall=1
 meas ac unity_deg find loop_deg when loop_db=0 fall=1
 meas ac cross_db find loop_db when loop_deg=-180 fall=1

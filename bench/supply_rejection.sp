@@ -34,6 +34,8 @@ let enabled = (v(xdut.xcore.en_h) gt 0.5*v(vcc)) and (v(xdut.xcore.clamp) lt 0.5
 print enabled
 ac dec 20 100 10meg
 let rejection_db = -db(v(vout)/v(vcc))
+set wr_singlescale
+wrdata rejection_curve.txt rejection_db
 meas ac psr_1k_db find rejection_db at=1k
 meas ac psr_100k_db find rejection_db at=100k
 .endc
