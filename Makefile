@@ -124,3 +124,9 @@ plots: sweep-regulation
 
 clean:
 	rm -rf build
+
+# the datasheet's extracted loop and rejection curves at tt, beside the model's
+.PHONY: curves
+curves: netlist layout $(OSDI)
+	command -v gnuplot || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
+	tclsh scripts/curves.tcl
