@@ -1,22 +1,47 @@
 # Regulator assembly
 source [file join [file dirname [info script]] common.tcl]
 
-# Leaves in two columns about a wiring channel, listed top to bottom. The west
-# column is turned over, so its pins face the channel; the Miller array has
-# its pins on its east edge already.
-set west {niprail_miller niprail_supervisor niprail_control}
-set east {niprail_pass niprail_divider niprail_amp niprail_units niprail_bias}
-set gap 4.0
+# Floor plan
+# The Miller array stands on the west. East of it a column of leaves, two wide,
+# faces a channel of metal-2 lanes: the west half is turned over so that its
+# pins face the channel, the east half keeps its pins on its west edge. Listed
+# bottom to top.
+set west {niprail_control niprail_supervisor niprail_units}
+set east {niprail_amp niprail_divider niprail_pass}
+set gap 2.0
+set miller_gap 2.0
 set channel_margin 4.0
+set amp_lift 1.5
 
-# Channel lanes, metal-2 tracks west to east, with their widths
-set lanes {
-    VOUT 2 VSS 3 GATE 1 NBIAS 1 NB 1 VCC 2 VCC_PASS 1 EN_REF 1 EN_H 1 EN_B 1
-    TAIL 1 DETECT 1 FBG 1 FB 1 VREF 1 IREF 1 TAPA 1 TAPB 1 OK 1 EN 1
-    SEL_A 1 SEL_B 1 TAP_A 1 TAP_B 1
+# Leaves beside the east half, with their offsets from the leaf they stand east
+# of. Their pins reach the channel in metal 4 over that leaf, which has no
+# metal 4 of its own.
+set beside {
+    niprail_bias  {niprail_amp 1.5 -1.5}
+    niprail_boost {niprail_divider 1.5 -26.9}
 }
-set spacing 1.2
+
+# Channel lanes, west to east, with their widths. The VCC lane lies under the
+# supply strap's pin end, so it is placed by the strap.
+set lanes {
+    GATE 1 VOUT 1 VSS 2 FBG 1 FB 1 VREF 1 IREF 1 EN 1 SEL_A 1 SEL_B 1 TAP_A 1
+    TAP_B 1 TAPA 1 TAPB 1 VCC 1 VCC_PASS 1 TAIL 1 NB 1 NBIAS 1 EN_REF 1 EN_H 1
+    EN_B 1 DETECT 1 OK 1
+}
+set spacing 0.5
 set external {VSS FBG FB VREF IREF EN SEL_A SEL_B TAP_A TAP_B}
+
+# Straps: res_generic_m4 of w = 10 and l = 200, folded once. The kit's snake
+# geometry adds its finger spacing to the length, so each finger is 99.8 um.
+set strap [sky130::sky130_fd_pr__res_generic_m4_defaults]
+dict set strap w 10
+dict set strap l 99.8
+dict set strap nx 2
+dict set strap snake 1
+dict set strap res_spacing 0.4
+set finger 10.0
+set finger_gap 0.4
+set strap_width [expr {2 * $finger + $finger_gap}]
 
 # Read the leaves' port order and the top level's instances from the netlists
 proc ports_of {path cell} {
@@ -51,7 +76,7 @@ set connections [instances_of [file join $root spice niprail.spice] niprail_open
 # Size of each leaf and the rectangles of its pins, in um
 set scale 0.005
 set leaves {}
-foreach cell [concat $west $east] {
+foreach cell [concat niprail_miller $west $east [dict keys $beside]] {
     load $cell
     select top cell
     set bounds [lmap value [box values] {expr {$value * $scale}}]
@@ -61,8 +86,6 @@ foreach cell [concat $west $east] {
     }
     dict set leaves $cell [dict create bounds $bounds pins $pins]
 }
-
-# Column widths and heights
 proc width {cell} {
     lassign [dict get $::leaves $cell bounds] x1 y1 x2 y2
     expr {$x2 - $x1}
@@ -71,58 +94,20 @@ proc height {cell} {
     lassign [dict get $::leaves $cell bounds] x1 y1 x2 y2
     expr {$y2 - $y1}
 }
-set west_width [tcl::mathfunc::max {*}[lmap cell $west {width $cell}]]
-set channel_width [expr {2 * $channel_margin - $spacing}]
-foreach {net size} $lanes {
-    set channel_width [expr {$channel_width + $size + $spacing}]
-}
-set west_height [expr {([llength $west] - 1) * $gap}]
-foreach cell $west {
-    set west_height [expr {$west_height + [height $cell]}]
-}
-set east_height [expr {([llength $east] - 1) * $gap}]
-foreach cell $east {
-    set east_height [expr {$east_height + [height $cell]}]
-}
-set top [expr {max($west_height, $east_height)}]
-set channel_west $west_width
-set channel_east [expr {$west_width + $channel_width}]
 
-load niprail_open
-
-# Place the columns from the top down; return each pin in cell coordinates
-set pins {}
-foreach side {west east} cells [list $west $east] {
-    set y $top
-    foreach cell $cells {
-        lassign [dict get $leaves $cell bounds] x1 y1 x2 y2
-        set y [expr {$y - ($y2 - $y1)}]
-        set x [expr {$side eq "west" ? $channel_west - ($x2 - $x1) : $channel_east}]
-        box ${x}um ${y}um ${x}um ${y}um
-        getcell $cell
-        set flip [expr {$side eq "west" && $cell ne "niprail_miller"}]
-        if {$flip} {
-            sideways
-        }
-        set nets [dict get $connections $cell]
-        foreach port [ports_of [file join $root build netlist $cell.spice] $cell] net $nets {
-            lassign [dict get $leaves $cell pins $port] px1 py1 px2 py2
-            if {$flip} {
-                set rect [list [expr {$x + $x2 - $px2}] [expr {$y + $py1 - $y1}] [expr {$x + $x2 - $px1}] [expr {$y + $py2 - $y1}]]
-            } else {
-                set rect [list [expr {$x + $px1 - $x1}] [expr {$y + $py1 - $y1}] [expr {$x + $px2 - $x1}] [expr {$y + $py2 - $y1}]]
-            }
-            dict lappend pins $net [list $side $rect $cell]
-        }
-        set y [expr {$y - $gap}]
-    }
-}
-set bottom [expr {$top - max($west_height, $east_height)}]
-
-# Lane positions
+# Lane positions; VCC goes under the supply strap's west finger, which stands
+# one strap and a spacing east of the output strap centred on the VOUT lane
+set channel_west [expr {[width niprail_miller] + $miller_gap + [tcl::mathfunc::max {*}[lmap cell $west {width $cell}]]}]
 set x [expr {$channel_west + $channel_margin}]
 set lane_x {}
 foreach {net size} $lanes {
+    if {$net eq "VCC"} {
+        set vcc_x [expr {[dict get $lane_x VOUT] + $strap_width + $finger_gap + 0.2}]
+        if {$x + $size / 2.0 > $vcc_x} {
+            error "too many lanes west of VCC: [expr {$x + $size / 2.0}] against $vcc_x"
+        }
+        set x [expr {$vcc_x - $size / 2.0}]
+    }
     dict set lane_x $net [expr {$x + $size / 2.0}]
     set x [expr {$x + $size + $spacing}]
 }
@@ -130,12 +115,164 @@ proc lane {net} {
     list [dict get $::lane_x $net] [dict get $::lanes $net]
 }
 
-# Straps: metal 4 resistors over the channel, their top ends on the pass
-# device's VCC and VOUT pins, their bottom ends on the VCC and VOUT tracks
-set strap [sky130::sky130_fd_pr__res_generic_m4_defaults]
-dict set strap w 10
-dict set strap l 200
-set ends {}
+# The east half starts past the last lane and past the supply strap, leaving
+# room for the drops from metal 4 at its edge
+set drop 1.4
+set strap_east [expr {[dict get $lane_x VCC] - $finger / 2.0 + $strap_width}]
+set channel_east [expr {max($x + $channel_margin - $spacing, $strap_east + 0.4 + $drop + 0.3)}]
+
+# Stack each half from the bottom
+set places {}
+set y 0.0
+foreach cell $west {
+    lassign [dict get $leaves $cell bounds] x1 y1 x2 y2
+    dict set places $cell [list [expr {$channel_west - ($x2 - $x1)}] $y 1]
+    set y [expr {$y + ($y2 - $y1) + $gap}]
+}
+set top [expr {$y - $gap}]
+set y $amp_lift
+foreach cell $east {
+    dict set places $cell [list $channel_east $y 0]
+    set y [expr {$y + [height $cell] + $gap}]
+}
+
+# Align the pass leaf with the top edge
+set pass_y [expr {$top - [height niprail_pass]}]
+if {$pass_y < [lindex [dict get $places niprail_divider] 1] + [height niprail_divider] + $gap} {
+    error "the east half is taller than the west half"
+}
+dict set places niprail_pass [list $channel_east $pass_y 0]
+dict for {cell spot} $beside {
+    lassign $spot neighbour dx dy
+    lassign [dict get $places $neighbour] nx ny
+    dict set places $cell [list [expr {$nx + [width $neighbour] + $dx}] [expr {$ny + $dy}] 0]
+}
+dict set places niprail_miller [list 0.0 0.0 0]
+puts "niprail_open: channel from $channel_west to $channel_east um, top at $top um"
+
+load niprail_open
+
+# Place the leaves; return each pin in cell coordinates with how it reaches the channel
+set pins {}
+dict for {cell spot} $places {
+    lassign $spot x y flip
+    lassign [dict get $leaves $cell bounds] x1 y1 x2 y2
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    if {$flip} {
+        sideways
+    }
+    set side [expr {$flip ? "west" : "east"}]
+    if {[dict exists $beside $cell]} {
+        set side over
+    } elseif {$cell eq "niprail_miller"} {
+        set side miller
+    }
+    set nets [dict get $connections $cell]
+    foreach port [ports_of [file join $root build netlist $cell.spice] $cell] net $nets {
+        lassign [dict get $leaves $cell pins $port] px1 py1 px2 py2
+        if {$flip} {
+            set rect [list [expr {$x + $x2 - $px2}] [expr {$y + $py1 - $y1}] [expr {$x + $x2 - $px1}] [expr {$y + $py2 - $y1}]]
+        } else {
+            set rect [list [expr {$x + $px1 - $x1}] [expr {$y + $py1 - $y1}] [expr {$x + $px2 - $x1}] [expr {$y + $py2 - $y1}]]
+        }
+        dict lappend pins $net [list $side $rect $cell]
+    }
+}
+
+# Rows of the channel's east edge that carry a stub, as net and y range
+set taken {}
+dict for {net entries} $pins {
+    foreach entry $entries {
+        lassign $entry side rect
+        if {$side eq "east"} {
+            lappend taken [list $net [lindex $rect 1] [lindex $rect 3]]
+        }
+    }
+}
+
+# Find the widest part of a y range that keeps 0.3 um from other nets' stubs
+proc free_band {net low high} {
+    set parts [list [list $low $high]]
+    foreach row $::taken {
+        lassign $row other y1 y2
+        if {$other eq $net} {
+            continue
+        }
+        set next {}
+        foreach part $parts {
+            lassign $part a b
+            if {$y2 + 0.3 <= $a || $y1 - 0.3 >= $b} {
+                lappend next $part
+                continue
+            }
+            if {$y1 - 0.3 > $a} {
+                lappend next [list $a [expr {$y1 - 0.3}]]
+            }
+            if {$y2 + 0.3 < $b} {
+                lappend next [list [expr {$y2 + 0.3}] $b]
+            }
+        }
+        set parts $next
+    }
+    set best {}
+    foreach part $parts {
+        if {![llength $best] || [lindex $part 1] - [lindex $part 0] > [lindex $best 1] - [lindex $best 0]} {
+            set best $part
+        }
+    }
+    if {![llength $best] || [lindex $best 1] - [lindex $best 0] < 0.6} {
+        error "no free row at the channel's east edge for $net between $low and $high"
+    }
+    return $best
+}
+
+# Pins beside the east half: metal 4 over the neighbour to the channel's edge,
+# down to metal 3 there, then in as an ordinary east stub
+foreach {net entries} $pins {
+    set kept {}
+    foreach entry $entries {
+        lassign $entry side rect cell
+        if {$side ne "over"} {
+            lappend kept $entry
+            continue
+        }
+        lassign $rect x1 y1 x2 y2
+        lassign [free_band $net $y1 $y2] low high
+        set edge [expr {$channel_east - 0.3}]
+        vias m3 m4 [expr {$x1 + 0.3}] [um [expr {$low + 0.1}]] [expr {$x2 - 0.3}] [um [expr {$high - 0.1}]]
+        rect m4 [expr {$edge - $drop}] [um $low] $x2 [um $high]
+        vias m3 m4 [expr {$edge - $drop + 0.1}] [um [expr {$low + 0.1}]] [expr {$edge - 0.1}] [um [expr {$high - 0.1}]]
+        set stub [list [expr {$edge - $drop}] $low $edge $high]
+        lappend kept [list east $stub $cell]
+        lappend taken [list $net $low $high]
+    }
+    dict set pins $net $kept
+}
+
+# Miller array: its pins run east in metal 3 past the west half's bottom leaf,
+# then in metal 4 over that leaf to the westmost lanes
+lassign [dict get $places [lindex $west 0]] bottom_west
+foreach net {GATE VOUT} {
+    foreach entry [dict get $pins $net] {
+        lassign $entry side rect
+        if {$side ne "miller"} {
+            continue
+        }
+        lassign $rect x1 y1 x2 y2
+        lassign [lane $net] tx size
+        set turn [expr {$bottom_west - 1.5}]
+        rect m3 $x1 $y1 $turn $y2
+        vias m3 m4 [expr {$turn - 1.2}] [expr {$y1 + 0.3}] [expr {$turn - 0.2}] [expr {$y2 - 0.3}]
+        rect m4 [expr {$turn - 1.4}] $y1 [expr {$tx + $size / 2.0}] $y2
+        vias m2 m4 [expr {$tx - $size / 2.0}] [expr {$y1 + 0.3}] [expr {$tx + $size / 2.0}] [expr {$y2 - 0.3}]
+    }
+}
+
+# Straps: folded metal-4 resistors over the channel, their fingers' ends level
+# with the pass leaf's VCC and VOUT pins. The west finger ends on its lane and
+# carries the regulator's pin, the east finger's end runs east in metal 3 to
+# the pass leaf.
 foreach net {VCC_PASS VOUT_PASS} track {VCC VOUT} name {RVCC RVOUT} {
     foreach entry [dict get $pins $net] {
         if {[lindex $entry 2] eq "niprail_pass"} {
@@ -143,23 +280,25 @@ foreach net {VCC_PASS VOUT_PASS} track {VCC VOUT} name {RVCC RVOUT} {
         }
     }
     lassign [lane $track] tx size
-    set sx [expr {$tx - $size / 2.0}]
-    set sy [expr {$py1 + 1 - 200.57}]
+    set sx [expr {$tx - $finger / 2.0}]
+    set sy [expr {$py1 - [dict get $strap l]}]
     box ${sx}um ${sy}um ${sx}um ${sy}um
     magic::gencell sky130::sky130_fd_pr__res_generic_m4 $name {*}$strap
+    upsidedown
 
-    # Top end: the pass device's pin runs west in metal 3 under the strap
-    rect m4 $sx [expr {$sy + 200.285}] [expr {$sx + 10}] $py2
-    rect m3 $sx $py1 $px2 $py2
-    rect via3 [expr {$sx + 0.5}] [expr {$py1 + 1.5}] [expr {$sx + 9.5}] [expr {$py2 - 0.5}]
-
-    # Bottom end: onto its track, which is where the pin of the regulator is
-    rect m4 $sx [expr {$sy - 4}] [expr {$sx + 10}] [expr {$sy + 0.285}]
-    vias m2 m4 [expr {$tx - $size / 2.0}] [expr {$sy - 3.5}] [expr {$tx + $size / 2.0}] [expr {$sy - 0.5}]
-    dict lappend pins $track [list strap [list $sx [expr {$sy - 4}] [expr {$sx + 10}] $sy]]
-    box ${sx}um [expr {$sy - 4}]um [expr {$sx + 10}]um ${sy}um
+    # Pin end: the west finger onto its lane
+    rect m4 $sx $py1 [expr {$sx + $finger}] $py2
+    vias m2 m4 [expr {$tx - $size / 2.0}] [expr {$py1 + 0.3}] [expr {$tx + $size / 2.0}] [expr {$py2 - 0.3}]
+    lappend column_reach($track) $py1 $py2
+    box ${sx}um ${py1}um [expr {$sx + $finger}]um ${py2}um
     label $track c m4
     port make
+
+    # Pass end: the east finger down to metal 3 and on to the pass leaf's pin
+    set ex [expr {$sx + $finger + $finger_gap}]
+    rect m4 $ex $py1 [expr {$ex + $finger}] $py2
+    rect m3 $ex $py1 $px2 $py2
+    vias m3 m4 [expr {$ex + 0.5}] [expr {$py1 + 0.5}] [expr {$ex + $finger - 0.5}] [expr {$py2 - 0.5}]
 }
 
 # Stubs: east pins in metal 3, west pins in metal 1 from a short metal-3 lead
@@ -168,8 +307,12 @@ foreach {net entries} $pins {
         continue
     }
     lassign [lane $net] tx size
-    set low [expr {$net in $external ? $bottom : 1e9}]
+    set low [expr {$net in $external ? 0.0 : 1e9}]
     set high -1e9
+    if {[info exists column_reach($net)]} {
+        set low [expr {min($low, [tcl::mathfunc::min {*}$column_reach($net)])}]
+        set high [expr {max($high, [tcl::mathfunc::max {*}$column_reach($net)])}]
+    }
     foreach entry $entries {
         lassign $entry side rect
         lassign $rect x1 y1 x2 y2
@@ -179,8 +322,9 @@ foreach {net entries} $pins {
         set right [expr {$tx + $size / 2.0}]
         switch $side {
             east {
+                set inset [expr {min(0.3, ($y2 - $y1 - 0.4) / 2.0)}]
                 rect m3 $left $y1 $x2 $y2
-                vias m2 m3 $left [expr {$y1 + 0.3}] $right [expr {$y2 - 0.3}]
+                vias m2 m3 $left [um [expr {$y1 + $inset}]] $right [um [expr {$y2 - $inset}]]
             }
             west {
                 set lead [expr {$x2 + 3}]
@@ -193,9 +337,9 @@ foreach {net entries} $pins {
     }
     rect m2 [expr {$tx - $size / 2.0}] $low [expr {$tx + $size / 2.0}] $high
 
-    # Name the track: a pin at the bottom edge, or a plain label for probes
+    # Name the lane: a pin at the bottom edge, or a plain label for probes
     if {$net in $external} {
-        box [expr {$tx - $size / 2.0}]um ${bottom}um [expr {$tx + $size / 2.0}]um [expr {$bottom + 2}]um
+        box [expr {$tx - $size / 2.0}]um 0um [expr {$tx + $size / 2.0}]um 2um
         label $net c m2
         port make
     } elseif {$net ni {VCC VOUT}} {
@@ -204,7 +348,7 @@ foreach {net entries} $pins {
     }
 }
 
-# Probed nets that no track carries
+# Probed nets that no lane carries
 lassign [lindex [dict get $pins CLAMP] 0 1] x1 y1 x2 y2
 box ${x1}um ${y1}um ${x2}um ${y2}um
 label CLAMP c m3
