@@ -2,10 +2,10 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # Floor plan
-# The Miller array stands on the west. East of it a column of leaves, two wide,
-# faces a channel of metal-2 lanes: the west half is turned over so that its
-# pins face the channel, the east half keeps its pins on its west edge. Listed
-# bottom to top.
+# The Miller array stands on the west. East of it, a column two leaves wide
+# faces a channel of metal-2 lanes. The west half is turned over so that its
+# pins face the channel, and the east half keeps its pins on its west edge.
+# Both halves are listed bottom to top.
 set west {niprail_control niprail_supervisor niprail_units}
 set east {niprail_amp niprail_divider niprail_pass}
 set gap 2.0
@@ -15,7 +15,9 @@ set amp_lift 1.5
 
 # Leaves beside the east half, with their offsets from the leaf they stand east
 # of. Their pins reach the channel in metal 4 over that leaf, which has no
-# metal 4 of its own.
+# metal 4 of its own, and each needs a free row at the channel's edge. Lifting
+# the amplifier 1.5 um puts the bias switches' pins between its own, and the
+# boost leaf's pins come level with the divider's unused middle.
 set beside {
     niprail_bias  {niprail_amp 1.5 -1.5}
     niprail_boost {niprail_divider 1.5 -26.9}
@@ -33,6 +35,8 @@ set external {VSS FBG FB VREF IREF EN SEL_A SEL_B TAP_A TAP_B}
 
 # Straps: res_generic_m4 of w = 10 and l = 200, folded once. The kit's snake
 # geometry adds its finger spacing to the length, so each finger is 99.8 um.
+# The spacing is 0.4 um because the generator's own 0.14 um fails rule m4.5ab
+# of the kit's KLayout deck.
 set strap [sky130::sky130_fd_pr__res_generic_m4_defaults]
 dict set strap w 10
 dict set strap l 99.8
@@ -95,8 +99,8 @@ proc height {cell} {
     expr {$y2 - $y1}
 }
 
-# Lane positions; VCC goes under the supply strap's west finger, which stands
-# one strap and a spacing east of the output strap centred on the VOUT lane
+# Place the lanes. VCC goes under the supply strap's west finger, which stands
+# one strap and a spacing east of the output strap, centred on the VOUT lane.
 set channel_west [expr {[width niprail_miller] + $miller_gap + [tcl::mathfunc::max {*}[lmap cell $west {width $cell}]]}]
 set x [expr {$channel_west + $channel_margin}]
 set lane_x {}
@@ -180,7 +184,7 @@ dict for {cell spot} $places {
     }
 }
 
-# Rows of the channel's east edge that carry a stub, as net and y range
+# List the rows at the channel's east edge that carry a stub, as net and y range
 set taken {}
 dict for {net entries} $pins {
     foreach entry $entries {
@@ -227,8 +231,8 @@ proc free_band {net low high} {
     return $best
 }
 
-# Pins beside the east half: metal 4 over the neighbour to the channel's edge,
-# down to metal 3 there, then in as an ordinary east stub
+# Carry the pins beside the east half in metal 4 over their neighbour, down to
+# metal 3 at the channel's edge, and on as ordinary east stubs
 foreach {net entries} $pins {
     set kept {}
     foreach entry $entries {
@@ -250,7 +254,7 @@ foreach {net entries} $pins {
     dict set pins $net $kept
 }
 
-# Miller array: its pins run east in metal 3 past the west half's bottom leaf,
+# Run the Miller array's pins east in metal 3 to the west half's bottom leaf,
 # then in metal 4 over that leaf to the westmost lanes
 lassign [dict get $places [lindex $west 0]] bottom_west
 foreach net {GATE VOUT} {
@@ -269,10 +273,10 @@ foreach net {GATE VOUT} {
     }
 }
 
-# Straps: folded metal-4 resistors over the channel, their fingers' ends level
-# with the pass leaf's VCC and VOUT pins. The west finger ends on its lane and
-# carries the regulator's pin, the east finger's end runs east in metal 3 to
-# the pass leaf.
+# Draw the straps over the channel, their fingers' ends level with the pass
+# leaf's VCC and VOUT pins. The west finger ends on its lane and carries the
+# regulator's pin, and the east finger's end runs on in metal 3 to the pass
+# leaf.
 foreach net {VCC_PASS VOUT_PASS} track {VCC VOUT} name {RVCC RVOUT} {
     foreach entry [dict get $pins $net] {
         if {[lindex $entry 2] eq "niprail_pass"} {
