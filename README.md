@@ -112,14 +112,29 @@ corner. The own row `phase_margin_no_load` holds 30 deg at no load.
 The picture shows the delivered cell `niprail` as built by `make layout` and
 rendered by `make picture` (`scripts/layout_png.py`, KLayout in batch). Each leaf
 is drawn by a short Magic Tcl script under `layout/` with the kit's device
-generators, and labels its ports on metal 3 along one edge. The assembly
-(`layout/niprail_open.tcl`) places two columns about a channel of metal-2
-tracks: the Miller array, the supervisor and the control logic on the west, the
-pass device, divider, amplifier, bias unit array and bias switches on the east.
-The VCC and VOUT straps are metal-4 resistors (`res_generic_m4`, 10 by 200 um,
-near 0.94 ohm each) drawn over the channel, and the divider senses VOUT at the
-pin, so the output strap is inside the loop. `layout/niprail.tcl` adds the one
-metal-2 bridge from FB to FBG that closes the loop in the delivered cell.
+generators, and labels its ports on metal 3 along its west edge.
+
+The assembly (`layout/niprail_open.tcl`) stands the Miller array on the west and
+places the other leaves east of it in a column two leaves wide, about one
+channel of metal-2 lanes. The control logic, the supervisor and the bias unit
+array are turned over on the channel's west side, so that their pins face it.
+The amplifier, the divider and the pass device sit on its east side. The bias
+switches and the feed-forward leaf `niprail_boost` stand east of the amplifier
+and the divider, and their pins reach the channel in metal 4 over those two
+leaves, which have no metal 4 of their own. The Miller array's GATE and VOUT
+pins run east in metal 3 and then in metal 4 over the control leaf to the two
+westmost lanes, so no wiring passes under the array. `layout/niprail.tcl` adds
+the one metal-2 bridge from FB to FBG that closes the loop in the delivered
+cell.
+
+The VCC and VOUT straps are metal-4 resistors (`res_generic_m4`, w = 10 um and
+l = 200 um, near 0.94 ohm each) over the channel. Each is drawn by the kit's
+generator as a snake of two fingers of 99.8 um, 0.4 um apart, which Magic
+extracts as l = 200 um. The generator's own gap of 0.14 um fails rule m4.5ab of
+the kit's KLayout deck. Both ends of a strap lie level with the pass device's
+pin. The east finger runs on in metal 3 to the pass device, and the west finger
+lands on its lane and carries the regulator's pin. The divider senses VOUT at
+that pin, so the output strap is inside the loop.
 
 | Matched group | How it is drawn |
 |---|---|
@@ -128,18 +143,38 @@ metal-2 bridge from FB to FBG that closes the loop in the delivered cell.
 | divider | 31 units in one row, the 18 lower and 9 upper units interleaved about the centre, two dummies at each end |
 | bias units | 36 units and 3 dummies in three rows of 13, all in one orientation. Tail and bleed fill a checkerboard that is point symmetric about the IREF diode, so the tail's centroid is the diode's and the bleed's lies 0.65 um east of it. The detector units sit at the corners |
 | Miller capacitor | 23 units of 30 x 30 um in a 5 x 5 grid, two dummies with shorted plates, top plates on GATE |
+| feed-forward outputs | MRISE1 to MRISE23 and the diode MRISED in two rows of 12 that face one channel, the diode sixth in the upper row. MFALL1 to MFALL23 and MFALLN are drawn the same way |
+| feed-forward bias | MBIASP beside MBIASQ and MFALLD beside MFALLM in one row. Facing them, MSTACKU beside MFOLLOW, then MSTACKL, MSENSE and MRISEIN side by side |
+| load-adaptive tail | MREPLICA across the channel from its diode MREPLICAD and the tail units MTAIL1 to MTAIL3, which sit side by side |
+| slope capacitor | one cap_mim_m3_1 unit of 30 x 30 um below the feed-forward rows, top plate on SLOPE |
 
-Nothing below metal 2 may lie under a MIM plate (rule capm.10), so the
-supervisor's deglitch capacitors sit above its devices. The release clamp's
-8 um sense inverter is drawn on its side to keep the pass leaf's width. The
-cell measures 333.3 by 270.6 um, 0.090 mm2 (`niprail.area_um2` = 90186 on the
-extracted layout in `signoff run -j 2 signoff/niprail_layout.toml`), against a
-goal of 0.04 mm2 and 0.0675 mm2 for the 0.35 um block. The goal is missed. The
-Miller capacitor alone is 163.9 by 159.2 um (0.026 mm2) at the MIM's
-2 fF/um2, and the leaves together take 0.048 mm2 before any wiring, so the
-goal cannot be reached with a 41.8 pF MIM capacitor. The rest of the overhead
-is the wiring channel (about 65 um wide) and the empty corner below the Miller
-array.
+Every PMOS of `niprail_boost` lies in one well on VCC_PASS. Nothing below
+metal 2 may lie under a MIM plate (rule capm.10), so the supervisor's deglitch
+capacitors sit above its devices and the slope capacitor below the boost leaf's
+rows. A KLayout batch run of the capm.10 lines of the kit's full deck
+(`sky130A.lydrc`) finds no edge in `niprail`. The release clamp's 8 um sense
+inverter is drawn on its side to keep the pass leaf's width.
+
+| Cell | Width by height (um) |
+|---|---|
+| `niprail_miller` | 163.9 by 159.2 |
+| `niprail_pass` | 105.8 by 61.0 |
+| `niprail_units` | 74.7 by 53.4 |
+| `niprail_divider` | 68.5 by 62.0 |
+| `niprail_supervisor` | 58.0 by 48.8 |
+| `niprail_control` | 39.4 by 54.6 |
+| `niprail_amp` | 48.2 by 31.4 |
+| `niprail_boost` | 41.3 by 70.1 |
+| `niprail_bias` | 11.8 by 28.8 |
+| `niprail` | 396.9 by 160.8 |
+
+The cell takes 63 808 um2 (`niprail.area_um2` = 63808 in `signoff run -j 2
+signoff/niprail_layout.toml` on 2026-12-25, which ended in SIGNOFF PASS),
+within the own row of 67 500 um2, the area of the 0.35 um block. The goal of
+0.05 mm2 is missed. The leaves alone take 50 511 um2 before any wiring, and
+the Miller capacitor is half of that at the MIM's 2 fF/um2, so the goal needs
+smaller leaves. The channel is 45 um wide because the two straps stand side by
+side over it.
 
 ## Model
 
