@@ -114,7 +114,11 @@ transistor bias MBIASP 2 4 [expr {$first + 0.0}] {VCC BIAS_P BIAS_P}
 transistor bias MBIASQ 2 4 [expr {$first + 4.88}] {VCC BIAS_P FOLLOW}
 transistor bias MFALLD 2 4 [expr {$first + 9.76}] {VCC FALL FALL}
 transistor bias MFALLM 2 4 [expr {$first + 14.64}] {VCC FALL FALL_N}
-transistor bias MREPLICA 5 0.5 [expr {$first + 21.0}] {VCC GATE REPLICA}
+transistor bias MREPLICA 5 0.5 [expr {$first + 21.0}] {VCC GATE CASCODE}
+transistor bias MCASCODE 5 0.5 [expr {$first + 23.0}] {CASCODE STACK REPLICA}
+
+# Join the replica to its cascode in metal 1 across the gap
+rect m1 [um [expr {$first + 21.82}]] [um 52.25] [um [expr {$first + 23.26}]] [um 52.55]
 
 # Place the follower stack and the slope sense pair with its mirror
 transistor core MSTACKU 2 2 [expr {$first + 0.0}] {STACK FOLLOW FOLLOW}
@@ -122,9 +126,9 @@ transistor core MFOLLOW 2 2 [expr {$first + 2.88}] {SLOPE FOLLOW FALL}
 transistor core MSTACKL 2 2 [expr {$first + 5.76}] {VSS STACK STACK}
 transistor core MSENSE 2 2 [expr {$first + 8.64}] {VSS SLOPE SLOPE}
 transistor core MRISEIN 2 2 [expr {$first + 11.52}] {VSS SLOPE RISE}
-transistor core MREST 1.3 4 [expr {$first + 14.4}] {VSS NB BIAS_P}
+transistor core MREST 1.1 4 [expr {$first + 14.4}] {VSS NB BIAS_P}
 transistor core MREPLICAD 5 1 [expr {$first + 19.28}] {VSS REPLICA REPLICA}
-for {set index 1} {$index <= 3} {incr index} {
+for {set index 1} {$index <= 4} {incr index} {
     transistor core MTAIL$index 5 1 [expr {$first + 19.28 + 1.88 * $index}] {VSS REPLICA TAIL}
 }
 

@@ -20,7 +20,7 @@ xmiller GATE VOUT niprail_miller
 xsup VCC VSS VREF NBIAS EN_REF OK DETECT niprail_supervisor
 xctl VCC VSS EN OK SEL_A SEL_B TAPA TAPB TAP_A TAP_B EN_REF EN_H EN_B niprail_control
 xstraps VCC VCC_PASS VOUT VOUT_PASS niprail_straps
-xboost VCC_PASS VSS GATE TAIL NB VREF niprail_boost
+xboost VCC_PASS VSS GATE TAIL NB niprail_boost
 .ends niprail_open
 
 .subckt niprail VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B
