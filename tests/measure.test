@@ -114,8 +114,9 @@ test startup-late-bias {settle time counted from the ramp start when IREF is lat
 test quiescent {supply and reference currents are added} -body {
     set figures [measure::run [bench quiescent] [case measure_quiescent]]
     list [near [measure::figure $figures iq_ua] 45 1e-3] [near [measure::figure $figures shutdown_ua] 0.35 1e-4] \
-        [near [measure::figure $figures vout_off_v] 0.01 1e-5]
-} -result {1 1 1}
+        [near [measure::figure $figures vout_off_v] 0.01 1e-5] \
+        [near [measure::figure $figures loaded_supply_ua] 152 1e-3] [near [measure::figure $figures load_full_ma] 5 1e-4]
+} -result {1 1 1 1 1}
 
 test supply-rejection {rejection read at 1 kHz and 100 kHz} -body {
     set figures [measure::run [bench supply_rejection] [case measure_supply_rejection]]
