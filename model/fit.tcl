@@ -4,7 +4,14 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gmid spice.tcl]
 source [file join $root model fitlib.tcl]
-set spice::jobs 2
+
+# Take the run count from FIT_JOBS, because signoff -j already runs corners side by side
+set jobs [expr {[info exists ::env(FIT_JOBS)] ? $::env(FIT_JOBS) : 2}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "fit: FIT_JOBS is '$jobs', not a positive count"
+    exit 2
+}
+set spice::jobs $jobs
 
 # Read the corner that signoff sets
 foreach name {CORNER VDD TEMP DIR HEADER NETLIST} {
@@ -161,18 +168,132 @@ print vcc_on isup
 .endc
 .end"
 
+# Feed-forward: the sink at GATE with GATE at VCC, where the sourcing side is
+# cut off, then the admittance into GATE with GATE riding 1 V below VCC
+dict set decks slope "[prologue {supply-slope feed-forward}]
+Vcc vcc 0 {vdd}
+Iref 0 iref $reference
+xbias iref nbias nb vcc vcc 0 0 niprail_bias
+xunits nbias nb tail vout detect 0 niprail_units
+Vtail tail 0 0.3
+Vvout vout 0 1.8
+Vdetect detect 0 {vdd/2}
+Vslope vcc_slope vcc dc 0 ac 1
+Vgate vcc_slope gate 0
+Vboost_tail boost_tail 0 0.3
+xboost vcc_slope 0 gate boost_tail nb niprail_boost
+.control
+set num_threads=1
+op
+let iff = i(vgate)
+print iff
+alter Vgate dc=1.0
+ac dec 50 1k 10meg
+let source_re = -real(i(vgate))
+let source_im = -imag(i(vgate))
+meas ac g0 find source_re at=1k
+meas ac c10 find source_im at=10k
+meas ac f90 when source_im=0 fall=1
+meas ac re90 find source_re when source_im=0 fall=1
+let cff = c10/(2*pi*10k)
+print cff g0 f90 re90
+.endc
+.end"
+
+# Load-adaptive tail: GATE swept with the boost's TAIL on the amplifier's,
+# so that its mirror sees the tail voltage that the pair sets
+dict set decks boost "[prologue {load-adaptive tail}]
+Vcc vcc 0 {vdd}
+Iref 0 iref $reference
+xbias iref nbias nb vcc vcc 0 0 niprail_bias
+xunits nbias nb tail vout detect 0 niprail_units
+Vvout vout 0 1.8
+Vdetect detect 0 {vdd/2}
+Vref ref 0 1.2
+Vamp vcc vcc_amp 0
+Vout vcc out 1.2
+xamp vcc_amp 0 ref ref out tail niprail_amp
+Vleaf vcc vcc_leaf 0
+Vgate vcc_leaf gate 0
+xboost vcc_leaf 0 gate tail nb niprail_boost
+.control
+set num_threads=1
+dc Vgate 0 2.0 0.005
+let itail = i(vamp) + i(vout)
+let isupply = i(vleaf)
+let igate = i(vgate)
+set wr_singlescale
+set wr_vecnames
+wrdata boost.dat itail isupply igate
+.endc
+.end"
+
+# Tap switches: on-resistance with both taps selected, 10 uA drawn from each
+dict set decks taps "[prologue {tap switches}]
+Vcc vcc 0 {vdd}
+Vtapa tapa 0 1.2667
+Vtapb tapb 0 1.3333
+Itapa tap_a 0 10u
+Itapb tap_b 0 10u
+xctl vcc 0 vcc vcc vcc vcc tapa tapb tap_a tap_b en_ref en_h en_b niprail_control
+.control
+set num_threads=1
+op
+let ron_tap = (v(tapa) - v(tap_a) + v(tapb) - v(tap_b))/2/10u
+print ron_tap
+.endc
+.end"
+
 set figures [run $decks]
+
+# Find the VSG of the pass device at no load (divider and bleed) and at 5 mA more
+set table [columns [file join $dir pass.dat]]
+set vsg [dict get $table 0]
+set high [lmap i [dict get $table 1] {expr {-$i}}]
+set low [lmap i [dict get $table 2] {expr {-$i}}]
+set idle [expr {1.8 / [figure $figures rdiv] + [figure $figures nbleed] * $reference}]
+set vsg_idle [crossing $vsg $high $idle]
+set vsg_full [crossing $vsg $high [expr {5e-3 + $idle}]]
+
+# Tail boost, leaf supply and GATE current on the pass sweep's VSG points
+set table [columns [file join $dir boost.dat]]
+set sweep [dict get $table 0]
+if {abs([lindex $sweep 0]) > 1e-9} {
+    error "the boost sweep does not start with the replica off at VSG = 0"
+}
+set base [lindex [dict get $table 1] 0]
+set first [lsearch -real $sweep [lindex $vsg 0]]
+if {$first < 0 || [llength $sweep] - $first != [llength $vsg]} {
+    error "the boost and pass sweeps do not share their VSG points"
+}
+foreach a [lrange $sweep $first end] b $vsg {
+    if {abs($a - $b) > 1e-6} {
+        error "the boost and pass sweeps do not share their VSG points"
+    }
+}
+set tails [lrange [dict get $table 1] $first end]
+lassign [boost_law $tails $high $base 20e-6 8e-3] kboost kboost_slope
+set supplies [dict get $table 2]
+set gates [dict get $table 3]
+foreach name {idle full} {
+    set at [set vsg_$name]
+    set boost_$name [expr {[value_at $sweep [dict get $table 1] $at] - $base}]
+    set supply_$name [value_at $sweep $supplies $at]
+    set gate_$name [value_at $sweep $gates $at]
+}
+puts "fit: tail boost [format %.3g $boost_idle] A at no load (VSG [format %.3f $vsg_idle] V), [format %.3g $boost_full] A at 5 mA (VSG [format %.3f $vsg_full] V)"
 
 # Amplifier: transfer at a held output, output resistance and capacitance at balance.
 # Bias it with the tail current measured above, which the model's ntail also carries.
 set itail [tail_current $figures $reference]
 puts "fit: tail current [format %.4g $itail] A from the bias units"
 set decks {}
-dict set decks amp "[prologue amplifier]
+foreach {name current} [list amp $itail amp_boost [expr {$itail + $boost_full}]] {
+    dict set decks $name "[prologue amplifier]
 Vcc vcc 0 {vdd}
 Vref ref 0 1.2
 Vfb fb ref 0
-Itail tail 0 $itail
+Itail tail 0 $current
 Vout out 0 dc {vdd-1.2} ac 1
 xamp vcc 0 fb ref out tail niprail_amp
 .control
@@ -180,14 +301,15 @@ set num_threads=1
 dc Vfb -0.2 0.2 0.001
 set wr_singlescale
 set wr_vecnames
-wrdata amp_transfer.dat i(vout)
+wrdata ${name}_transfer.dat i(vout)
 dc Vout [expr {$vdd - 2.2}] [expr {$vdd - 0.4}] 0.01
-wrdata amp_output.dat i(vout)
+wrdata ${name}_output.dat i(vout)
 ac lin 1 100k 100k
-let cgate_amp = -imag(i(vout))/(2*pi*100k)
-print cgate_amp
+let ${name}_capacitance = -imag(i(vout))/(2*pi*100k)
+print ${name}_capacitance
 .endc
 .end"
+}
 set figures [dict merge $figures [run $decks]]
 
 # Fit the IREF diode from 0.2 to 4 uA
@@ -198,10 +320,6 @@ lassign [fit_ekv $voltages $currents {0.3 1.0} {1.0 2.5}] is_ref vt_ref n_ref
 # Fit the pass device at VSD = 2.7 V over the regulator's range of 1 uA to 20 mA, and its
 # output slope at 5 mA. Below 1 uA the hot corners' leakage bends the curve, and
 # at the lowest VSG the release clamp sinks current the other way.
-set table [columns [file join $dir pass.dat]]
-set vsg [dict get $table 0]
-set high [lmap i [dict get $table 1] {expr {-$i}}]
-set low [lmap i [dict get $table 2] {expr {-$i}}]
 lassign [within $vsg $high 1e-6 2e-2] voltages currents
 lassign [fit_ekv $voltages $currents {0.3 1.0} {1.6 3.0}] is_pass vt_pass n_pass
 set at -1
@@ -218,33 +336,58 @@ set ratio [expr {[lindex $high $at] / [lindex $low $at]}]
 set lambda_pass [expr {max(0.0, ($ratio - 1.0) / (2.7 - 1.2 * $ratio))}]
 set is_pass [expr {$is_pass / (1.0 + 2.7 * $lambda_pass)}]
 
-# Amplifier: transconductance and offset at the balance point, output resistance
-set table [columns [file join $dir amp_transfer.dat]]
-set zero ""
-foreach vd [dict get $table 0] i [dict get $table 1] {
-    if {$zero eq "" && $i > 0} {
-        set zero [list $vd $i]
+# Amplifier: transconductance and offset at the balance point, output
+# resistance and the output voltage of zero current, at both tails
+foreach name {amp amp_boost} {
+    set table [columns [file join $dir ${name}_transfer.dat]]
+    set zero ""
+    unset -nocomplain previous
+    foreach vd [dict get $table 0] i [dict get $table 1] {
+        if {$zero eq "" && $i > 0} {
+            set zero [list $vd $i]
+        }
+        if {$zero eq ""} {
+            set previous [list $vd $i]
+        }
     }
-    if {$zero eq ""} {
-        set previous [list $vd $i]
+    if {$zero eq "" || ![info exists previous]} {
+        error "the amplifier's output current never changes sign in $name"
     }
+    lassign $previous v1 i1
+    lassign $zero v2 i2
+    set gm($name) [expr {($i2 - $i1) / ($v2 - $v1)}]
+    set offset($name) [expr {-($v1 - $i1 / $gm($name))}]
+    set table [columns [file join $dir ${name}_output.dat]]
+    lassign [output_law [dict get $table 0] [dict get $table 1]] resistance($name) rest
+    set balance($name) [expr {$vdd - $rest}]
 }
-if {$zero eq "" || ![info exists previous]} {
-    error "the amplifier's output current never changes sign"
+set vos $offset(amp)
+set ro $resistance(amp)
+set vsg_load $balance(amp)
+set itail_boost [expr {$itail + $boost_full}]
+lassign [pair_knee [amp_gain $gm(amp) $itail] $itail [amp_gain $gm(amp_boost) $itail_boost] $itail_boost] gmi ispec_pair
+
+# Give the boost its own share of output conductance and balance voltage
+set added [expr {1.0 / $resistance(amp_boost) - 1.0 / $ro}]
+if {$added <= 0} {
+    error "the output conductance does not grow with the tail boost"
 }
-lassign $previous v1 i1
-lassign $zero v2 i2
-set gm1 [expr {($i2 - $i1) / ($v2 - $v1)}]
-set vos [expr {-($v1 - $i1 / $gm1)}]
-set gmi [amp_gain $gm1 $itail]
-set table [columns [file join $dir amp_output.dat]]
-set vout [dict get $table 0]
-set iout [dict get $table 1]
-set middle [expr {[llength $vout] / 2}]
-set slope [expr {([lindex $iout [expr {$middle + 5}]] - [lindex $iout [expr {$middle - 5}]]) / ([lindex $vout [expr {$middle + 5}]] - [lindex $vout [expr {$middle - 5}]])}]
-set ro [expr {1.0 / abs($slope)}]
-set rest [expr {[lindex $vout $middle] + [lindex $iout $middle] / abs($slope)}]
-set vsg_load [expr {$vdd - $rest}]
+set vearly_boost [expr {$boost_full / $added}]
+set vsg_boost [expr {($balance(amp_boost) / $resistance(amp_boost) - $vsg_load / $ro) / $added}]
+
+# Feed-forward: poles, rest and offset currents per unit of IREF
+lassign [slope_poles [figure $figures cff] [figure $figures g0] [figure $figures f90] [figure $figures re90]] tff tff_lag
+set iff [figure $figures iff]
+if {$iff <= 0} {
+    error "the feed-forward's sinking side carries no rest current"
+}
+set nff [expr {$iff / $reference}]
+set kreplica [expr {($supply_full - $supply_idle) / ($boost_full - $boost_idle)}]
+set nff_supply [expr {($supply_idle - $kreplica * $boost_idle - $iff) / $reference}]
+set nff_vsg [expr {($gate_full - $gate_idle) / ($vsg_full - $vsg_idle) / $reference}]
+set nff_vcc [expr {-[figure $figures g0] / $reference}]
+set nff_offset [expr {$gate_idle / $reference - $nff_vsg * $vsg_idle - $nff_vcc * $vdd}]
+puts "fit: feed-forward [format %.4g [expr {1e12 * [figure $figures cff]}]] pF, [format %.4f [expr {[figure $figures cff] / [figure $figures cc]}]] times the Miller capacitance"
 
 # Find the IREF at which the detector units outrun the supervisor's pull-up
 set ipull [figure $figures ipull]
@@ -257,11 +400,15 @@ set iref_on [expr {$ipull / [figure $figures ndetect]}]
 set parameters [dict create \
     rdiv [figure $figures rdiv] kfb [figure $figures kfb] kta [figure $figures kta] ktb [figure $figures ktb] \
     is_ref $is_ref vt_ref $vt_ref n_ref $n_ref ntail [figure $figures ntail] nbleed [figure $figures nbleed] \
-    gmi $gmi vos $vos ro $ro vsg_load $vsg_load cgate_amp [figure $figures cgate_amp] \
+    gmi $gmi ispec_pair $ispec_pair vos $vos ro $ro vsg_load $vsg_load cgate_amp [figure $figures amp_capacitance] \
+    vearly_boost $vearly_boost vsg_boost $vsg_boost \
     is_pass $is_pass vt_pass $vt_pass n_pass $n_pass lambda_pass $lambda_pass \
     cc [figure $figures cc] cgate [expr {abs([figure $figures cgate])}] \
     vcc_on [figure $figures vcc_on] isup [figure $figures isup] iref_on $iref_on \
-    rpull [figure $figures rpull] rdis [figure $figures rdis]]
+    rpull [figure $figures rpull] rdis [figure $figures rdis] \
+    cff [figure $figures cff] tff $tff tff_lag $tff_lag nff $nff nff_supply $nff_supply \
+    nff_offset $nff_offset nff_vsg $nff_vsg nff_vcc $nff_vcc \
+    kboost $kboost kboost_slope $kboost_slope kreplica $kreplica ron_tap [figure $figures ron_tap]]
 
 # Parameters left at the model's defaults, with the reason for each
 set unfitted {
@@ -271,7 +418,6 @@ set unfitted {
     iref_width "smooths the bias detector's threshold; 2 nA is a fifth of the lowest iref_on of the four corners, so the model stays off with IREF absent"
     vsup_on    "where the supervisor's current appears on a rising VCC, below vcc_on; that current is under 1 % of the quiescent current and moves no compared figure"
     vsup_width "the width of that step, for the same reason as vsup_on"
-    ron_tap    "the tap switches' on-resistance, 0.5 to 1.3 kohm at the crossing corners in bench/unit/control.sp; this bench does not simulate the control leaf, and with the taps' 0.5 pF the value only places a pole above 100 MHz in the loop-break decks"
     loopbreak  "a bench switch that breaks the loop at the taps, not a circuit value"
 }
 
@@ -428,7 +574,6 @@ print startup_$kind iq_$kind
 }
 
 puts "fit: model and transistor simulations at $corner"
-set spice::jobs 3
 set figures [run $decks]
 
 # Compare the model with the extracted transistors

@@ -4,11 +4,14 @@
 `include "disciplines.vams"
 
 `define clamp_width 0.05
+`define boost_reference 5e-3
+`define current_scale 1e-6
+`define reference_current 1e-6
 
 module niprail(VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B);
 inout VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B;
 electrical VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B;
-electrical GATE;
+electrical GATE, SLOPE, FEED;
 
 // divider
 parameter real rdiv = 180e3 from (0:inf);
@@ -24,12 +27,15 @@ parameter real ntail = 16;
 parameter real nbleed = 15;
 
 // amplifier
-parameter real gmi = 18;
+parameter real gmi = 24;
+parameter real ispec_pair = 19e-6 from (0:inf);
 parameter real vos = 0;
 parameter real ro = 10e6 from (0:inf);
 parameter real vsg_load = 1.2;
 parameter real cgate_amp = 0.1e-12;
 parameter real rclamp = 1e3 from (0:inf);
+parameter real vearly_boost = 59 from (0:inf);
+parameter real vsg_boost = 1.58;
 
 // pass device
 parameter real is_pass = 6.74e-4 from (0:inf);
@@ -40,6 +46,21 @@ parameter real cgate = 2.0e-12;
 
 // compensation
 parameter real cc = 41.8e-12;
+
+// supply-slope feed-forward
+parameter real cff = 46.6e-12 from [0:inf);
+parameter real tff = 0.40e-6 from (0:inf);
+parameter real tff_lag = 0.14e-6 from (0:inf);
+parameter real nff = 2.9 from (0:inf);
+parameter real nff_supply = 0.19;
+parameter real nff_offset = -0.34;
+parameter real nff_vsg = -0.34;
+parameter real nff_vcc = 0.19;
+
+// load-adaptive tail
+parameter real kboost = 0.0153;
+parameter real kboost_slope = -0.006;
+parameter real kreplica = 0.43;
 
 // enable and supervisor
 parameter real en_width = 0.1 from (0:inf);
@@ -54,11 +75,13 @@ parameter real vsup_on = 1.0;
 parameter real vsup_width = 0.1 from (0:inf);
 
 // taps and loop break
-parameter real ron_tap = 1e3 from (0:inf);
+parameter real ron_tap = 700 from (0:inf);
 parameter real loopbreak = 0;
 
 real ut, iin, en, itail, vfb, iamp, vsg, vsd, ipass;
 real select_a, select_b, vtap_a, broken;
+real ibias, iunits, iboost, ipositive, ipeak, ratio, fgm;
+real irest, vslope, islope, ifeed, isource, isink;
 
 // ln(1 + exp(x)) without overflow
 analog function real softplus;
@@ -88,26 +111,8 @@ analog begin
   en = step(V(EN, VSS) - V(VCC, VSS) / 2, en_width)
      * step(V(VCC, VSS) - vcc_on, vcc_width)
      * step(iin - iref_on, iref_width);
-  itail = ntail * iin * en;
-
-  // supervisor and amplifier bias
-  I(VCC, VSS) <+ isup * step(V(VCC, VSS) - vsup_on, vsup_width) + itail;
-
-  // divider, bleed and discharge
-  I(VOUT, VSS) <+ en * (V(VOUT, VSS) / rdiv + nbleed * iin);
-  I(VOUT, VSS) <+ (1 - en) * V(VOUT, VSS) / rdis;
-
-  // amplifier
-  vfb = broken ? V(TAP_B, VSS) : kfb * V(VOUT, VSS);
-  iamp = itail * tanh(gmi / 2 * (V(VREF, VSS) - vfb - vos));
-  I(GATE, VSS) <+ iamp + ddt(cgate_amp * V(GATE, VSS));
-  I(GATE, VCC) <+ (V(GATE, VCC) + vsg_load) / ro;
-  I(GATE, VCC) <+ (1 - en) * V(GATE, VCC) / rpull;
-
-  // Clamp GATE to the rails through rclamp, because ro alone would let the
-  // tail current drive it far beyond VCC and give false operating points.
-  I(GATE, VCC) <+ `clamp_width * softplus(V(GATE, VCC) / `clamp_width) / rclamp;
-  I(GATE, VSS) <+ -`clamp_width * softplus(V(VSS, GATE) / `clamp_width) / rclamp;
+  ibias = iin * en;
+  iunits = ntail * ibias;
 
   // pass device
   vsg = V(VCC, GATE);
@@ -119,8 +124,60 @@ analog begin
   I(VCC, VOUT) <+ ipass;
   I(GATE, VCC) <+ ddt(cgate * V(GATE, VCC));
 
+  // Load-adaptive tail: a ratio to the pass current that falls with the log
+  // of that current. Hold the current below the peak of ratio times current,
+  // because a tail that falls as the load grows gives false operating points.
+  ipositive = 1e-9 * softplus(ipass / 1e-9) + 1e-15;
+  ipeak = (kboost_slope < 0) ? `boost_reference * exp(min(-(kboost + kboost_slope) / kboost_slope, 20)) : 1;
+  ipositive = ipositive * pow(1 + pow(ipositive / ipeak, 4), -0.25);
+  ratio = kboost + kboost_slope * ln(ipositive / `boost_reference);
+  iboost = 1e-4 * softplus(ratio / 1e-4) * ipositive;
+  itail = iunits + iboost;
+
+  // supervisor, amplifier, replica and feed-forward bias
+  I(VCC, VSS) <+ isup * step(V(VCC, VSS) - vsup_on, vsup_width) + itail
+               + kreplica * iboost + nff_supply * ibias;
+
+  // divider, bleed and discharge
+  I(VOUT, VSS) <+ en * (V(VOUT, VSS) / rdiv + nbleed * iin);
+  I(VOUT, VSS) <+ (1 - en) * V(VOUT, VSS) / rdis;
+
+  // amplifier, its gm per tail current falling towards strong inversion
+  fgm = 2 / (1 + sqrt(1 + 2 * itail / ispec_pair));
+  vfb = broken ? V(TAP_B, VSS) : kfb * V(VOUT, VSS);
+  iamp = itail * tanh(gmi * fgm / 2 * (V(VREF, VSS) - vfb - vos));
+  I(GATE, VSS) <+ iamp + ddt(cgate_amp * V(GATE, VSS));
+  I(GATE, VCC) <+ (V(GATE, VCC) + vsg_load) / ro;
+  I(GATE, VCC) <+ iboost * (V(GATE, VCC) + vsg_boost) / vearly_boost;
+  I(GATE, VCC) <+ (1 - en) * V(GATE, VCC) / rpull;
+
+  // Clamp GATE to the rails through rclamp, because ro alone would let the
+  // tail current drive it far beyond VCC and give false operating points.
+  I(GATE, VCC) <+ `clamp_width * softplus(V(GATE, VCC) / `clamp_width) / rclamp;
+  I(GATE, VSS) <+ -`clamp_width * softplus(V(VSS, GATE) / `clamp_width) / rclamp;
+
   // Miller capacitor
   I(GATE, VOUT) <+ ddt(cc * V(GATE, VOUT));
+
+  // Feed-forward input: the slope capacitor's current into a class-AB pair
+  // whose voltage grows as asinh of that current, scaled so that the pole is
+  // tff at the specified reference current. SLOPE and FEED carry currents in
+  // volts times current_scale. The floor on irest keeps the asinh finite
+  // while the bias is off.
+  irest = nff * ibias + 1e-12;
+  vslope = 2 * nff * `reference_current * tff / max(cff, 1e-15);
+  islope = `current_scale * V(SLOPE);
+  I(SLOPE) <+ islope;
+  I(SLOPE) <+ -ddt(cff * (V(VCC, VSS) - vslope * asinh(islope / (2 * irest))));
+
+  // Feed-forward mirrors: one more pole, then source and sink at GATE
+  ifeed = `current_scale * V(FEED);
+  I(FEED) <+ ifeed - islope + ddt(tff_lag * ifeed);
+  isource = irest * exp(asinh(ifeed / (2 * irest)));
+  isink = isource - ifeed;
+  I(VCC, GATE) <+ isource;
+  I(GATE, VSS) <+ isink;
+  I(GATE, VSS) <+ ibias * (nff_offset + nff_vsg * vsg + nff_vcc * V(VCC, VSS));
 
   // taps
   select_a = step(V(SEL_A, VSS) - V(VCC, VSS) / 2, en_width) * en;
