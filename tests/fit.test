@@ -103,4 +103,110 @@ test parameters-2 {a parameter neither fitted nor listed is reported} -body {
     unaccounted {rdiv ntail rclamp ron_tap} {rdiv ntail} {rclamp}
 } -result ron_tap
 
+# Normalised gains 2 gm / itail of a pair with a known knee
+proc pair_gain {gmi ispec tail} {
+    expr {$gmi * 2.0 / (1 + sqrt(1 + 2 * $tail / $ispec))}
+}
+
+test knee-1 {the pair's weak-inversion gain and specific current are found again} -body {
+    lassign [pair_knee [pair_gain 24 20e-6 16e-6] 16e-6 [pair_gain 24 20e-6 96e-6] 96e-6] gmi ispec
+    list [expr {abs($gmi / 24 - 1) < 1e-3}] [expr {abs($ispec / 20e-6 - 1) < 1e-2}]
+} -result {1 1}
+
+test knee-2 {a knee twice as high is told apart} -body {
+    lassign [pair_knee [pair_gain 24 40e-6 16e-6] 16e-6 [pair_gain 24 40e-6 96e-6] 96e-6] gmi ispec
+    expr {abs($ispec / 20e-6 - 1) < 0.5}
+} -result 0
+
+test knee-3 {a gain that does not fall with the tail fails} -body {
+    pair_knee 18 16e-6 18 96e-6
+} -returnCodes error -match glob -result {gm per tail current does not fall*}
+
+test knee-4 {a gain that is no number fails} -body {
+    pair_knee 18 16e-6 nan 96e-6
+} -returnCodes error -match glob -result {*not 'nan'}
+
+test output-1 {output resistance and the voltage of zero current are read off a straight line} -body {
+    set voltages {}
+    set currents {}
+    for {set index 0} {$index <= 40} {incr index} {
+        set v [expr {3.0 + 0.01 * $index}]
+        lappend voltages $v
+        lappend currents [expr {(3.8 - $v) / 2e6}]
+    }
+    lassign [output_law $voltages $currents] ro rest
+    list [expr {abs($ro / 2e6 - 1) < 1e-9}] [expr {abs($rest - 3.8) < 1e-9}]
+} -result {1 1}
+
+test output-2 {a flat output sweep fails} -body {
+    output_law {1 2 3 4 5 6 7 8 9 10 11 12} {0 0 0 0 0 0 0 0 0 0 0 0}
+} -returnCodes error -result {the output current does not move with the output voltage}
+
+test crossing-1 {a rising curve is crossed by interpolation} -body {
+    expr {abs([crossing {0.5 0.6 0.7} {1e-6 3e-6 9e-6} 6e-6] - 0.65) < 1e-12}
+} -result 1
+
+test crossing-2 {a level that is never reached fails} -body {
+    crossing {0.5 0.6 0.7} {1e-6 3e-6 9e-6} 1e-3
+} -returnCodes error -result {the curve never rises through 1e-3}
+
+test value-1 {a value inside the curve is interpolated} -body {
+    value_at {0.0 1.0 2.0} {10.0 20.0 40.0} 1.5
+} -result 30.0
+
+test value-2 {a value outside the curve fails} -body {
+    value_at {0.0 1.0 2.0} {10.0 20.0 40.0} 2.5
+} -returnCodes error -result {2.5 lies outside the curve}
+
+test boost-1 {the tail boost's ratio at 5 mA and its slope are found again} -body {
+    set table [columns [case fit_boost.dat]]
+    lassign [boost_law [dict get $table 1] [dict get $table 2] 15.7e-6 20e-6 8e-3] ratio slope
+    list [expr {abs($ratio / 0.015 - 1) < 1e-4}] [expr {abs($slope / -0.006 - 1) < 1e-4}]
+} -result {1 1}
+
+test boost-2 {pass currents twice too large are told apart} -body {
+    set table [columns [case fit_boost.dat]]
+    set doubled [lmap pass [dict get $table 2] {expr {2 * $pass}}]
+    lassign [boost_law [dict get $table 1] $doubled 15.7e-6 20e-6 8e-3] ratio slope
+    expr {abs($ratio / 0.015 - 1) < 0.2}
+} -result 0
+
+test boost-3 {a garbled boost sweep fails} -body {
+    columns [case fit_boost_garbled.dat]
+} -returnCodes error -match glob -result {*bad number 'nan'}
+
+test boost-4 {too few points in the fitted range fail} -body {
+    set table [columns [case fit_boost.dat]]
+    boost_law [dict get $table 1] [dict get $table 2] 15.7e-6 1e-2 2e-2
+} -returnCodes error -match glob -result {only * points of the pass sweep lie between*}
+
+test boost-5 {sweeps of different length fail} -body {
+    boost_law {1 2 3} {1 2} 0 0 5
+} -returnCodes error -result {the tail and pass sweeps differ in length}
+
+test slope-1 {the feed-forward's two time constants are found again} -body {
+    set figures [printed [case fit_slope.txt]]
+    lassign [slope_poles [figure $figures cff] [figure $figures g0] [figure $figures f90] [figure $figures re90]] input mirror
+    list [expr {abs($input / 0.4e-6 - 1) < 1e-3}] [expr {abs($mirror / 0.13e-6 - 1) < 1e-3}]
+} -result {1 1}
+
+test slope-2 {a capacitance twice as large doubles the time constants' sum} -body {
+    set figures [printed [case fit_slope.txt]]
+    lassign [slope_poles [expr {2 * [figure $figures cff]}] [figure $figures g0] [figure $figures f90] [figure $figures re90]] input mirror
+    expr {abs(($input + $mirror) / 0.53e-6 - 2) < 1e-3}
+} -result 1
+
+test slope-3 {a turning frequency that was not measured fails} -body {
+    set figures [printed [case fit_slope_missing.txt]]
+    slope_poles [figure $figures cff] [figure $figures g0] [figure $figures f90] [figure $figures re90]
+} -returnCodes error -result {no figure f90 was printed}
+
+test slope-4 {poles that cannot be real fail} -body {
+    slope_poles 46.6e-12 0 1e6 1e-3
+} -returnCodes error -result {the feed-forward's poles are complex}
+
+test slope-5 {an admittance with no real part at the turn fails} -body {
+    slope_poles 46.6e-12 1e-6 7e5 1e-7
+} -returnCodes error -match glob -result {the admittance at * has no real part*}
+
 cleanupTests
