@@ -59,10 +59,10 @@ proc read_fit {corner} {
     return $parameters
 }
 
-# Build a model card from a corner's fit
+# Build a model card from a corner's fit, with any parameter overridden
 proc model_card {name corner args} {
     set card ".model $name niprail"
-    foreach {key value} [concat [read_fit $corner] $args] {
+    dict for {key value} [dict merge [read_fit $corner] $args] {
         append card " $key=$value"
     }
     return $card
@@ -459,17 +459,141 @@ and the waveforms in `build/sweeps/load_step/`.
     say "load step: table written to $path"
 }
 
+# Step the supply 4.5 to 5.5 V and back in 1 us at both loads, with and
+# without the feed-forward
+proc sweep_line_step {} {
+    set dir [file join $::root build sweeps line_step]
+    spice::folder $dir
+    set supply "PWL(0 4.5 40u 4.5 41u 5.5 120u 5.5 121u 4.5 200u 4.5)"
+    set decks {}
+    set cases {}
+    foreach {corner - temperature} $::corners {
+        foreach load {0.1 5} {
+            foreach variant {feed off} {
+                set name ${corner}_[string map {. p} $load]ma_$variant
+                set override [expr {$variant eq "off" ? {cff 0} : {}}]
+                set lines [list "* niprail model supply edges, $corner fit, $load mA, feed-forward $variant" \
+                    [model_card regulator $corner {*}$override] [regulator_lines $supply ${load}m] ".temp $temperature" \
+                    {*}[control_lines] "tran 0.02u 200u 0 0.05u" \
+                    "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt v(vout) v(vcc)" .endc .end]
+                dict set decks $name [join $lines \n]
+                lappend cases [list $corner $load $variant $name]
+            }
+        }
+    }
+    say "supply edges: [dict size $decks] transients"
+    set broken [run_decks $dir $decks]
+
+    # Measure each waveform against its level before the first edge
+    set results {}
+    set failures 0
+    foreach case $cases {
+        lassign $case corner load variant name
+        if {[catch {
+            if {$name in $broken} {
+                error "ngspice reported an error, see [file join $dir $name.log]"
+            }
+            lassign [spice::read_vectors [file join $dir $name.txt] 2 200e-6] times output -
+            lassign [window_figures $times $output 30e-6 40e-6] level
+            lassign [window_figures $times $output 40e-6 120e-6] - rise_low rise_high
+            lassign [window_figures $times $output 120e-6 200e-6] - fall_low fall_high
+        } message]} {
+            say "supply edges: $name failed: $message"
+            lappend results [list $corner $load $variant failed]
+            incr failures
+            continue
+        }
+        lappend results [list $corner $load $variant [format %.6f $level] \
+            [format %.6f [expr {min($rise_low, $fall_low)}]] [format %.6f [expr {max($rise_high, $fall_high)}]]]
+    }
+
+    write_raw line_step.txt "corner load_ma feed_forward level_v lowest_v highest_v" $results
+    write_line_step_table $results
+    if {$failures || [llength $broken]} {
+        fail "supply edges: $failures transients failed"
+    }
+}
+
+# Write the supply-edge table
+proc write_line_step_table {results} {
+    set date [exec date -u +%Y-%m-%d]
+    set rows {}
+    foreach {corner - temperature} $::corners {
+        foreach load {0.1 5} {
+            set row [list "$corner ($temperature C)" $load]
+            set verdict met
+            foreach variant {feed off} {
+                set found [lsearch -inline -exact -index 2 [lsearch -all -inline -exact -index 1 [lsearch -all -inline -exact -index 0 $results $corner] $load] $variant]
+                if {$found eq {} || [lindex $found 3] eq "failed"} {
+                    lappend row failed failed failed
+                    set verdict failed
+                    continue
+                }
+                lassign $found - - - level lowest highest
+                lappend row [format %.4f $level] [format %.4f $lowest] [format %.4f $highest]
+                if {$variant eq "feed" && $verdict eq "met"} {
+                    set missed {}
+                    if {$lowest < 1.71} {
+                        lappend missed "below 1.71 V"
+                    }
+                    if {$highest > 1.89} {
+                        lappend missed "above 1.89 V"
+                    }
+                    if {$highest > 1.95} {
+                        lappend missed "above 1.95 V"
+                    }
+                    if {[llength $missed]} {
+                        set verdict "missed, [join $missed {, }]"
+                    }
+                }
+            }
+            lappend row $verdict
+            lappend rows $row
+            say "supply edges: $corner at $load mA, [lrange $row 2 end]"
+        }
+    }
+
+    set path [file join $::root doc sweeps line_step.md]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# Supply-edge sweep on the model
+
+Generated by `model/sweep.tcl` with `make sweep-load-step` on $date. Do not edit it by hand.
+
+Each transient runs the Verilog-A model with one corner's fitted parameters at
+that corner's temperature, into 200 pF at 0.1 or 5 mA. VCC starts at 4.5 V,
+rises to 5.5 V in 1 us at 40 us and falls back to 4.5 V in 1 us at 120 us.
+The level is the mean VOUT from 30 to 40 us, and the lowest and highest VOUT
+are taken from 40 to 200 us. Each case runs twice, once as fitted and once with
+the feed-forward removed (`cff` = 0), which shows what the feed-forward holds
+off. VOUT with the feed-forward must stay within 1.71 to 1.89 V and never
+exceed 1.95 V. A transient that did not run to its end is counted as failed.
+The figures are in `build/sweeps/line_step.txt` and the waveforms in
+`build/sweeps/line_step/`.
+
+| Fit | Load (mA) | Level (V) | Lowest (V) | Highest (V) | Level, no feed-forward (V) | Lowest, no feed-forward (V) | Highest, no feed-forward (V) | Verdict |
+|---|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        puts $channel "| [join $row { | }] |"
+    }
+    close $channel
+    say "supply edges: table written to $path"
+}
+
 # Run a sweep when called as a script
 if {[file normalize $argv0] eq [file normalize [info script]]} {
-    set sweeps {regulation sweep_regulation load_step sweep_load_step}
+    # The supply edges run with the load steps, because make has one transient sweep target
+    set sweeps {regulation sweep_regulation load_step {sweep_load_step sweep_line_step} line_step sweep_line_step}
     if {[llength $argv] != 1 || ![dict exists $sweeps [lindex $argv 0]]} {
-        puts stderr "usage: tclsh model/sweep.tcl regulation|load_step"
+        puts stderr "usage: tclsh model/sweep.tcl regulation|load_step|line_step"
         exit 2
     }
     if {![file readable $osdi]} {
         fail "$osdi is missing, run make model"
     }
-    if {[catch {[dict get $sweeps [lindex $argv 0]]} message]} {
-        fail $message
+    foreach step [dict get $sweeps [lindex $argv 0]] {
+        if {[catch {$step} message]} {
+            fail $message
+        }
     }
 }
