@@ -149,9 +149,26 @@ The divider ratio and VREF set the target; the amplifier is a tanh-limited
 transconductor whose slew limit is the tail current, with its output
 resistance and offset; the pass device follows an EKV law from weak to strong
 inversion; the Miller, gate and load capacitances set the poles; the bias,
-bleed, divider and supervisor currents make up the quiescent current; and EN,
-the supervisor's VCC threshold and IREF act through smooth steps. It has no
-event functions, which OpenVAF compiles but simulates wrongly.
+bleed, divider, supervisor and boost currents make up the quiescent current;
+and EN, the supervisor's VCC threshold and IREF act through smooth steps. It
+has no event functions, which OpenVAF compiles but simulates wrongly.
+
+The boost leaf enters the model in two parts. The load-adaptive tail adds a
+current to the amplifier's tail, and so to its gm and slew limit, that is a
+ratio of the pass current. The ratio falls with the log of the pass current,
+from about 1/23 at no load to 1/66 at 5 mA at tt, and is held below the point
+where the added tail would stop growing with the load. With the larger tail
+the pair moves towards moderate inversion, so its gm per tail current follows
+the EKV form with the pair's specific current (`ispec_pair`), and the added
+tail brings its own output conductance and balance voltage (`vearly_boost`,
+`vsg_boost`). The supply-slope feed-forward turns the slope capacitor's
+current into a voltage on an internal node that grows as the asinh of that
+current, as the class-AB input does, follows it with one linear pole for the
+mirrors, and sources that current into GATE on a rising supply or sinks it on
+a falling one. Each side rests at the leaf's output rest current. Its small
+signal time constant is `tff`, and a large edge shortens it as it does in the
+leaf. The two sides do not cancel exactly at rest, so a small current that
+depends on VSG and VCC is sunk from GATE.
 
 The command bench `model` (`model/fit.tcl`) fits the parameters at each corner
 from simulations of the leaves, writes them to `build/model/fit/CORNER.param`,
@@ -160,11 +177,24 @@ The leaf simulations cover the IREF diode and the tail, bleed and detector
 units, the amplifier's transfer, output resistance and output capacitance, the
 pass device's current at VSD = 2.7 and 1.2 V and its gate capacitance, the gate
 pull-up and output discharge of the disabled pass leaf, the divider, the Miller
-capacitor, and the supervisor's threshold, current and bias-detector pull-up.
-The amplifier is biased with the tail current that the bias units carry at the
-corner, which is also the model's tail current (`ntail` times IREF). The bench
-fails when a figure is missing or is no number, and when a parameter of the
-model is neither fitted nor listed below.
+capacitor, the supervisor's threshold, current and bias-detector pull-up, and
+the tap switches' on-resistance. The amplifier is biased with the tail current
+that the bias units carry at the corner, which is also the model's tail current
+(`ntail` times IREF), and once more with the tail boost at 5 mA added.
+
+The boost leaf is simulated twice. An AC run drives its VCC with GATE held 1 V
+below VCC and gives the feed-forward's capacitance at 10 kHz and its two poles,
+from the frequency where the admittance into GATE turns real and its real part
+there. An operating point with GATE at VCC, where the sourcing side is cut
+off, gives the rest current. A sweep of GATE gives the tail boost, the leaf's
+supply current and its rest current into GATE. In that sweep the boost's TAIL
+is tied to the amplifier's tail rather than held at a fixed voltage, because at
+5 mA the pair pulls TAIL down to 0.13 to 0.26 V, where the boost mirror carries
+up to a quarter less than at 0.3 V (ss_cold). The bench fails when a figure is
+missing or is no number, and when a parameter of the model is neither fitted
+nor listed below. `FIT_JOBS` sets how many ngspice runs the bench starts at
+once (2 by default); set it to 1 when `signoff sim -j 2` runs two corners side
+by side.
 
 | Parameter | Value | Why it is not fitted |
 |---|---|---|
@@ -173,32 +203,74 @@ model is neither fitted nor listed below.
 | `vcc_width` | 50 mV | smooths the supervisor's VCC threshold, well inside its hysteresis |
 | `iref_width` | 2 nA | smooths the bias detector's threshold; a fifth of the lowest fitted `iref_on`, so the model stays off with IREF absent |
 | `vsup_on`, `vsup_width` | 1.0 V, 0.1 V | place the supervisor's current on a rising VCC below `vcc_on`; that current is under 1 % of the quiescent current and moves no compared figure |
-| `ron_tap` | 1 kohm | the control leaf's unit bench gives 0.5 to 1.3 kohm at the crossing corners, and the model bench does not simulate that leaf; in the loop-break decks the value only places a pole above 100 MHz |
 | `loopbreak` | 0 | a bench switch that breaks the loop at the taps |
+
+The boost leaf's fitted parameters, from `signoff sim -j 2 signoff/niprail.toml
+model --corner tt,ss_cold,ss_hot,ff_hot --schematic` on the leaf netlists, are
+below. The feed-forward delivers 8 to 18 % more than the Miller capacitance
+needs. At rest and at tt each rising output unit carries 1.11 times its input's
+current and each falling one 1.19 times, from channel-length modulation at
+their drain voltages.
+
+| Corner | `cff` (pF) | `cff` / `cc` | `tff` (us) | `tff_lag` (us) | Rest current a side (uA) | `kboost` | `kboost_slope` | Tail boost at no load (uA) | Tail boost at 5 mA (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 46.58 | 1.114 | 0.396 | 0.141 | 2.93 | 0.0153 | -0.0060 | 1.14 | 75.6 |
+| ss_cold | 50.69 | 1.080 | 0.402 | 0.134 | 2.21 | 0.0128 | -0.0049 | 0.93 | 63.3 |
+| ss_hot | 51.12 | 1.090 | 0.655 | 0.189 | 2.46 | 0.0141 | -0.0027 | 0.64 | 67.9 |
+| ff_hot | 43.68 | 1.181 | 0.383 | 0.146 | 3.97 | 0.0180 | -0.0083 | 1.57 | 89.3 |
 
 You can compare the model with the leaf netlists instead of the extraction with
 `signoff sim signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot
---schematic`. In that run the model's output at 5 mA lies within 1.50 mV of the
+--schematic`. In that run the model's output at 5 mA lies within 1.63 mV of the
 transistors' at every corner, against the locked 5 mV. Its quiescent current is
-within 3.60 %, its phase margins within 1.17 deg and its start-up time within
-6.83 %, against own rows of 5 %, 5 deg and 20 % whose reasons are in
-`signoff/niprail.toml`. The quiescent current is 0.1 to 1.6 uA under the
-transistors' (the most at ff_hot), because the model leaves out the pass leaf's
-replica branch and release clamp inverter and the amplifier's junction leakage
-at 125 C. The Results table above was made before the release clamp's sense
-inverter was lengthened to L = 8 um and before the quiescent row was tightened
-from 20 to 5 %, so its 14.5 % still counts the current of the shorter inverter
-(2.7 uA at tt and 5.7 uA at ff_hot). signoff reports the model rows as "on the
-schematic" because the bench also names the schematic leaves it fits from; in
-`signoff run` the transistor side of every comparison is the extracted
-`niprail_open`.
+within 2.12 %, its phase margins within 1.57 deg at 0.1 mA and 2.88 deg at
+5 mA, and its start-up time within 7.98 %, against own rows of 5 %, 5 deg and
+20 % whose reasons are in `signoff/niprail.toml`. The quiescent current is 0.1
+to 1.1 uA under the transistors' (the most at ff_hot), because the model leaves
+out the pass leaf's replica branch and release clamp inverter and the
+amplifier's junction leakage at 125 C. At 5 mA the model's margin is 2.1 to
+2.9 deg high, because the tail boost raises the crossover to about 1.3 MHz,
+where the amplifier's mirror pole and the other poles that the model leaves out
+cost more. The
+Results table above was made before the release clamp's sense inverter was
+lengthened to L = 8 um, before the quiescent row was tightened from 20 to 5 %
+and before the boost leaf was added, so its 14.5 % still counts the current of
+the shorter inverter (2.7 uA at tt and 5.7 uA at ff_hot). signoff reports the
+model rows as "on the schematic" because the bench also names the schematic
+leaves it fits from; in `signoff run` the transistor side of every comparison
+is the extracted `niprail_open`.
 
 The model's sweeps run outside CI: `make sweep-regulation` (temperature -55 to
 125 C by supply 4.5 to 5.5 V at 0.1 and 5 mA) and `make sweep-load-step` (steps
-up to 5 mA with 1, 3 and 10 us edges), each at every corner's fit. Their tables
-are `doc/sweeps/regulation.md` and `doc/sweeps/load_step.md`, with the command
-and date that made them. The datasheet is `doc/datasheet.md`, with its curves
-from `make plots` and its porting note.
+up to 5 mA with 1, 3 and 10 us edges, then supply edges of 4.5 to 5.5 V and
+back in 1 us at 0.1 and 5 mA, with and without the feed-forward), each at every
+corner's fit. Their tables are `doc/sweeps/regulation.md`,
+`doc/sweeps/load_step.md` and `doc/sweeps/line_step.md`, with the command and
+date that made them. The datasheet is `doc/datasheet.md`, with its curves from
+`make plots` and its porting note.
+
+In those sweeps the model holds 1.8002 to 1.8078 V over supply, load and
+temperature, with at most 5.5 mV of line plus load regulation (ff_hot fit).
+The regulation bench on the leaf netlists (`signoff sim signoff/niprail.toml
+regulation --corner tt,ss_cold,ss_hot,ff_hot --schematic`) gives 3.0 to 8.3 mV
+at the corners, so the model understates line plus load regulation by 1 to
+4 mV. Load steps with the specification's 10 us edges undershoot by at most
+56 mV and peak at 1.874 V (ss_hot fit); with 1 us edges the ss_hot fit
+undershoots by 156.6 mV and peaks at 2.001 V, and the ff_hot fit peaks at
+1.958 V. Through 1 us supply edges the model holds VOUT within 1.676 to
+1.928 V at 5 mA and 1.548 to 2.052 V at 0.1 mA (both at ss_hot), against 1.594
+to 2.012 V and 1.124 to 2.455 V with the feed-forward removed. The line-step
+bench on the leaf netlists (`signoff sim signoff/niprail.toml line_step
+--corner tt,ss_cold,ss_hot,ff_hot --schematic`) gives 1.681 to 1.925 V and
+1.613 to 2.041 V at ss_hot. At 5 mA the model is within 6 mV of the
+transistors at every corner, and at 0.1 mA its peak is within 11 mV and its
+dip 53 to 86 mV deeper. In the model the light-load case misses the window
+because the feed-forward's poles lag a 1 us edge, so VOUT first rises while the
+feed-forward catches up and dips once it overshoots after the edge. The model's
+supply rejection at 5 mA (`make plots`, tt) is 31.6 dB at 100 kHz and 63.4 dB
+at 1 kHz, against 31.4 and 54.9 dB from the supply-rejection bench on the leaf
+netlists (`signoff sim signoff/niprail.toml supply_rejection --corner tt
+--schematic`).
 
 ## Sizing
 
