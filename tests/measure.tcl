@@ -51,7 +51,13 @@ proc measure::run {bench stimulus} {
     puts $channel $deck
     close $channel
     set ::env(SPICE_USERINIT_DIR) $folder
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
+
+    # Run in the folder, since the AC benches write their curves beside them
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path 2>@1} log]
+    cd $here
+    if {$failed} {
         if {![string match "*Total elapsed time*" $log]} {
             error "ngspice failed on $stimulus: [lindex [split $log \n] end]"
         }
