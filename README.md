@@ -12,15 +12,26 @@ capacitor from the amplifier output to VOUT splits the two loop poles. A bias
 mirror scales the 1 uA reference current into the amplifier tail and a 15 uA
 bleed. A supervisor holds the regulator off until VCC and the reference current
 are present, and the divider brings out two monitor taps for later brown-out
-comparators. The whole regulator is drawn in Magic from short Tcl scripts and
-signed off on its extraction. There is no clocked logic: enable and the tap
-selects are pins, and the control leaf is transistor-level static CMOS, so the
-project has no logic bench or logic flow.
+comparators.
+
+Two currents around the amplifier let the rail hold through a noisy supply. A
+supply-slope feed-forward turns dVCC/dt into a current through one MIM unit
+(1/23 of the Miller capacitor) and mirrors it 23 times into the gate, so the
+gate follows VCC without the pair having to supply the Miller current. A
+load-adaptive tail adds about 1/50 of the pass current to the amplifier's
+16 uA tail, which raises the loop gain at 5 mA and leaves the light-load
+margins alone. Both sit in the leaf `niprail_boost`.
+
+The whole regulator is drawn in Magic from short Tcl scripts and signed off on
+its extraction. There is no clocked logic: enable and the tap selects are pins,
+and the control leaf is transistor-level static CMOS, so the project has no
+logic bench or logic flow.
 
 ```
- VCC ──────┬───────────────┬────────────────────────┐
-           │               │                        │
- IREF ─►[bias]──tail──►┌───┴──────┐   gate  ┌───────┴──────┐
+ VCC ──────┬──────────────────┬────────────────────────┐
+           │  [boost] slope ──┤ feed-forward into GATE │
+           │     replica ─► tail boost                 │
+ IREF ─►[bias]──tail──►┌──────┴───┐   gate  ┌──────────┴───┐
            │     VREF ►│(−) amp (+)├───┬───►│ pass PMOS,    │
  EN ──►[supervisor]    └─────▲────┘   │     │ release clamp │
         [control] EN_H,EN_B  │FB     ═╪═ Cc └───────┬──────┘
@@ -320,13 +331,19 @@ schematic-level sweep in its note.
 | input pair | 70 / 2 um, 8 fingers a side, common centroid | 8 uA a side, gm/ID 18 at tt and 27 C, gm 144 uS |
 | mirror load | 38 / 4 um, 4 fingers | gm/ID 9, VSG 1.22 V at tt and 27 C |
 | bias unit | 13 / 4 um | 1 uA, gm/ID 22 and VDSAT 62 mV at ss and -55 C |
-| tail, bleed, bias detector | 16, 15 and 4 bias units, in one interleaved row with the IREF diode | 16 uA and 15 uA; the detector can sink 4 uA |
+| tail, bleed, bias detector | 16, 15 and 4 bias units, in a three-row array about the IREF diode | 16 uA and 15 uA; the detector can sink 4 uA |
 | pass device | 1000 / 0.5 um, 50 fingers | 5 mA at ss, 4.5 V and 125 C with VSG 1.12 V; gm 1.53 mS at 0.11 mA |
 | Miller capacitor | 23 cap_mim_m3_1 units of 30 x 30 um | 41.8 pF, from the sweep in `doc/notes/miller_sweep.md` |
 | divider | 27 res_high_po_1p41 units, L = 28.5 um | 180 kohm, 10 uA |
+| slope capacitor | one cap_mim_m3_1 unit of 30 x 30 um | 1/23 of the Miller capacitor, about 2 uA at 1 V/us |
+| feed-forward mirrors | 2 / 2 um units, 1:1 then 1:23 into GATE; PMOS with a far drain at L = 4 um | 0.08 uA of rest a path, 1.9 uA at each output, 46 uA on a 1 V/us edge |
+| tail replica | 5 / 0.5 um (1/200 of the pass device), cascoded, mirrored 1:4 into TAIL | 100 uA of added tail at 5 mA, about 0.5 uA at no load |
 
 The bias units are separate devices in the leaf `niprail_units`, so that the
-row can interleave them with the IREF diode. The supervisor's bias detector is
+array can place them about the IREF diode. Every ratio in `niprail_boost` is
+made of repeated unit devices, because the kit bins its models by total width
+and a wide device with many fingers does not carry its unit's current times the
+finger count. The supervisor's bias detector is
 four units rather than one, so it outruns the deglitch capacitor's current on a
 1 V/us supply edge, and the deglitch capacitor is two 22.6 um MIM units. The
 supervisor and control leaves are described in
