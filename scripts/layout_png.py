@@ -35,9 +35,11 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
-view.zoom_fit()
-size = 720
-view.save_image(png, size, size)
+# Size the picture to the cell, 960 pixels along its longer side
+box = view.active_cellview().cell.dbbox()
+width = 960
+height = max(240, int(round(width * box.height() / box.width()))) + 16
+view.save_image(png, width, height)
 
 # Mark the picture as generated, in a PNG text chunk after the header
 with open(png, "rb") as handle:
