@@ -1,13 +1,14 @@
 # niprail: 1.8 V low-dropout regulator for SKY130
 
-niprail turns a 4.5 to 5.5 V pad supply into a 1.8 V rail for a digital core of up to 5 mA with 200 pF of its own capacitance. You place it beside the core, feed it the bandgap's 1.2 V reference and a 1 uA reference current, and tie its enable to your power sequencer. It runs from -55 to 125 C junction, draws 45 uA at no load, and holds its output within 1.71 to 1.89 V over load, supply, process, temperature and untrimmed mismatch. It is built from the kit's 5 V thick-oxide devices (g5v0d10v5), a poly-resistor divider and MIM capacitors, and is delivered as the Magic cell `niprail`.
+niprail turns a 4.5 to 5.5 V pad supply into a 1.8 V rail for a digital core of up to 5 mA with 200 pF of its own capacitance. You place it beside the core, feed it the bandgap's 1.2 V reference and a 1 uA reference current, and tie its enable to your power sequencer. It runs from -55 to 125 C junction, draws 44 to 49 uA at no load, and holds its output within 1.71 to 1.89 V over load, supply, process, temperature and untrimmed mismatch. A supply-slope feed-forward keeps the rail steady through fast edges of the pad supply. It is built from the kit's 5 V thick-oxide devices (g5v0d10v5), a poly-resistor divider and MIM capacitors, and is delivered as the Magic cell `niprail`.
 
 ## Block diagram
 
 ```
- VCC ──────┬───────────────┬────────────────────────┐
-           │               │                        │
- IREF ─►[bias]──tail──►┌───┴──────┐   gate  ┌───────┴──────┐
+ VCC ──────┬──────────────────┬────────────────────────┐
+           │  [boost] slope ──┤ feed-forward into GATE │
+           │     replica ─► tail boost                 │
+ IREF ─►[bias]──tail──►┌──────┴───┐   gate  ┌──────────┴───┐
            │     VREF ►│(−) amp (+)├───┬───►│ pass PMOS,    │
  EN ──►[supervisor]    └─────▲────┘   │     │ release clamp │
         [control] EN_H,EN_B  │FB     ═╪═ Cc └───────┬──────┘
@@ -18,8 +19,7 @@ niprail turns a 4.5 to 5.5 V pad supply into a 1.8 V rail for a digital core of 
                              └──┤ FB 18/27, bleed   │
                                 └────── VSS ────────┘
 ```
-
-An NMOS-input five-transistor amplifier compares 2/3 of VOUT with VREF and drives the gate of a 1000 um PMOS pass device. A 41.8 pF Miller capacitor from the gate to VOUT sets the dominant pole. A bias mirror scales IREF into the 16 uA amplifier tail and a 15 uA bleed that keeps the pass device conducting at no load. A supervisor holds the gate up and VOUT discharged until VCC has passed 3.6 V and IREF flows, and a release clamp sinks VOUT when a load release drives it above its setpoint. The divider senses VOUT at the pin and brings out two monitor taps.
+An NMOS-input five-transistor amplifier compares 2/3 of VOUT with VREF and drives the gate of a 1000 um PMOS pass device. A 41.8 pF Miller capacitor from the gate to VOUT sets the dominant pole. A bias mirror scales IREF into the 16 uA amplifier tail and a 15 uA bleed that keeps the pass device conducting at no load. A supervisor holds the gate up and VOUT discharged until VCC has passed 3.6 V and IREF flows, and a release clamp sinks VOUT when a load release drives it above its setpoint. The divider senses VOUT at the pin and brings out two monitor taps. A 2 pF capacitor from VCC feeds a class-AB mirror that sources or sinks 23 times its current into the gate, so the gate follows a supply edge without the amplifier supplying the Miller current, and a 1/200 replica of the pass device adds about 1/50 of the load current to the amplifier's tail.
 
 ## Pins
 
@@ -34,6 +34,18 @@ An NMOS-input five-transistor amplifier compares 2/3 of VOUT with VREF and drive
 | SEL_A, SEL_B | input | VCC logic | connect TAP_A and TAP_B to the divider while the regulator is enabled |
 | TAP_A, TAP_B | output | below 1.35 V | VOUT times 19/27 and 20/27, pulled to VSS when deselected |
 
+## Absolute maximum ratings
+
+Stress beyond these values was not simulated, and the design assumes none.
+
+| Parameter | Min | Max | Unit | Reason |
+|---|---|---|---|---|
+| VCC to VSS | -0.3 | 5.5 | V | every gate of the cell can see VCC across its g5v0d10v5 oxide |
+| VOUT to VSS | -0.3 | 1.95 | V | rating of the core's 1.8 V devices on the rail |
+| EN, SEL_A, SEL_B, VREF, IREF | -0.3 | VCC + 0.3 | V | junctions to VSS and to the VCC wells |
+| TAP_A, TAP_B | -0.3 | 1.95 | V | tied to the divider through the tap switches |
+| Junction temperature | -55 | 125 | C | simulated range |
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -43,9 +55,12 @@ An NMOS-input five-transistor amplifier compares 2/3 of VOUT with VREF and drive
 | Reference VREF | | 1.2 | | V |
 | Reference current IREF (source compliance up to VCC) | 0.97 | 1.0 | 1.03 | uA |
 | Load current | 0.1 | | 5 | mA |
-| Load capacitance | 200 | | | pF |
+| Load capacitance, 0.1 to 5 mA | 50 | 200 | 680 | pF |
+| Load capacitance, no load | 50 | 200 | 330 | pF |
 | Supply ramp to VCC | | 100 | | us |
 | Tap load, each | | 0.5 | | pF |
+
+The load-capacitance limits are where the loop bench on the extracted layout still gives at least 45 deg of phase margin and 10 dB of gain margin at 0.1 mA, and 30 deg at no load, at tt, ss_cold and ff_hot (`signoff sim signoff/niprail.toml loop --corner ss_cold,tt,ff_hot --at iload=0,100u --at cload=50p,100p,200p,330p,470p,680p,1n`, 2026-12-25). At 680 pF the phase margin at 0.1 mA is 48.6 deg (ss_cold and ff_hot) and at 1 nF 41.9 deg. At no load it is 31.3 deg at 330 pF and 26.7 deg at 470 pF (ss_cold). Less capacitance raises both margins: at 50 pF they are 74.5 and 58.1 deg.
 
 ## Electrical characteristics
 
@@ -53,36 +68,48 @@ Every figure below is simulated, never measured on silicon. Unless a row says ot
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage | 0.1 to 5 mA, 4.5 to 5.5 V | 1.7996 | | 1.8037 | V | extracted |
-| Output voltage, mismatch | 0.1 to 5 mA, 4.5 to 5.5 V, 30 samples a corner | 1.7961 | | 1.8064 | V | extracted |
-| Line plus load regulation | 4.5 to 5.5 V, 0.1 to 5 mA | 1.32 | 2.25 | 4.06 | mV | extracted |
-| Settled error in the whole-regulator run | start, selects, 5 mA steps, disable, re-enable | 0.31 | 1.04 | 3.75 | mV | extracted |
-| Phase margin | 0.1 mA | 69.6 | 70.9 | 73.5 | deg | extracted |
-| Phase margin | 5 mA | 80.8 | 82.6 | 83.8 | deg | extracted |
-| Gain margin | 0.1 mA | 17.9 | 18.8 | 20.0 | dB | extracted |
-| Gain margin | 5 mA | 31.2 | 32.3 | 35.1 | dB | extracted |
-| Phase margin | no load | 40.3 | 40.8 | 42.0 | deg | extracted |
-| Start-up to 95 % | 100 us supply ramp; worst of EN tied, EN late and IREF late | 164.6 | 166.6 | 169.1 | us | extracted |
-| Undershoot | 0.1 to 5 mA, 10 us edges, 200 pF | 31.2 | 41.9 | 64.0 | mV | extracted |
-| Highest VOUT | whole-regulator run, start-up cases, load release | | | 1.886 | V | extracted |
-| Quiescent current | no load, IREF included | | 44.92 | | uA | extracted |
-| Quiescent current | no load, IREF included | | 44.90 | | uA | schematic |
-| Shutdown current | EN low, VCC and IREF | 0.0005 | 0.0010 | 0.038 | uA | extracted |
-| Supply rejection | 1 kHz, 5 mA | 47.2 | 50.4 | 51.9 | dB | extracted |
-| Supply rejection | 100 kHz, 5 mA | 7.9 | 10.8 | 12.1 | dB | extracted |
-| Output through supply steps | 4.5 to 5.5 V and back, 10 us edges, 0.1 and 5 mA | 1.728 | | 1.873 | V | extracted |
-| Output through supply steps | 4.5 to 5.5 V and back, 1 us edges | 1.028 | | 2.512 | V | extracted |
+| Output voltage | 0.1 to 5 mA, 4.5 to 5.5 V | 1.8005 | | 1.8099 | V | extracted |
+| Output voltage, mismatch | 0.1 to 5 mA, 4.5 to 5.5 V, 30 samples a corner | 1.7903 | | 1.8207 | V | extracted |
+| Line plus load regulation | 4.5 to 5.5 V, 0.1 to 5 mA | 2.67 | 4.42 | 7.68 | mV | extracted |
+| Settled error in the whole-regulator run | start, selects, 5 mA steps, disable, re-enable | 1.39 | 3.43 | 9.96 | mV | extracted |
+| Phase margin | 0.1 mA | 66.4 | 67.4 | 70.3 | deg | extracted |
+| Phase margin | 5 mA | 63.4 | 66.3 | 69.7 | deg | extracted |
+| Gain margin | 0.1 mA | 16.7 | 17.5 | 18.6 | dB | extracted |
+| Gain margin | 5 mA | 20.7 | 21.0 | 22.7 | dB | extracted |
+| Phase margin | no load | 38.9 | 39.4 | 40.9 | deg | extracted |
+| Start-up to 95 %, EN tied to the supply | 100 us ramp from 0 V, 0.1 mA, timed from the start of the ramp | 77.8 | 86.5 | 97.4 | us | extracted |
+| Start-up to 95 %, EN late | EN raised 50 us after the ramp, 5 mA, timed from EN | 10.2 | 12.1 | 14.1 | us | extracted |
+| Start-up to 95 %, IREF late | IREF arrives 50 us after the ramp, EN tied, 0.1 mA, timed from the start of the ramp | 162.9 | 165.0 | 167.6 | us | extracted |
+| Undershoot | 0.1 to 5 mA, 10 us edges, 200 pF | 27.8 | 37.2 | 56.7 | mV | extracted |
+| Highest VOUT | whole-regulator run, start-up cases, load release | | | 1.873 | V | extracted |
+| Quiescent current | no load, IREF included | 43.6 | 46.0 | 49.1 | uA | extracted |
+| Supply current at full load, less the load | 5 mA, IREF included | 135.4 | 149.2 | 161.8 | uA | extracted |
+| Shutdown current | EN low, VCC and IREF | 0.003 | 0.004 | 0.046 | uA | extracted |
+| Supply rejection | 1 kHz, 5 mA | 43.8 | 54.9 | 66.9 | dB | extracted |
+| Supply rejection | 100 kHz, 5 mA | 22.7 | 29.3 | 29.7 | dB | extracted |
+| Output through supply steps | 4.5 to 5.5 V and back, 10 us edges, 0.1 and 5 mA | 1.767 | | 1.842 | V | extracted |
+| Output through supply steps | 4.5 to 5.5 V and back, 1 us edges, 5 mA | 1.666 | | 1.935 | V | extracted |
+| Output through supply steps | 4.5 to 5.5 V and back, 1 us edges, 0.1 mA | 1.570 | | 2.063 | V | extracted |
 | Tap error, selected | against 19/27 and 20/27 of VOUT | 0.19 | 0.25 | 0.29 | mV | extracted |
-| VOUT with IREF absent | EN tied to the supply ramp | 0.024 | 0.037 | 0.066 | V | extracted |
+| VOUT with IREF absent | EN tied to the supply ramp | 0.014 | 0.025 | 0.047 | V | extracted |
+| EN threshold | DC, SEL high, OK high | 2.09 | 2.35 | 2.65 | V | schematic |
+| SEL_A, SEL_B threshold | DC, EN high | 1.81 | 2.00 | 2.22 | V | schematic |
 | Supervisor rising threshold | slow VCC ramp, IREF present | 3.596 | 3.597 | 3.600 | V | schematic |
 | Supervisor hysteresis | | 0.176 | 0.247 | 0.332 | V | schematic |
-| Model output error | 5 mA, against the extracted transistors | 0.005 | 0.005 | 1.51 | mV | model |
 
-The supervisor rows come from `tclsh bench/unit/sweep.tcl bench/unit/supervisor.sp` at 5.0 V over tt, ss and ff at -55, 27 and 125 C on 2026-12-25 (see the design note on the supervisor). The 100 kHz rejection and the 1 us supply steps are stretch rows that the design misses: the loop gain at 100 kHz is near 10 dB, and the gate follows a fast VCC edge through the Miller capacitor.
+The EN and select thresholds come from `tclsh bench/unit/sweep.tcl bench/unit/inputs.sp` at tt (5.0 V, 27 C), ss at 4.5 V and ff at 5.5 V, each at -55 and 125 C, on 2026-12-25; the minimum is ss, -55 C, 4.5 V and the maximum ff, 125 C, 5.5 V. The static CMOS inputs have no hysteresis. The supervisor rows come from `tclsh bench/unit/sweep.tcl bench/unit/supervisor.sp` at 5.0 V over tt, ss and ff at -55, 27 and 125 C (see the design note on the supervisor). The model's agreement with the extracted transistors is given in the README's results table.
+
+The output with 1 us supply edges at 0.1 mA misses the 1.71 to 1.89 V window and the 1.95 V rating, and with 1 us edges at 5 mA it misses the window by up to 45 mV at ss_hot. See Supply steps under Integration.
 
 ## Typical curves
 
-Every curve in this section comes from the Verilog-A model with the parameters fitted at tt, made by `make plots` (`scripts/plots.tcl`), not from the transistors. The model agrees with the extracted transistors within 1.6 mV on the output at 5 mA, 2 deg on the phase margins, 15 % on the quiescent current and 10 % on the start-up time at every corner (see the rows of the model bench in the README).
+The first two curves come from the extracted layout at tt, beside the Verilog-A model fitted at tt, drawn by `make curves` (`scripts/curves.tcl`) from the same loop and supply-rejection benches that the table uses: both taps loaded with 0.5 pF and selected, the loop broken at the amplifier's feedback gate. The model's deck breaks its loop at the model's own feedback node, and its margins stay within the model rows' limits of the transistors'.
+
+![Loop gain, extracted and model](plots/loop_gain_extracted.png)
+
+![Supply rejection, extracted and model](plots/supply_rejection_extracted.png)
+
+The other curves come from the model alone, fitted at tt, made by `make plots` (`scripts/plots.tcl`), not from the transistors. The model agrees with the extracted transistors on the output at 5 mA, the phase margins, the quiescent current and the start-up time within the rows of the model bench in the README. Its start-up plot has EN tied to the 100 us supply ramp and IREF present from the start, the case that the table gives first, and it reaches 95 % about 8 % earlier than the transistors, because the model's enable leaves out the supervisor's own delays.
 
 ![Output against load](plots/output_load.png)
 
@@ -96,25 +123,27 @@ Every curve in this section comes from the Verilog-A model with the parameters f
 
 ![Output against temperature](plots/output_temperature.png)
 
-The full temperature-by-supply regulation sweep and the load-step sweep on the model at each corner's fit are in `doc/sweeps/regulation.md` and `doc/sweeps/load_step.md` (`make sweep-regulation`, `make sweep-load-step`). With the specification's 10 us edges every corner's fit meets 150 mV of undershoot and the 1.95 V peak. With 1 us edges the fits of tt, ss_hot and ff_hot miss them (up to 202 mV and 2.06 V at ss_hot), because the tail current slews the gate too slowly.
+The full temperature-by-supply regulation sweep, the load-step sweep and the 1 us supply-edge sweep on the model at each corner's fit are in `doc/sweeps/regulation.md`, `doc/sweeps/load_step.md` and `doc/sweeps/line_step.md` (`make sweep-regulation`, `make sweep-load-step`). With the specification's 10 us load edges every corner's fit meets 150 mV of undershoot and the 1.95 V peak.
 
 ## Layout
 
 ![niprail layout](niprail_layout.png)
 
-The delivered cell measures 335.6 by 262.2 um (0.088 mm2, the `niprail.area_um2` figure of the sign-off). The Miller array is the square on the left. The pass device sits at the top right with the divider, the amplifier, the interleaved bias units and the bias switches below it, and the supervisor and control logic below the Miller array. Every pin is labelled in the top cell: VCC and VOUT on metal 4 at the lower ends of the two supply straps over the wiring channel, the other pins on metal 2 at the bottom edge. The picture is rendered by `make picture` from the cell that `make layout` builds.
+The delivered cell measures 396.9 by 160.8 um (63 808 um2, the `niprail.area_um2` figure of the sign-off), within the 0.35 um block's 67 500 um2. The Miller array is the square on the west. East of it the other leaves stand in a column two leaves wide about one wiring channel: control, supervisor and bias units on the channel's west side, amplifier, divider and pass device on its east side, and the bias switches and the boost leaf beyond them. Nothing below metal 2 lies under a MIM plate. VCC and VOUT are labelled on metal 4 at the ends of the two supply straps over the channel, the other pins on metal 2 at the bottom edge. The picture is rendered by `make picture` from the cell that `make layout` builds.
 
 ## Integration
 
 **References.** Feed VREF from the bandgap; it drives only gates, so a source impedance of 10 kohm is fine. IREF must source 1 uA within 3 % with compliance up to VCC. The characteristics above were simulated with a cascoded PMOS mirror on VCC of several hundred megohms of output resistance; a resistor from VCC is not a current source here and raises the tail current with VCC.
 
-**Enable sequencing.** You can tie EN to VCC. The supervisor keeps the pass device off and VOUT discharged until VCC exceeds about 3.6 V (falling threshold 0.18 to 0.33 V lower) and IREF flows, so every start is the soft start set by the tail current and the Miller capacitor, with no overshoot above the 1.95 V rating of the core's devices. If IREF arrives late, the regulator starts about 5 us after it. Driving EN low discharges VOUT before the gate pull-up turns the pass device off, and draws under 0.04 uA.
+**Enable sequencing.** You can tie EN to VCC. The supervisor keeps the pass device off and VOUT discharged until VCC exceeds about 3.6 V (falling threshold 0.18 to 0.33 V lower) and IREF flows, so every start is the soft start set by the tail current and the Miller capacitor, with no overshoot above the 1.95 V rating of the core's devices. If IREF arrives late, the regulator reaches 95 % about 15 us after it. Driving EN low discharges VOUT before the gate pull-up turns the pass device off, and draws under 0.05 uA. EN and the selects switch near half of VCC (2.1 to 2.7 V over the corners).
 
-**Supply steps.** Supply steps of 1 V inside 4.5 to 5.5 V with edges of 10 us or slower keep VOUT inside 1.71 to 1.89 V. Faster edges move VOUT by roughly 1.5 Cc dVCC/dt / gm1: with 1 us edges VOUT swings from 1.03 to 2.51 V. If your pad supply can step that fast, filter it in front of VCC.
+**Supply steps.** The gate of the pass device must follow VCC for the pass current to stay put, and the Miller capacitor ties that gate to VOUT, so a supply edge of 1 V/us asks for about 46 uA into the gate. The boost leaf supplies it: a 2 pF MIM unit from VCC drives a class-AB mirror that sources 23 times its current into the gate on a rising edge and sinks it on a falling one. The amplifier then corrects only the mismatch between the two capacitors, which track because both are MIM. The mirror rests near 0.08 uA a path, so its input takes about 0.3 us to carry a fast edge. Supply steps of 1 V inside 4.5 to 5.5 V with 10 us edges keep VOUT within 1.767 to 1.842 V at every corner. With 1 us edges VOUT stays within 1.666 to 1.935 V at 5 mA, but at 0.1 mA, where the pass device is in weak inversion, the feed-forward's delay lets it overshoot to 1.96 to 2.06 V and dip to 1.57 to 1.66 V (without the boost leaf the same edges gave 1.03 to 2.51 V). If your pad supply can step faster than about 0.2 V/us while the core draws little current, filter it in front of VCC. The supply rejection at 5 mA is at least 43.8 dB at 1 kHz and 22.7 dB at 100 kHz over the corners.
+
+**Full load.** A 1/200 replica of the pass device adds about 1/50 of the load current to the amplifier's tail (about 100 uA at 5 mA), which raises the loop's crossover at full load to near 1.2 MHz and its gain at 100 kHz. The supply current at 5 mA, less the load, is 135 to 162 uA over the corners.
 
 **Monitor taps.** TAP_A reaches 1.2 V when VOUT falls to 1.705 V, and TAP_B when it falls to 1.62 V, so a comparator against VREF on each tap makes a two-level brown-out detector. Load each tap with no more than a comparator input and its wiring (0.5 pF): the taps sit near 35 kohm and their load adds a pole to the loop.
 
-**Light and no load.** The loop is stable down to no load, but the phase margin falls below 45 deg under about 5 uA of load (40.3 to 42.0 deg and 10.3 to 11.7 dB of gain margin at no load). The 15 uA bleed keeps the pass device conducting; keep at least the 200 pF on VOUT.
+**Light and no load.** The loop is stable down to no load, with 38.9 to 40.9 deg of phase margin there. The 15 uA bleed keeps the pass device conducting. Keep the load capacitance within the limits under Operating conditions, because the no-load margin falls as the capacitance grows. Magic's extraction adds about 1.9 pF across the Miller array (79 fF a unit, where the MIM plate shields the metal-4 to metal-3 overlap that it counts). Removing it from the extracted netlist of the earlier two-column layout lowered the no-load margin at ss_cold from 40.27 to 39.37 deg, so the extracted no-load margins read about 0.9 deg high.
 
 ## Porting note
 
@@ -127,11 +156,12 @@ niprail ports the Miller-compensated LDO of a 0.35 um eSIM platform (LDO regulat
 | Pair sizing | gm = 250 uS at gm/ID = 15 /V, 16.7 uA a side | gm/ID 18 at 8 uA a side (144 uS at tt, 27 C), W = 70 um, L = 2 um, 8 fingers a side | redone on the kit's gm/ID tables (`make gmid`); the lower gm with a larger Cc keeps the unity-gain frequency near 0.3 MHz |
 | Tail | about 33 uA (16.7 uA a branch) | 16 uA, 16 units of 13 / 4 um | half the current; 16 uA still slews the gate at 0.4 V/us into the larger Cc |
 | Pass device width | 42 um at L = 0.5 um, sized for 5 mA at ss, 4.5 V, 125 C | 1000 um at L = 0.5 um, 50 fingers of 20 um | on SKY130 453 um already carries 5 mA at VSG = 1.3 V at ss and 125 C; 1000 um brings it near weak inversion at light load, where the second pole and the load step bind, with VSG = 1.117 V at 5 mA |
-| Compensation capacitor | 38.5 pF for 45 deg, gain margin 18.5 dB | 41.8 pF, 23 MIM units of 30 x 30 um | set by the no-load case: 10.3 dB of gain margin and 40.3 deg at no load, 69.6 deg and 17.9 dB at 0.1 mA, at the worst corner |
+| Compensation capacitor | 38.5 pF for 45 deg, gain margin 18.5 dB | 41.8 pF, 23 MIM units of 30 x 30 um | set by the no-load case: 38.9 deg at no load, 66.4 deg and 16.7 dB at 0.1 mA, at the worst corner |
 | Minimum pass current | divider only | divider 10 uA and a 15 uA bleed | with the divider's 10 uA alone the plan's review estimated 12 to 20 deg at no load |
 | Start-up | enable switches only | supervisor with a VCC threshold and a bias detector, release clamp | EN tied to the supply overshot near 2.0 V, and a late IREF let VOUT follow VCC |
 | Divider | poly resistors | 27 res_high_po_1p41 units in common centroid | the plan's review estimated 3 mV of ratio error at 3 sigma, against 13 mV with narrow units |
-| Output | 1.817 V in the top-level run | 1.7996 to 1.8037 V over corners, 1.7961 to 1.8064 V with mismatch | extracted layout, see above |
-| Area | 300 x 225 um, 0.0675 mm2 | 335.6 x 262.2 um, 0.088 mm2 | the 41.8 pF capacitor alone takes 0.026 mm2 at 2 fF/um2, and the 0.04 mm2 goal is missed |
+| Supply edges | not treated | supply-slope feed-forward into the gate and a load-adaptive tail | the pad supply is noisy, and a 1 us edge moved VOUT from 1.03 to 2.51 V without them |
+| Output | 1.817 V in the top-level run | 1.8005 to 1.8099 V over corners, 1.7903 to 1.8207 V with mismatch | extracted layout, see above |
+| Area | 300 x 225 um, 0.0675 mm2 | 396.9 x 160.8 um, 0.0638 mm2 | a column beside the Miller array, as in the 0.35 um block; the 41.8 pF capacitor alone takes 0.026 mm2 at 2 fF/um2 |
 
 The gm/ID tables and the pass-device sweep behind these sizes are written by `make gmid`; the Miller sweep is recorded in the design note on the Miller capacitor.
