@@ -109,12 +109,15 @@ KLayout's and Magic's decks, an LVS match, and a worst settled output error of
 3.75 mV (ff_hot) against 90 mV on its extraction at tt, ss_cold and ff_hot.
 
 At no load the loop is stable but with less margin than the locked rows ask at
-0.1 mA. The CI run gives 40.3 to 42.0 deg of phase margin and 10.3 to 11.7 dB
-of gain margin at no load (iload = 0), the lowest at ss_cold. A sweep of the
-loop bench on the extraction (`signoff sim signoff/niprail.toml loop --corner C
---at iload=5u,10u,20u`) reaches 44.8 to 46.9 deg at 5 uA and 48.4 to 50.8 deg at
-10 uA, so the phase margin is under 45 deg below about 5 uA of load at every
-corner. The own row `phase_margin_no_load` holds 30 deg at no load.
+0.1 mA. The CI run gives 38.9 to 40.9 deg of phase margin and 10.4 to 11.8 dB
+of gain margin at no load (iload = 0), the lowest at ss_cold. The own row
+`phase_margin_no_load` holds 30 deg there. Magic adds about 1.9 pF across the
+Miller array in the extraction (79 fF a unit, which looks like the metal-4 to
+metal-3 overlap that the MIM plate shields). Removing it from the extracted
+netlist of the earlier two-column layout lowered the no-load margins at
+ss_cold from 40.27 to 39.37 deg and from 10.33 to 10.20 dB, so the extracted
+no-load margins above read about 0.9 deg and 0.1 dB high. The datasheet gives
+the range of load capacitance over which the loop keeps its margins.
 
 ## Layout
 
@@ -452,15 +455,20 @@ machine carries and no package registry serves them in those versions.
 ## Open items
 
 Everything not yet met or built is listed in `signoff/pending`, which CI
-prints. The one row there is outside CI: at two crossings of the crossing run,
-one mismatch sample of the regulation bench solves one DC point off
-equilibrium (see `doc/notes/crossings.md`).
+prints, and `signoff run signoff/niprail.toml` ends in SIGNOFF OPEN because of
+the one design row there.
 
-Three stretch rows are missed in the run above, and stretch rows cannot be
-listed as pending. Supply rejection at 100 kHz is 7.9 dB at ss_hot against
-20 dB, because the loop gain there is near 10 dB. With 1 us supply edges VOUT
-swings from 1.03 to 2.51 V (ss_hot), because the gate follows VCC and the
-Miller capacitor must be recharged by the pair's current; with 10 us edges it
-stays within 1.728 to 1.873 V. Both need the Miller current taken from a node
-that does not follow VCC, or a slew boost, which is later work. The area goal
-is missed as described under Layout.
+The own row `line_step_fast_peak` is missed. With 1 us supply edges at
+0.1 mA, where the pass device is in weak inversion, VOUT peaks at 1.96 to
+2.06 V over the corners against 1.95 V, because the supply-slope
+feed-forward takes about 0.3 us to carry a fast edge at its 0.08 uA of rest.
+Three attempts are recorded in `doc/attempts/` and summed up in
+`doc/failures.rst`. The stretch rows `line_step_fast_low` and
+`line_step_fast_high` are missed for the same reason (1.57 to 2.06 V at
+0.1 mA, 1.666 to 1.935 V at 5 mA), and stretch rows cannot be listed as
+pending. With 10 us edges VOUT stays within 1.767 to 1.842 V.
+
+The second row there, `capm10`, is a gap in the sign-off command: its DRC
+decks do not check rule capm.10, so `make capm` runs the kit's own capm.10
+lines on the drawn cell in CI, and finds no edge. The area goal of 0.05 mm2
+is missed as described under Layout, within the own row of 67 500 um2.
