@@ -115,10 +115,14 @@ transistor bias MBIASQ 2 4 [expr {$first + 4.88}] {VCC BIAS_P FOLLOW}
 transistor bias MFALLD 2 4 [expr {$first + 9.76}] {VCC FALL FALL}
 transistor bias MFALLM 2 4 [expr {$first + 14.64}] {VCC FALL FALL_N}
 transistor bias MREPLICA 5 0.5 [expr {$first + 21.0}] {VCC GATE CASCODE}
-transistor bias MCASCODE 5 0.5 [expr {$first + 23.0}] {CASCODE STACK REPLICA}
+transistor bias MCASCODE 5 0.5 [expr {$first + 22.4}] {CASCODE FALL_N REPLICA}
 
 # Join the replica to its cascode in metal 1 across the gap
-rect m1 [um [expr {$first + 21.82}]] [um 52.25] [um [expr {$first + 23.26}]] [um 52.55]
+# The cascode's drain stub sits clear of the tail units' gate vias on REPLICA.
+rect m1 [um [expr {$first + 21.82}]] [um 52.25] [um [expr {$first + 22.66}]] [um 52.55]
+
+# Fill the cascode's short gate stub to its via, which leaves notches otherwise
+rect m1 [um [expr {$first + 22.71}]] [um 55.1] [um [expr {$first + 23.17}]] [um 55.75]
 
 # Place the follower stack and the slope sense pair with its mirror
 transistor core MSTACKU 2 2 [expr {$first + 0.0}] {STACK FOLLOW FOLLOW}

@@ -94,13 +94,13 @@ for {set index 1} {$index <= 23} {incr index} {
 notes 140 150 {
     {MREPLICA is 1/200 of the pass device at the same L, gate on GATE, so it carries about I_pass/200 (0.13 uA at no load,}
     {25 uA at 5 mA). MTAIL1 to MTAIL4 mirror it 1:4 into the amplifier tail, about I_pass/50 on top of the 16 uA units.}
-    {MCASCODE, gate on STACK (one VGS), holds the replica's drain near 1.5 V, so its drain-source voltage is close to the pass}
+    {MCASCODE, gate on FALL_N (one VGS), holds the replica's drain near 1.5 V, so its drain-source voltage is close to the pass}
     {device's. Without it the replica runs 2.3 times its share at no load and ff, 125 C (drain-induced barrier lowering}
     {at L = 0.5 um), about 0.9 uA more quiescent current.}
 }
 foreach {type name width length drain gate source col line} {
     p MREPLICA 5 0.5 CASCODE GATE VCC 0 8
-    p MCASCODE 5 0.5 REPLICA STACK CASCODE 1 8
+    p MCASCODE 5 0.5 REPLICA FALL_N CASCODE 1 8
     n MREPLICAD 5 1 REPLICA REPLICA VSS 0 9
     n MTAIL1 5 1 TAIL REPLICA VSS 1 9
     n MTAIL2 5 1 TAIL REPLICA VSS 2 9
