@@ -279,3 +279,298 @@ proc slope_poles {cff g0 f90 re90} {
     }
     list [expr {($sum + sqrt($discriminant)) / 2}] [expr {($sum - sqrt($discriminant)) / 2}]
 }
+
+# Return a SPICE value, with its scale suffix, as a number
+proc spice_value {text} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> mantissa suffix]} {
+        error "'$text' is no SPICE value"
+    }
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    expr {$mantissa * $scale}
+}
+
+# Return one element as name, kind, nodes, model and value, or nothing when it
+# cannot be read. An instance's value is its sorted parameters.
+proc spice_element {tokens} {
+    set name [lindex $tokens 0]
+    set kind [string index $name 0]
+    if {$kind eq "x"} {
+        set nodes {}
+        foreach token [lrange $tokens 1 end] {
+            if {[string match *=* $token]} {
+                break
+            }
+            lappend nodes $token
+        }
+        if {[llength $nodes] < 2} {
+            return ""
+        }
+        set parameters [lsort [lrange $tokens [expr {[llength $nodes] + 1}] end]]
+        return [list $name x [lrange $nodes 0 end-1] [lindex $nodes end] $parameters]
+    }
+    set counts {c 2 r 2 l 2 d 2 v 2 i 2 b 2 f 2 h 2 e 4 g 4 m 4}
+    if {![dict exists $counts $kind] || [llength $tokens] < [dict get $counts $kind] + 2} {
+        return ""
+    }
+    set count [dict get $counts $kind]
+    set nodes [lrange $tokens 1 $count]
+    set next [lindex $tokens [expr {$count + 1}]]
+    if {$kind eq "c"} {
+        if {[catch {spice_value $next} value]} {
+            return ""
+        }
+        return [list $name c $nodes "" $value]
+    }
+    list $name $kind $nodes $next ""
+}
+
+# Read the subcircuits of a SPICE netlist, each as its ports and its elements.
+# Names are folded to lower case, as SPICE ignores case. A subcircuit may be
+# repeated, as signoff repeats the leaves of a drawn cell, but only unchanged.
+proc spice_cells {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines and drop comments
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path:$number: a continuation line opens the file"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    # Sort the elements into their subcircuits
+    set cells {}
+    set cell ""
+    foreach entry $lines {
+        lassign $entry number line
+        set tokens [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $tokens 0]
+        if {$first eq ".subckt"} {
+            set name [lindex $tokens 1]
+            if {$cell ne ""} {
+                error "$path:$number: subcircuit $name opens inside $cell"
+            }
+            if {$name eq ""} {
+                error "$path:$number: a subcircuit has no name"
+            }
+            set ports {}
+            foreach token [lrange $tokens 2 end] {
+                if {[string match *=* $token]} {
+                    break
+                }
+                lappend ports $token
+            }
+            set elements {}
+            set cell $name
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$cell eq ""} {
+                error "$path:$number: .ends with no open subcircuit"
+            }
+            set body [dict create ports $ports elements $elements]
+            if {[dict exists $cells $cell] && [dict get $cells $cell] ne $body} {
+                error "$path:$number: subcircuit $cell is defined twice, differently"
+            }
+            dict set cells $cell $body
+            set cell ""
+            continue
+        }
+        if {$cell eq "" || [string index $first 0] eq "."} {
+            continue
+        }
+        set element [spice_element $tokens]
+        if {$element eq ""} {
+            error "$path:$number: cannot read '$line'"
+        }
+        lappend elements $element
+    }
+    if {$cell ne ""} {
+        error "$path: subcircuit $cell has no .ends"
+    }
+    if {![dict size $cells]} {
+        error "$path holds no subcircuit"
+    }
+    return $cells
+}
+
+# Flatten one subcircuit, expanding the instances of the others read with it.
+# A net inside an instance is named instance/net. An instance of a cell that is
+# not read fails unless it is a kit device.
+proc spice_flat {cells name {prefix ""} {map {}} {depth 0}} {
+    if {![dict exists $cells $name]} {
+        error "the netlist defines no subcircuit $name"
+    }
+    if {$depth > 20} {
+        error "subcircuit $name nests more than 20 deep"
+    }
+    set flat {}
+    foreach element [dict get $cells $name elements] {
+        lassign $element instance kind nodes model value
+        set mapped [lmap node $nodes {
+            expr {[dict exists $map $node] ? [dict get $map $node] : ($node eq "0" ? "0" : "$prefix$node")}
+        }]
+        if {$kind eq "x" && [dict exists $cells $model]} {
+            set ports [dict get $cells $model ports]
+            if {[llength $ports] != [llength $mapped]} {
+                error "$instance in $name has [llength $mapped] nodes for the [llength $ports] ports of $model"
+            }
+            set inner {}
+            foreach port $ports node $mapped {
+                dict set inner $port $node
+            }
+            lappend flat {*}[spice_flat $cells $model "$prefix$instance/" $inner [expr {$depth + 1}]]
+            continue
+        }
+        if {$kind eq "x" && ![string match sky130_fd_pr__* $model]} {
+            error "$instance in $name is an instance of $model, which the netlist does not define"
+        }
+        lappend flat [list $prefix$instance $kind $mapped $model $value]
+    }
+    return $flat
+}
+
+# Read one subcircuit of a netlist, flattened
+proc spice_cell {path name} {
+    spice_flat [spice_cells $path] [string tolower $name]
+}
+
+# Return the capacitance on a net, in all or only to the partner nets given,
+# failing when no element of the cell touches the net
+proc net_capacitance {elements net {partners *}} {
+    set net [string tolower $net]
+    set partners [string tolower $partners]
+    set found 0
+    set total 0.0
+    foreach element $elements {
+        lassign $element - kind nodes - value
+        if {$net ni $nodes} {
+            continue
+        }
+        set found 1
+        if {$kind ne "c"} {
+            continue
+        }
+        lassign $nodes a b
+        set other [expr {$a eq $net ? $b : $a}]
+        if {$other eq $net} {
+            continue
+        }
+        if {$partners eq "*" || $other in $partners} {
+            set total [expr {$total + $value}]
+        }
+    }
+    if {!$found} {
+        error "no element of the cell touches net $net"
+    }
+    return $total
+}
+
+# Return the nets of a chain of equal two-terminal devices of one model, from
+# the top net down to the far end, each with its fraction of the chain from the
+# bottom. Devices with both ends on one net (dummies) are left out.
+proc chain {elements model top} {
+    set model [string tolower $model]
+    set top [string tolower $top]
+    set devices {}
+    foreach element $elements {
+        lassign $element name kind nodes device value
+        if {$kind eq "x" && $device eq $model && [lindex $nodes 0] ne [lindex $nodes 1]} {
+            lappend devices [list $name [lrange $nodes 0 1] $value]
+        }
+    }
+    set nets [list $top]
+    set used {}
+    set size ""
+    while 1 {
+        set here [lindex $nets end]
+        set next {}
+        foreach device $devices {
+            lassign $device name ends value
+            if {$name ni $used && $here in $ends} {
+                lappend next $device
+            }
+        }
+        if {![llength $next]} {
+            break
+        }
+        if {[llength $next] > 1} {
+            error "the chain of $model branches at net $here"
+        }
+        lassign [lindex $next 0] name ends value
+        if {$size eq ""} {
+            set size $value
+        } elseif {$value ne $size} {
+            error "device $name of the chain is '$value', not '$size' as the others"
+        }
+        lappend used $name
+        set far [expr {[lindex $ends 0] eq $here ? [lindex $ends 1] : [lindex $ends 0]}]
+        if {$far in $nets} {
+            error "the chain of $model closes on itself at net $far"
+        }
+        lappend nets $far
+    }
+    set count [llength $used]
+    if {$count < 2} {
+        error "no chain of $model starts at net $top"
+    }
+    set positions {}
+    set index 0
+    foreach net $nets {
+        dict set positions $net [expr {double($count - $index) / $count}]
+        incr index
+    }
+    return $positions
+}
+
+# Return the capacitance at a divider's tap that gives the tap the same
+# first-order delay as the capacitors on the divider's nets. Capacitors to the
+# output nets carry the output, and other nets are taken as AC ground.
+proc tap_capacitance {elements positions tap outputs} {
+    set tap [string tolower $tap]
+    if {![dict exists $positions $tap]} {
+        error "net $tap is not on the divider"
+    }
+    set outputs [string tolower $outputs]
+    set at [dict get $positions $tap]
+    if {$at <= 0 || $at >= 1} {
+        error "net $tap is at an end of the divider"
+    }
+    set sum 0.0
+    foreach element $elements {
+        lassign $element - kind nodes - value
+        if {$kind ne "c"} {
+            continue
+        }
+        set levels {}
+        set weights {}
+        foreach net $nodes {
+            if {[dict exists $positions $net]} {
+                set x [dict get $positions $net]
+                lappend levels $x
+                lappend weights [expr {min($x, $at) * (1.0 - max($x, $at))}]
+            } else {
+                lappend levels [expr {$net in $outputs ? 1.0 : 0.0}]
+                lappend weights 0.0
+            }
+        }
+        lassign $levels xa xb
+        lassign $weights za zb
+        set sum [expr {$sum + $value * ($xa - $xb) * ($za - $zb)}]
+    }
+    expr {$sum / ($at * $at * (1.0 - $at))}
+}

@@ -209,4 +209,80 @@ test slope-5 {an admittance with no real part at the turn fails} -body {
     slope_poles 46.6e-12 1e-6 7e5 1e-7
 } -returnCodes error -match glob -result {the admittance at * has no real part*}
 
+test value-3 {SPICE values are read with their scale suffixes} -body {
+    lmap {text value} {1.5p 1.5e-12 3.0fF 3e-15 20e-15 2e-14 2meg 2e6 4.7M 4.7e-3} {
+        expr {abs([spice_value $text] / $value - 1) < 1e-12}
+    }
+} -result {1 1 1 1 1}
+
+test value-4 {a value that is no number fails} -body {
+    spice_value nan
+} -returnCodes error -result {'nan' is no SPICE value}
+
+test wiring-1 {every capacitor on a net is counted once, inside instances and on continuation lines} -body {
+    set flat [spice_cell [case fit_wiring.spice] top]
+    expr {abs([net_capacitance $flat GATE] / 1.530e-12 - 1) < 1e-9}
+} -result 1
+
+test wiring-2 {only the capacitance to the partner nets is counted when they are given} -body {
+    set flat [spice_cell [case fit_wiring.spice] top]
+    list [expr {abs([net_capacitance $flat gate {vout}] / 1.5e-12 - 1) < 1e-9}] \
+        [expr {abs([net_capacitance $flat vout {gate vss}] / 1.6e-12 - 1) < 1e-9}]
+} -result {1 1}
+
+test wiring-3 {a net with no capacitor reads zero} -body {
+    net_capacitance [spice_cell [case fit_wiring.spice] top] quiet
+} -result 0.0
+
+test wiring-4 {a net that the cell does not have fails} -body {
+    net_capacitance [spice_cell [case fit_wiring.spice] top] tail
+} -returnCodes error -result {no element of the cell touches net tail}
+
+test wiring-5 {a missing netlist fails} -body {
+    spice_cell [case fit_wiring_absent.spice] top
+} -returnCodes error -match glob -result {*no such file*}
+
+test wiring-6 {a capacitor whose value is no number fails} -body {
+    spice_cell [case fit_wiring_garbled.spice] top
+} -returnCodes error -match glob -result {*fit_wiring_garbled.spice:5: cannot read 'C2 GATE VSS nan'}
+
+test wiring-7 {a subcircuit defined twice, differently, fails} -body {
+    spice_cell [case fit_wiring_twice.spice] top
+} -returnCodes error -match glob -result {*subcircuit top is defined twice, differently}
+
+test wiring-8 {a cell that the netlist does not define fails} -body {
+    spice_cell [case fit_wiring.spice] niprail_open
+} -returnCodes error -result {the netlist defines no subcircuit niprail_open}
+
+test wiring-9 {an instance of a subcircuit that was not read fails} -body {
+    set cells [spice_cells [case fit_wiring.spice]]
+    dict unset cells inner
+    spice_flat $cells top
+} -returnCodes error -result {xin in top is an instance of inner, which the netlist does not define}
+
+test divider-1 {the chain is walked from the output through the instance, with its dummy left out} -body {
+    chain [spice_cell [case fit_divider.spice] top] sky130_fd_pr__res_high_po_1p41 vout
+} -result {vout 1.0 tap 0.6666666666666666 fb 0.3333333333333333 bot 0.0}
+
+test divider-2 {the capacitance at the tap weighs each capacitor by its share of the delay} -body {
+    set flat [spice_cell [case fit_divider.spice] top]
+    set positions [chain $flat sky130_fd_pr__res_high_po_1p41 vout]
+    expr {abs([tap_capacitance $flat $positions fb {vout_pass}] / 17.5e-15 - 1) < 1e-9}
+} -result 1
+
+test divider-3 {a capacitor to an output net off the chain, taken as one to ground, reads 22 fF} -body {
+    set flat [spice_cell [case fit_divider.spice] top]
+    set positions [chain $flat sky130_fd_pr__res_high_po_1p41 vout]
+    expr {abs([tap_capacitance $flat $positions fb {}] / 22e-15 - 1) < 1e-9}
+} -result 1
+
+test divider-4 {a net with no chain of the model fails} -body {
+    chain [spice_cell [case fit_divider.spice] top] sky130_fd_pr__res_high_po_1p41 en
+} -returnCodes error -result {no chain of sky130_fd_pr__res_high_po_1p41 starts at net en}
+
+test divider-5 {a tap off the divider fails} -body {
+    set flat [spice_cell [case fit_divider.spice] top]
+    tap_capacitance $flat [chain $flat sky130_fd_pr__res_high_po_1p41 vout] en {vout}
+} -returnCodes error -result {net en is not on the divider}
+
 cleanupTests
