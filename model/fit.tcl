@@ -124,7 +124,7 @@ print rpull rdis
 .endc
 .end"
 
-# Divider ratio and resistance; Miller capacitance
+# Divider ratio, resistance and delay at the tap; Miller capacitance
 dict set decks passives "[prologue passives]
 Vvout vout 0 dc 1.8 ac 1
 xdiv vout fb tapa tapb 0 en niprail_divider
@@ -139,6 +139,9 @@ let kta = v(tapa)/1.8
 let ktb = v(tapb)/1.8
 let rdiv = -1.8/i(vvout)
 print kfb kta ktb rdiv
+ac lin 1 1meg 1meg
+let tfb = -imag(v(fb))/real(v(fb))/(2*pi*1meg)
+print tfb
 ac lin 1 1k 1k
 let cc = -imag(i(vtop))/(2*pi*1k)
 print cc
@@ -389,6 +392,16 @@ set nff_vcc [expr {-[figure $figures g0] / $reference}]
 set nff_offset [expr {$gate_idle / $reference - $nff_vsg * $vsg_idle - $nff_vcc * $vdd}]
 puts "fit: feed-forward [format %.4g [expr {1e12 * [figure $figures cff]}]] pF, [format %.4f [expr {[figure $figures cff] / [figure $figures cc]}]] times the Miller capacitance"
 
+# Divider: the capacitance at FB that gives the leaf's delay
+set kfb [figure $figures kfb]
+set tfb [figure $figures tfb]
+if {$kfb <= 0 || $kfb >= 1 || $tfb <= 0} {
+    error "the divider's tap ratio $kfb or delay $tfb s is out of range"
+}
+set rfb [expr {[figure $figures rdiv] * $kfb * (1 - $kfb)}]
+set cfb [expr {$tfb / $rfb}]
+puts "fit: divider delay [format %.3g $tfb] s, [format %.4g [expr {1e15 * $cfb}]] fF at FB"
+
 # Find the IREF at which the detector units outrun the supervisor's pull-up
 set ipull [figure $figures ipull]
 if {$ipull <= 0} {
@@ -398,7 +411,7 @@ set iref_on [expr {$ipull / [figure $figures ndetect]}]
 
 # Collect the corner's parameters
 set parameters [dict create \
-    rdiv [figure $figures rdiv] kfb [figure $figures kfb] kta [figure $figures kta] ktb [figure $figures ktb] \
+    rdiv [figure $figures rdiv] kfb $kfb cfb $cfb kta [figure $figures kta] ktb [figure $figures ktb] \
     is_ref $is_ref vt_ref $vt_ref n_ref $n_ref ntail [figure $figures ntail] nbleed [figure $figures nbleed] \
     gmi $gmi ispec_pair $ispec_pair vos $vos ro $ro vsg_load $vsg_load cgate_amp [figure $figures amp_capacitance] \
     vearly_boost $vearly_boost vsg_boost $vsg_boost \

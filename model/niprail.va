@@ -11,11 +11,12 @@
 module niprail(VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B);
 inout VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B;
 electrical VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B;
-electrical GATE, SLOPE, FEED;
+electrical GATE, SLOPE, FEED, FB;
 
 // divider
 parameter real rdiv = 180e3 from (0:inf);
-parameter real kfb = 0.6667;
+parameter real kfb = 0.6667 from (0:1);
+parameter real cfb = 50e-15 from [0:inf);
 parameter real kta = 0.7037;
 parameter real ktb = 0.7407;
 
@@ -78,7 +79,7 @@ parameter real vsup_width = 0.1 from (0:inf);
 parameter real ron_tap = 700 from (0:inf);
 parameter real loopbreak = 0;
 
-real ut, iin, en, itail, vfb, iamp, vsg, vsd, ipass;
+real ut, rfb, iin, en, itail, vfb, iamp, vsg, vsd, ipass;
 real select_a, select_b, vtap_a, broken;
 real ibias, iunits, iboost, ipositive, ipeak, ratio, fgm;
 real irest, vslope, islope, ifeed, isource, isink;
@@ -138,13 +139,18 @@ analog begin
   I(VCC, VSS) <+ isup * step(V(VCC, VSS) - vsup_on, vsup_width) + itail
                + kreplica * iboost + nff_supply * ibias;
 
+  // Divider tap: its Thevenin source and resistance, with the capacitance
+  // that gives the tap the delay of the divider's distributed RC
+  rfb = rdiv * kfb * (1 - kfb);
+  I(FB, VSS) <+ (V(FB, VSS) - kfb * V(VOUT, VSS)) / rfb + ddt(cfb * V(FB, VSS));
+
   // divider, bleed and discharge
   I(VOUT, VSS) <+ en * (V(VOUT, VSS) / rdiv + nbleed * iin);
   I(VOUT, VSS) <+ (1 - en) * V(VOUT, VSS) / rdis;
 
   // amplifier, its gm per tail current falling towards strong inversion
   fgm = 2 / (1 + sqrt(1 + 2 * itail / ispec_pair));
-  vfb = broken ? V(TAP_B, VSS) : kfb * V(VOUT, VSS);
+  vfb = broken ? V(TAP_B, VSS) : V(FB, VSS);
   iamp = itail * tanh(gmi * fgm / 2 * (V(VREF, VSS) - vfb - vos));
   I(GATE, VSS) <+ iamp + ddt(cgate_amp * V(GATE, VSS));
   I(GATE, VCC) <+ (V(GATE, VCC) + vsg_load) / ro;
@@ -182,7 +188,7 @@ analog begin
   // taps
   select_a = step(V(SEL_A, VSS) - V(VCC, VSS) / 2, en_width) * en;
   select_b = step(V(SEL_B, VSS) - V(VCC, VSS) / 2, en_width) * en;
-  vtap_a = broken ? kfb * V(VOUT, VSS) : select_a * kta * V(VOUT, VSS);
+  vtap_a = broken ? V(FB, VSS) : select_a * kta * V(VOUT, VSS);
   I(TAP_A, VSS) <+ (V(TAP_A, VSS) - vtap_a) / ron_tap;
 
   // TAP_B turns into the feedback input when the loop is broken
