@@ -400,7 +400,43 @@ if {$kfb <= 0 || $kfb >= 1 || $tfb <= 0} {
 }
 set rfb [expr {[figure $figures rdiv] * $kfb * (1 - $kfb)}]
 set cfb [expr {$tfb / $rfb}]
-puts "fit: divider delay [format %.3g $tfb] s, [format %.4g [expr {1e15 * $cfb}]] fF at FB"
+
+# Read the capacitors of the netlist under test and of the schematic, whose
+# leaves the fits above already cover, on the nets that set the loop's poles
+set cells [spice_cells $::env(SIGNOFF_NETLIST)]
+set schematic [dict merge $cells [spice_cells [file join $root spice niprail.spice]]]
+set outputs {vout vout_pass}
+set supplies {vcc vcc_pass}
+set labels {
+    gate "on GATE" fb "on FB" fbg "on FBG" vout "on VOUT" tail "on TAIL"
+    gate_output "from GATE to VOUT" gate_supply "from GATE to VCC" divider "at FB for the divider's delay"
+}
+foreach {name source} [list netlist $cells schematic $schematic] {
+    set flat [spice_flat $source niprail_open]
+    foreach net {gate fb fbg vout tail} {
+        dict set reading($name) $net [net_capacitance $flat $net]
+    }
+    dict set reading($name) gate_output [net_capacitance $flat gate $outputs]
+    dict set reading($name) gate_supply [net_capacitance $flat gate $supplies]
+    set positions [chain $flat sky130_fd_pr__res_high_po_1p41 vout]
+    dict set reading($name) divider [tap_capacitance $flat $positions fb $outputs]
+}
+
+# Add the wiring, the netlist's capacitance less the schematic's, at the model's nodes
+dict for {key value} $reading(netlist) {
+    set wiring($key) [expr {$value - [dict get $reading(schematic) $key]}]
+    puts "fit: wiring [dict get $labels $key], [format %.1f [expr {1e15 * $wiring($key)}]] fF"
+}
+set cc [expr {[figure $figures cc] + $wiring(gate_output)}]
+set cgate [expr {abs([figure $figures cgate]) + $wiring(gate_supply)}]
+set cgate_amp [expr {[figure $figures amp_capacitance] + $wiring(gate) - $wiring(gate_output) - $wiring(gate_supply)}]
+set cfb [expr {$cfb + $wiring(divider)}]
+foreach name {cc cgate cgate_amp cfb} {
+    if {[set $name] < 0} {
+        error "the model's $name comes out negative, [set $name] F"
+    }
+}
+puts "fit: divider delay [format %.3g $tfb] s on the leaf, [format %.3g [expr {$rfb * $cfb}]] s with the wiring"
 
 # Find the IREF at which the detector units outrun the supervisor's pull-up
 set ipull [figure $figures ipull]
@@ -413,10 +449,10 @@ set iref_on [expr {$ipull / [figure $figures ndetect]}]
 set parameters [dict create \
     rdiv [figure $figures rdiv] kfb $kfb cfb $cfb kta [figure $figures kta] ktb [figure $figures ktb] \
     is_ref $is_ref vt_ref $vt_ref n_ref $n_ref ntail [figure $figures ntail] nbleed [figure $figures nbleed] \
-    gmi $gmi ispec_pair $ispec_pair vos $vos ro $ro vsg_load $vsg_load cgate_amp [figure $figures amp_capacitance] \
+    gmi $gmi ispec_pair $ispec_pair vos $vos ro $ro vsg_load $vsg_load cgate_amp $cgate_amp \
     vearly_boost $vearly_boost vsg_boost $vsg_boost \
     is_pass $is_pass vt_pass $vt_pass n_pass $n_pass lambda_pass $lambda_pass \
-    cc [figure $figures cc] cgate [expr {abs([figure $figures cgate])}] \
+    cc $cc cgate $cgate \
     vcc_on [figure $figures vcc_on] isup [figure $figures isup] iref_on $iref_on \
     rpull [figure $figures rpull] rdis [figure $figures rdis] \
     cff [figure $figures cff] tff $tff tff_lag $tff_lag nff $nff nff_supply $nff_supply \
