@@ -181,12 +181,13 @@ side over it.
 `model/niprail.va` is a Verilog-A model with the pins of `niprail`, compiled by
 OpenVAF (`make model`) and loaded through the configuration's `[spice] osdi`.
 The divider ratio and VREF set the target; the amplifier is a tanh-limited
-transconductor whose slew limit is the tail current, with its output
-resistance and offset; the pass device follows an EKV law from weak to strong
-inversion; the Miller, gate and load capacitances set the poles; the bias,
-bleed, divider, supervisor and boost currents make up the quiescent current;
-and EN, the supervisor's VCC threshold and IREF act through smooth steps. It
-has no event functions, which OpenVAF compiles but simulates wrongly.
+transconductor whose slew limit is the tail current, with its output resistance
+and offset; the pass device follows an EKV law from weak to strong inversion;
+the Miller, gate and load capacitances and the divider's delay at FB set the
+poles; the bias, bleed, divider, supervisor and boost currents make up the
+quiescent current; and EN, the supervisor's VCC threshold and IREF act through
+smooth steps. It has no event functions, which OpenVAF compiles but simulates
+wrongly.
 
 The boost leaf enters the model in two parts. The load-adaptive tail adds a
 current to the amplifier's tail, and so to its gm and slew limit, that is a
@@ -207,15 +208,16 @@ depends on VSG and VCC is sunk from GATE.
 
 The command bench `model` (`model/fit.tcl`) fits the parameters at each corner
 from simulations of the leaves, writes them to `build/model/fit/CORNER.param`,
-and then simulates the model and the extracted `niprail_open` side by side.
-The leaf simulations cover the IREF diode and the tail, bleed and detector
-units, the amplifier's transfer, output resistance and output capacitance, the
-pass device's current at VSD = 2.7 and 1.2 V and its gate capacitance, the gate
-pull-up and output discharge of the disabled pass leaf, the divider, the Miller
-capacitor, the supervisor's threshold, current and bias-detector pull-up, and
-the tap switches' on-resistance. The amplifier is biased with the tail current
-that the bias units carry at the corner, which is also the model's tail current
-(`ntail` times IREF), and once more with the tail boost at 5 mA added.
+and then simulates the model and the extracted `niprail_open` side by side. The
+leaf simulations cover the IREF diode and the tail, bleed and detector units,
+the amplifier's transfer, output resistance and output capacitance, the pass
+device's current at VSD = 2.7 and 1.2 V and its gate capacitance, the gate
+pull-up and output discharge of the disabled pass leaf, the divider and its
+delay from VOUT to FB at 1 MHz, the Miller capacitor, the supervisor's
+threshold, current and bias-detector pull-up, and the tap switches'
+on-resistance. The amplifier is biased with the tail current that the bias
+units carry at the corner, which is also the model's tail current (`ntail`
+times IREF), and once more with the tail boost at 5 mA added.
 
 The boost leaf is simulated twice. An AC run drives its VCC with GATE held 1 V
 below VCC and gives the feed-forward's capacitance at 10 kHz and its two poles,
@@ -254,23 +256,86 @@ their drain voltages.
 | ss_hot | 51.12 | 1.090 | 0.655 | 0.189 | 2.46 | 0.0141 | -0.0027 | 0.64 | 67.9 |
 | ff_hot | 43.68 | 1.181 | 0.383 | 0.146 | 3.97 | 0.0180 | -0.0083 | 1.57 | 89.3 |
 
-You can compare the model with the leaf netlists instead of the extraction with
-`signoff sim signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot
---schematic`. In that run the model's output at 5 mA lies within 1.63 mV of the
-transistors' at every corner, against the locked 5 mV. Its quiescent current is
-within 2.12 %, its phase margins within 1.57 deg at 0.1 mA and 2.88 deg at
-5 mA, and its start-up time within 7.98 %, against own rows of 5 %, 5 deg and
-20 % whose reasons are in `signoff/niprail.toml`. The quiescent current is 0.1
-to 1.1 uA under the transistors' (the most at ff_hot), because the model leaves
-out the pass leaf's replica branch and release clamp inverter and the
-amplifier's junction leakage at 125 C. At 5 mA the model's margin is 2.1 to
-2.9 deg high, because the tail boost raises the crossover to about 1.3 MHz,
+In the model, FB follows `kfb` times VOUT through the divider's Thevenin
+resistance, `rdiv kfb (1 - kfb)`, into the capacitance `cfb`, which is set so
+that FB lags VOUT by the divider leaf's delay (1.55 to 3.03 ns over the four
+corners, from the poly resistors' own capacitance). In the loop-break view
+TAP_A carries FB.
+
+The leaves are simulated from their schematics, so their fits see no wiring.
+The bench therefore reads the capacitors of `niprail_open` from the netlist
+under test (`$SIGNOFF_NETLIST`) and from the schematic (`spice/niprail.spice`
+with the leaf netlists that signoff passes), flattens both, and adds the
+difference to the model at its nodes:
+
+| Extracted capacitance | Model parameter |
+|---|---|
+| GATE to VOUT and VOUT_PASS | `cc` |
+| GATE to VCC and VCC_PASS | `cgate` |
+| the rest of GATE's | `cgate_amp` |
+| the divider's nets, weighed at FB | `cfb` |
+
+A capacitor on the divider's nets is weighed by its share of the first-order
+delay from VOUT to FB, with the divider's nets placed by walking its chain of
+poly resistors down from VOUT, VOUT_PASS taken as the output and every other
+net as AC ground. The schematic holds no capacitors, so with `--schematic`
+every wiring figure is 0 and the model keeps the leaves' values. The bench
+fails when a netlist cannot be read or holds a line that it cannot parse, when
+`niprail_open`, one of its nets or the divider's chain is missing, and when a
+subcircuit is defined twice with different contents.
+
+The wiring that the extraction adds is the same at every corner, from
+`FIT_JOBS=1 signoff sim -j 2 signoff/niprail.toml model --corner
+tt,ss_cold,ss_hot,ff_hot` on the extracted layout:
+
+| Net | Wiring (fF) | Taken into the model |
+|---|---|---|
+| GATE | 2269.2 | 1987.4 to VOUT into `cc` (4.2 to 5.4 % more), 100.2 to VCC into `cgate`, 181.6 into `cgate_amp` |
+| FB | 39.8 | with the other divider nets, 126.9 weighed at FB into `cfb` |
+| FBG | 48.4 | no |
+| VOUT | 2426.1 | 1987.4 to GATE, as above |
+| TAIL | 192.6 | no |
+
+Most of GATE to VOUT is the capacitor that Magic adds across each MIM unit of
+the Miller array. The divider's wiring raises its delay to 6.29 to 9.26 ns, and
+it is the wiring that moves the phase margin at 5 mA. In the bench's 5 mA loop
+deck at ss_cold, run by hand on the extracted netlist, the margin is 81.3 deg
+as extracted, 83.8 deg with the capacitors on the divider's nets removed, and
+81.4 deg with every other capacitor removed. The same deck, with FB measured
+against VOUT at 1 MHz, gives a delay of 8.61 ns at ss_cold and 7.44 ns at tt,
+against the model's 8.46 and 7.32 ns. The model has no node for TAIL, whose
+wiring moves that margin by 0.04 deg. FBG is the amplifier's input, which the
+model bench's loop-break decks drive from their source, so its wiring sets no
+pole there. In the closed regulator FBG is tied to FB, and its wiring and the
+pair's gate capacitance add to the divider's delay, which the model leaves out.
+The rest of VOUT's wiring, 0.44 pF, is 0.2 % of the benches' 200 pF load.
+
+The model bench on the extracted layout (`FIT_JOBS=1 signoff sim -j 2
+signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot`) and on the leaf
+netlists (the same command with `--schematic`) gives the largest differences
+below over the four corners, against the locked 5 mV and own rows of 5 %,
+5 deg and 20 % whose reasons are in `signoff/niprail.toml`.
+
+| Figure | Extracted | Leaf netlists | Limit |
+|---|---|---|---|
+| Output at 5 mA | 1.57 mV | 1.52 mV | 5 mV |
+| Quiescent current | 2.49 % | 2.44 % | 5 % |
+| Phase margin at 0.1 mA | 0.99 deg | 0.87 deg | 5 deg |
+| Phase margin at 5 mA | 1.25 deg | 1.46 deg | 5 deg |
+| Start-up time | 8.83 % | 7.61 % | 20 % |
+
+The quiescent current is 0.1 to 1.2 uA under the transistors' (the most at
+ff_hot), because the model leaves out the pass leaf's replica branch and
+release clamp inverter and the amplifier's junction leakage at 125 C. The
+model's margin is high at every corner, by 0.3 to 0.9 deg at 0.1 mA and 1.2 to
+1.5 deg at 5 mA on the leaf netlists and by 0.6 to 1.0 and 1.1 to 1.2 deg on
+the extraction. At 5 mA the tail boost raises the crossover to about 1.3 MHz,
 where the amplifier's mirror pole and the other poles that the model leaves out
-cost more. The
-Results table above was made before the release clamp's sense inverter was
-lengthened to L = 8 um, before the quiescent row was tightened from 20 to 5 %
-and before the boost leaf was added, so its 14.5 % still counts the current of
-the shorter inverter (2.7 uA at tt and 5.7 uA at ff_hot). signoff reports the
+cost more. The Results table above was made before the release clamp's sense
+inverter was lengthened to L = 8 um, before the quiescent row was tightened
+from 20 to 5 %, before the boost leaf was added and before the divider's delay
+and the wiring entered the model, so its 14.5 % still counts the current of the
+shorter inverter (2.7 uA at tt and 5.7 uA at ff_hot). signoff reports the
 model rows as "on the schematic" because the bench also names the schematic
 leaves it fits from; in `signoff run` the transistor side of every comparison
 is the extracted `niprail_open`.
@@ -281,7 +346,8 @@ up to 5 mA with 1, 3 and 10 us edges, then supply edges of 4.5 to 5.5 V and
 back in 1 us at 0.1 and 5 mA, with and without the feed-forward), each at every
 corner's fit. Their tables are `doc/sweeps/regulation.md`,
 `doc/sweeps/load_step.md` and `doc/sweeps/line_step.md`, with the command and
-date that made them. The datasheet is `doc/datasheet.md`, with its curves from
+date that made them. They, the plots and the figures from them below were made
+before the divider's delay and the extracted wiring entered the fit. The datasheet is `doc/datasheet.md`, with its curves from
 `make plots` and its porting note.
 
 In those sweeps the model holds 1.8002 to 1.8078 V over supply, load and
