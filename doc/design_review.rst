@@ -318,8 +318,8 @@ README.
      - A 1 us supply edge at ss and 125 C moved VOUT from 1.03 to 2.51 V: the
        pair had to supply Cc dVCC/dt, 42 uA at 1 V/us, from its 16 uA tail.
      - Function
-     - See B1. With the feed-forward the same edges give 1.60 to 2.05 V at
-       0.1 mA and 1.68 to 1.93 V at 5 mA (schematic).
+     - See B1. With the feed-forward the same edges give 1.570 to 2.063 V at
+       0.1 mA and 1.666 to 1.935 V at 5 mA (extracted, ss_hot).
      - Own row ``line_step_fast_peak`` and stretch rows
        ``line_step_fast_low`` and ``line_step_fast_high``; the 0.1 mA case is
        open with three attempts
@@ -337,9 +337,9 @@ README.
        ss and -55 C.
      - Margin
      - The adaptive tail adds I_pass/50 (about 100 uA at 5 mA), which puts
-       the crossover at 5 mA near 1.1 to 1.3 MHz, well under the pole, so no
-       capacitor from VOUT to FB was needed.
-     - Locked ``phase_margin`` at 5 mA (65 deg or more at ss_cold, schematic)
+       the crossover at 5 mA near 1.1 to 1.3 MHz (schematic loop bench), well
+       under the pole, so no capacitor from VOUT to FB was needed.
+     - Locked ``phase_margin`` at 5 mA (63.4 deg at ss_cold, extracted)
    * - B5
      - Circuits under the Miller array break capm.10.
      - Layout
