@@ -211,6 +211,24 @@ proc net_track {net y terminals {straps {}}} {
     rect m3 [um [expr {[lindex $xs 0] - 0.2}]] [um [expr {$y - 0.17}]] [um [expr {[lindex $xs end] + 0.2}]] [um [expr {$y + 0.17}]]
 }
 
+# Tie a row device's rail terminals in metal 1, and keep its other terminals
+# in the global terminals array under the key prefix, as PREFIX then the net
+proc row_terminals {x l w bottom edge toward rail gate_gap nets prefix} {
+    global terminals
+    lassign $nets left gate right
+    set middle [expr {$bottom + $w / 2.0}]
+    set via_y [expr {$edge - $toward * 0.16}]
+    foreach net [list $left $right] strip [list [expr {$x + 0.145}] [expr {$x + $l + 0.435}]] {
+        if {$net in {VCC VSS}} {
+            rect m1 [um [expr {$strip - 0.115}]] [um [expr {min($middle, $rail)}]] \
+                [um [expr {$strip + 0.115}]] [um [expr {max($middle, $rail)}]]
+        } else {
+            lappend terminals($prefix$net) [list sd $strip $via_y]
+        }
+    }
+    lappend terminals($prefix$gate) [list gate [expr {$x + 0.29 + $l / 2.0}] [expr {$edge + $toward * $gate_gap}]]
+}
+
 # Place one transistor by its diffusion corner
 proc row_device {name type w l x bottom topc} {
     if {$type eq "n"} {

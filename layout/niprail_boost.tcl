@@ -26,7 +26,7 @@ set row_channel {fall_low fall fall_high fall rise_low rise rise_high rise bias 
 # Place one transistor and record its channel terminals
 # x is the diffusion's left edge; the row's edge is its channel-side edge.
 proc transistor {row name w l x nets} {
-    global rows rails row_channel terminals
+    global rows rails row_channel
     lassign [dict get $rows $row] type edge toward rail_name
     set rail [dict get $rails $rail_name]
     set bottom [expr {$toward > 0 ? $edge - $w : $edge}]
@@ -34,19 +34,7 @@ proc transistor {row name w l x nets} {
     row_device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
 
     # Tie rail terminals, keep the others for the channel
-    set channel [dict get $row_channel $row]
-    lassign $nets left gate right
-    set middle [expr {$bottom + $w / 2.0}]
-    set via_y [expr {$edge - $toward * 0.16}]
-    foreach net [list $left $right] strip [list [expr {$x + 0.145}] [expr {$x + $l + 0.435}]] {
-        if {$net in {VCC VSS}} {
-            rect m1 [um [expr {$strip - 0.115}]] [um [expr {min($middle, $rail)}]] \
-                [um [expr {$strip + 0.115}]] [um [expr {max($middle, $rail)}]]
-        } else {
-            lappend terminals($channel,$net) [list sd $strip $via_y]
-        }
-    }
-    lappend terminals($channel,$gate) [list gate [expr {$x + 0.29 + $l / 2.0}] [expr {$edge + $toward * $gate_gap}]]
+    row_terminals $x $l $w $bottom $edge $toward $rail $gate_gap $nets "[dict get $row_channel $row],"
 }
 
 # Place a row of unit devices, one name a slot; the diode's drain is its gate

@@ -17,7 +17,7 @@ set east 39.4
 # Place one transistor and record its channel terminals
 # The diffusion's left edge is at x; its channel-side edge is the row edge.
 proc transistor {tier name type w l x nets} {
-    global n_edge p_edge vcc_rail vss_rail terminals
+    global n_edge p_edge vcc_rail vss_rail
     if {$type eq "n"} {
         set toward [expr {$tier == 1 ? 1 : -1}]
         set edge $n_edge($tier)
@@ -34,18 +34,7 @@ proc transistor {tier name type w l x nets} {
     row_device $name $type $w $l $x $bottom $topc
 
     # Tie rail terminals, keep the others for the channel
-    lassign $nets left gate right
-    set middle [expr {$bottom + $w / 2.0}]
-    set via_y [expr {$edge - $toward * 0.16}]
-    foreach net [list $left $right] strip [list [expr {$x + 0.145}] [expr {$x + $l + 0.435}]] {
-        if {$net in {VCC VSS}} {
-            rect m1 [um [expr {$strip - 0.115}]] [um [expr {min($middle, $rail)}]] \
-                [um [expr {$strip + 0.115}]] [um [expr {max($middle, $rail)}]]
-        } else {
-            lappend terminals($tier,$net) [list sd $strip $via_y]
-        }
-    }
-    lappend terminals($tier,$gate) [list gate [expr {$x + 0.29 + $l / 2.0}] [expr {$edge + $toward * $gate_gap}]]
+    row_terminals $x $l $w $bottom $edge $toward $rail $gate_gap $nets "$tier,"
 }
 
 # Draw one net's track, its stubs and its margin column

@@ -20,7 +20,7 @@ set east 57.98
 
 # Place a channel-row transistor and record its channel terminals
 proc transistor {name type w l x nets} {
-    global n_edge p_edge vcc_rail vss_rail terminals
+    global n_edge p_edge vcc_rail vss_rail
     if {$type eq "n"} {
         set toward 1
         set edge $n_edge
@@ -37,18 +37,7 @@ proc transistor {name type w l x nets} {
     row_device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
 
     # Tie rail terminals, keep the others for the channel
-    lassign $nets left gate right
-    set middle [expr {$bottom + $w / 2.0}]
-    set via_y [expr {$edge - $toward * 0.16}]
-    foreach net [list $left $right] strip [list [expr {$x + 0.145}] [expr {$x + $l + 0.435}]] {
-        if {$net in {VCC VSS}} {
-            rect m1 [um [expr {$strip - 0.115}]] [um [expr {min($middle, $rail)}]] \
-                [um [expr {$strip + 0.115}]] [um [expr {max($middle, $rail)}]]
-        } else {
-            lappend terminals($net) [list sd $strip $via_y]
-        }
-    }
-    lappend terminals($gate) [list gate [expr {$x + 0.29 + $l / 2.0}] [expr {$edge + $toward * $gate_gap}]]
+    row_terminals $x $l $w $bottom $edge $toward $rail $gate_gap $nets ""
 }
 
 # Draw one net's track, its stubs and its margin column

@@ -9,29 +9,11 @@ sheet::clear
 set column 200
 set row 160
 
-# Place a MOS on the grid with a named stub on every pin
+# Place a MOS on the grid, its body on its rail
 proc fet {type name width length drain gate source col line} {
     global column row
-    set x [expr {200 + $col * $column}]
-    set y [expr {-900 + $line * $row}]
-    if {$type eq "p"} {
-        sheet::mos pfet_g5v0d10v5 $name $x $y 0 $width $length 1
-        lassign [list $source $drain VCC] top bottom body
-    } else {
-        sheet::mos nfet_g5v0d10v5 $name $x $y 0 $width $length 1
-        lassign [list $drain $source VSS] top bottom body
-    }
-    sheet::stub [expr {$x + 20}] [expr {$y - 30}] 0 -20 $top
-    sheet::stub [expr {$x + 20}] [expr {$y + 30}] 0 20 $bottom
-    sheet::stub [expr {$x - 20}] $y -20 0 $gate
-    sheet::stub [expr {$x + 20}] $y 20 0 $body
-}
-
-proc notes {x y lines} {
-    foreach line $lines {
-        sheet::text $x $y $line 0.25
-        incr y 25
-    }
+    sheet::fet $type $name [expr {200 + $col * $column}] [expr {-900 + $line * $row}] $width $length \
+        $drain $gate $source [expr {$type eq "p" ? "VCC" : "VSS"}]
 }
 
 sheet::text 0 -1320 {niprail supply-slope feed-forward and load-adaptive tail} 0.5
@@ -41,7 +23,7 @@ foreach {kind net} {iopin VCC iopin VSS iopin GATE iopin TAIL ipin NB} {
     sheet::port $kind -200 [expr {-1100 + 40 * $number}] $net $number
 }
 
-notes 140 -1250 {
+sheet::notes 140 -1250 {
     {CSLOPE (one 30 x 30 um MIM unit, 1/23 of the Miller capacitor) turns dVCC/dt into a current at SLOPE.}
     {MFOLLOW and MSENSE hold SLOPE near one VGS and split that current: MSENSE takes a rising edge, MFOLLOW a falling one.}
     {Each path is mirrored 1:1, then 1:23 into GATE, so the amplifier output follows VCC with the Miller current}
@@ -80,7 +62,7 @@ sheet::stub $x [expr {$y - 30}] 0 -20 SLOPE
 sheet::stub $x [expr {$y + 30}] 0 20 VCC
 
 # Rising and falling outputs into GATE, 23 units each
-notes 140 -520 {
+sheet::notes 140 -520 {
     {MRISE1 to MRISE23 source into GATE on a rising edge, MFALL1 to MFALL23 sink from it on a falling one.}
 }
 for {set index 1} {$index <= 23} {incr index} {
@@ -91,7 +73,7 @@ for {set index 1} {$index <= 23} {incr index} {
 }
 
 # Load-adaptive tail
-notes 140 150 {
+sheet::notes 140 150 {
     {MREPLICA is 1/200 of the pass device at the same L, gate on GATE, so it carries about I_pass/200 (0.13 uA at no load,}
     {25 uA at 5 mA). MTAIL1 to MTAIL4 mirror it 1:4 into the amplifier tail, about I_pass/50 on top of the 16 uA units.}
     {MCASCODE, gate on FALL_N (one VGS), holds the replica's drain near 1.5 V, so its drain-source voltage is close to the pass}

@@ -9,29 +9,10 @@ sheet::clear
 set column 260
 set row 140
 
-# Place a MOS on the grid with a named stub on every pin
+# Place a MOS on the grid
 proc fet {x0 y0 type name width length drain gate source body col line} {
     global column row
-    set x [expr {$x0 + $col * $column}]
-    set y [expr {$y0 + $line * $row}]
-    if {$type eq "p"} {
-        sheet::mos pfet_g5v0d10v5 $name $x $y 0 $width $length 1
-        lassign [list $source $drain] top bottom
-    } else {
-        sheet::mos nfet_g5v0d10v5 $name $x $y 0 $width $length 1
-        lassign [list $drain $source] top bottom
-    }
-    sheet::stub [expr {$x + 20}] [expr {$y - 30}] 0 -20 $top
-    sheet::stub [expr {$x + 20}] [expr {$y + 30}] 0 20 $bottom
-    sheet::stub [expr {$x - 20}] $y -20 0 $gate
-    sheet::stub [expr {$x + 20}] $y 20 0 $body
-}
-
-proc notes {x y lines} {
-    foreach line $lines {
-        sheet::text $x $y $line 0.25
-        incr y 25
-    }
+    sheet::fet $type $name [expr {$x0 + $col * $column}] [expr {$y0 + $line * $row}] $width $length $drain $gate $source $body
 }
 
 sheet::text 0 -1320 {niprail enable and tap control} 0.5
@@ -46,12 +27,12 @@ foreach {kind net} {
 
 # Enable buffer and hold
 set y0 -1000
-notes 140 [expr {$y0 - 190}] {
+sheet::notes 140 [expr {$y0 - 190}] {
     {Enable buffer. MI1P is twice MI1N, which puts the trip point near VCC/2.}
     {MI1N is minimum, since the pin edge is 100 ns. MI2P and MI2N drive the}
     {IREF switch and the supervisor gates, under 20 fF.}
 }
-notes 800 [expr {$y0 - 190}] {
+sheet::notes 800 [expr {$y0 - 190}] {
     {Hold, EN_B first and EN_H from it. MBP1 to MBN2 are the NAND of EN_REF and OK, with a light load.}
     {MRP and MRN sharpen its edge from slow inputs. MEP and MEN are strong, so EN_B moves in a few ns}
     {into the discharge gate. MHP and MHN are weak on purpose, so EN_H lags EN_B into 300 fF.}
@@ -77,13 +58,13 @@ foreach {type name width length drain gate source body col line} {
 
 # Draw the two tap channels alike, with X standing for A or B
 foreach channel {A B} y0 {-440 120} {
-    notes 140 [expr {$y0 - 190}] [string map [list X $channel] {
+    sheet::notes 140 [expr {$y0 - 190}] [string map [list X $channel] {
         {Tap X request from EN_H and SEL_X, then break before make.}
         {The logic is minimum size, and the series pairs of the NORs}
         {are twice the width. MXOP1 to MXNN have L = 4 um, which slows}
         {the switch gate edges into TAP_X.}
     }]
-    notes 2200 [expr {$y0 - 190}] [string map [list X $channel] {
+    sheet::notes 2200 [expr {$y0 - 190}] [string map [list X $channel] {
         {MXTN carries the switch, 1.2 kohm at ss, 125 C and 4.5 V.}
         {L = 1 um holds the open leakage near 0.25 nA. MXTP is barely}
         {on at 1.3 V, and as wide as MXTN, so the two gate kicks}

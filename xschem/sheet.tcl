@@ -80,6 +80,29 @@ proc sheet::mos {model name x y flip width length fingers} {
     lappend records "C {sky130_fd_pr/$model.sym} $x $y 0 $flip {name=$name\nW=$width\nL=$length\nnf=$fingers\nmult=1\n$areas\nmodel=$model\nspiceprefix=X\n}"
 }
 
+# Place a g5v0d10v5 MOS at a point with a named stub on every pin
+proc sheet::fet {type name x y width length drain gate source body} {
+    if {$type eq "p"} {
+        mos pfet_g5v0d10v5 $name $x $y 0 $width $length 1
+        lassign [list $source $drain] top bottom
+    } else {
+        mos nfet_g5v0d10v5 $name $x $y 0 $width $length 1
+        lassign [list $drain $source] top bottom
+    }
+    stub [expr {$x + 20}] [expr {$y - 30}] 0 -20 $top
+    stub [expr {$x + 20}] [expr {$y + 30}] 0 20 $bottom
+    stub [expr {$x - 20}] $y -20 0 $gate
+    stub [expr {$x + 20}] $y 20 0 $body
+}
+
+# Place a block of notes, one line under the other
+proc sheet::notes {x y lines} {
+    foreach line $lines {
+        text $x $y $line 0.25
+        incr y 25
+    }
+}
+
 # Write the sheet, with a note in its first lines that it is generated
 proc sheet::write {path note} {
     variable records
