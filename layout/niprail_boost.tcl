@@ -71,29 +71,20 @@ proc supply_rail {name x1 x2 tap} {
 
 puts "boost: placing the output mirrors"
 
-# Place the falling mirror, 23 units and the diode MFALLN in the middle of the upper row
-set names {}
-for {set index 1} {$index <= 12} {incr index} {
-    lappend names MFALL$index
+# Place one output mirror in two rows: units 1 to 12 below, and 13 to 23 above
+# with the diode sixth
+proc mirror_rows {prefix diode low high nets} {
+    set names {}
+    for {set index 1} {$index <= 23} {incr index} {
+        lappend names $prefix$index
+    }
+    unit_row $low [lrange $names 0 11] {} $nets
+    unit_row $high [linsert [lrange $names 12 end] 5 $diode] $diode $nets
 }
-unit_row fall_low $names {} {VSS FALL_N GATE}
-set names {}
-for {set index 13} {$index <= 23} {incr index} {
-    lappend names MFALL$index
-}
-unit_row fall_high [linsert $names 5 MFALLN] MFALLN {VSS FALL_N GATE}
 
-# Place the rising mirror the same way, its diode MRISED in the middle of the upper row
-set names {}
-for {set index 1} {$index <= 12} {incr index} {
-    lappend names MRISE$index
-}
-unit_row rise_low $names {} {VCC RISE GATE}
-set names {}
-for {set index 13} {$index <= 23} {incr index} {
-    lappend names MRISE$index
-}
-unit_row rise_high [linsert $names 5 MRISED] MRISED {VCC RISE GATE}
+# Place the falling mirror, then the rising one
+mirror_rows MFALL MFALLN fall_low fall_high {VSS FALL_N GATE}
+mirror_rows MRISE MRISED rise_low rise_high {VCC RISE GATE}
 
 puts "boost: placing the bias and replica rows"
 
