@@ -15,11 +15,11 @@ The figures are in `build/sweeps/line_step.txt` and the waveforms in
 
 | Fit | Load (mA) | Level (V) | Lowest (V) | Highest (V) | Level, no feed-forward (V) | Lowest, no feed-forward (V) | Highest, no feed-forward (V) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt (27 C) | 0.1 | 1.8027 | 1.5907 | 1.9716 | 1.8027 | 1.1633 | 2.3639 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| tt (27 C) | 5 | 1.8013 | 1.7168 | 1.8875 | 1.8013 | 1.6665 | 1.9384 | met |
-| ss_cold (-55 C) | 0.1 | 1.8019 | 1.6195 | 1.9535 | 1.8019 | 1.1365 | 2.4010 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| ss_cold (-55 C) | 5 | 1.8009 | 1.7216 | 1.8799 | 1.8009 | 1.6657 | 1.9383 | met |
-| ss_hot (125 C) | 0.1 | 1.8032 | 1.5478 | 2.0520 | 1.8032 | 1.1239 | 2.4554 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| ss_hot (125 C) | 5 | 1.8012 | 1.6757 | 1.9279 | 1.8012 | 1.5936 | 2.0124 | missed, below 1.71 V, above 1.89 V |
-| ff_hot (125 C) | 0.1 | 1.8035 | 1.5535 | 1.9947 | 1.8035 | 1.1952 | 2.3235 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| ff_hot (125 C) | 5 | 1.8023 | 1.7103 | 1.8955 | 1.8023 | 1.6679 | 1.9401 | missed, above 1.89 V |
+| tt (27 C) | 0.1 | 1.8025 | 1.5913 | 1.9979 | 1.8025 | 1.1416 | 2.4038 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| tt (27 C) | 5 | 1.8014 | 1.7109 | 1.8935 | 1.8014 | 1.6696 | 1.9357 | missed, above 1.89 V |
+| ss_cold (-55 C) | 0.1 | 1.8018 | 1.6132 | 1.9802 | 1.8018 | 1.1169 | 2.4415 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| ss_cold (-55 C) | 5 | 1.8009 | 1.7145 | 1.8872 | 1.8009 | 1.6686 | 1.9357 | met |
+| ss_hot (125 C) | 0.1 | 1.8028 | 1.5078 | 2.0875 | 1.8028 | 1.1086 | 2.4740 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| ss_hot (125 C) | 5 | 1.8013 | 1.6683 | 1.9356 | 1.8013 | 1.6015 | 2.0048 | missed, below 1.71 V, above 1.89 V |
+| ff_hot (125 C) | 0.1 | 1.8032 | 1.5595 | 2.0109 | 1.8032 | 1.1690 | 2.3733 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| ff_hot (125 C) | 5 | 1.8028 | 1.7094 | 1.8986 | 1.8028 | 1.6701 | 1.9389 | missed, below 1.71 V, above 1.89 V |
