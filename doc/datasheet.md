@@ -103,7 +103,7 @@ The output with 1 us supply edges at 0.1 mA misses the 1.71 to 1.89 V window and
 
 ## Typical curves
 
-The first two curves come from the extracted layout at tt, beside the Verilog-A model fitted at tt, drawn by `make curves` (`scripts/curves.tcl`) from the same loop and supply-rejection benches that the table uses: both taps loaded with 0.5 pF and selected, the loop broken at the amplifier's feedback gate. The model's tap pins carry its loop break, so its curves are for both taps deselected and without their 0.5 pF loads, the state in which the model bench compares the model with the transistors. The taps' loads sit next to FB in the divider and cost the transistors about 6 deg at 0.1 mA and 17 deg at 5 mA, where the adaptive tail has raised the crossover to 1.2 MHz: the model reads 73.5 and 83.3 deg at tt (`make plots`), the extracted layout with both taps selected 67.4 and 66.3 deg.
+The first two curves come from the extracted layout at tt, beside the Verilog-A model fitted at tt, drawn by `make curves` (`scripts/curves.tcl`) from the same loop and supply-rejection benches that the table uses: both taps loaded with 0.5 pF and selected, the loop broken at the amplifier's feedback gate. The model's tap pins carry its loop break, so its curves are for both taps deselected and without their 0.5 pF loads, the state in which the model bench compares the model with the transistors. The selected taps and their loads sit next to FB in the divider and cost the transistors about 5 deg at 0.1 mA and 16 deg at 5 mA, where the adaptive tail has raised the crossover to 1.2 MHz. At tt the model reads 73.5 and 83.3 deg (`make plots`), the extracted layout 72.7 and 82.0 deg with the taps deselected (the model bench's own decks) and 67.4 and 66.3 deg with both taps selected (the loop bench).
 
 ![Loop gain, extracted and model](plots/loop_gain_extracted.png)
 
