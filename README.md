@@ -53,63 +53,71 @@ resistors, under the benches' sources and loads. The table was made by the
 build/signoff/niprail/spec/table.md signoff/niprail.limits.toml
 signoff/niprail.toml`. Worst is the value nearest its limit over the four
 corners (tt, ss_cold, ss_hot, ff_hot), and over 30 fixed-seed mismatch samples
-at each corner for the mismatch rows. The run ended in SIGNOFF PASS. The model
-rows compare the Verilog-A model with the extracted transistors (see Model).
+at each corner for the mismatch rows. The run ended in SIGNOFF OPEN: every row
+is met except `line_step_fast_peak`, which stands in `signoff/pending` with its
+three recorded attempts (see Open items), and the two stretch rows on the same
+1 us supply edges. The model rows compare the Verilog-A model with the
+extracted transistors (see Model).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| `function_typical` | at most 90 | 1.0449 | mV | tt | met, extracted |
-| `function` | at most 90 | 3.7505 | mV | ff_hot | met, extracted |
-| `output_low` | at least 1.71 | 1.7996 | V | ss_hot | met, extracted |
-| `output_high` | at most 1.89 | 1.8037 | V | ff_hot | met, extracted |
-| `output_low_mismatch` | at least 1.71 | 1.7961 | V | ss_hot sample 6 | met, extracted |
-| `output_high_mismatch` | at most 1.89 | 1.8064 | V | ff_hot sample 30 | met, extracted |
-| `line_load_regulation` | at most 20 | 4.06 | mV | ff_hot | met, extracted |
-| `phase_margin` | at least 45 | 69.59 | deg | ss_cold iload=100u | met, extracted |
-| `gain_margin` | at least 10 | 17.866 | dB | ss_cold iload=100u | met, extracted |
-| `startup` | at most 200 | 169.08 | us | ss_cold | met, extracted |
-| `undershoot` | at most 150 | 63.964 | mV | ss_hot | met, extracted |
-| `quiescent` | at most 100 | 44.917 | uA | tt | met, extracted |
-| `quiescent_stretch` | at most 50 | 44.917 | uA | tt | met, extracted (stretch) |
-| `supply_rejection` | at least 40 | 47.211 | dB | ss_hot | met, extracted |
-| `supply_rejection_stretch` | at least 20 | 7.8957 | dB | ss_hot | missed, extracted (stretch) |
-| `model_agreement` | at most 5 | 1.512 | mV | ff_hot | met, model against extracted |
-| `regulator_peak` | at most 1.95 | 1.8855 | V | ss_hot | met, extracted |
-| `startup_peak` | at most 1.95 | 1.8548 | V | ff_hot | met, extracted |
-| `load_step_peak` | at most 1.95 | 1.8838 | V | ss_hot | met, extracted |
-| `tap_selected` | at most 5 | 0.2936 | mV | ff_hot | met, extracted |
-| `tap_deselected` | at most 5 | 0.00049465 | mV | ff_hot | met, extracted |
-| `shutdown_current` | at most 1 | 0.038119 | uA | ff_hot | met, extracted |
-| `shutdown_output` | at most 0.05 | 1.8581e-06 | V | ff_hot | met, extracted |
-| `startup_no_bias` | at most 0.1 | 0.066066 | V | ss_hot | met, extracted |
+| `function_typical` | at most 90 | 3.4263 | mV | tt | met, extracted |
+| `function` | at most 90 | 9.9663 | mV | ff_hot | met, extracted |
+| `output_low` | at least 1.71 | 1.8005 | V | ss_cold | met, extracted |
+| `output_high` | at most 1.89 | 1.8099 | V | ff_hot | met, extracted |
+| `output_low_mismatch` | at least 1.71 | 1.7957 | V | ss_cold sample 9 | met, extracted |
+| `output_high_mismatch` | at most 1.89 | 1.8224 | V | ff_hot sample 20 | met, extracted |
+| `line_load_regulation` | at most 20 | 7.69 | mV | ff_hot | met, extracted |
+| `phase_margin` | at least 45 | 63.413 | deg | ss_cold iload=5m | met, extracted |
+| `gain_margin` | at least 10 | 16.741 | dB | ss_cold iload=100u | met, extracted |
+| `startup` | at most 200 | 167.65 | us | ss_cold | met, extracted |
+| `undershoot` | at most 150 | 56.712 | mV | ss_hot | met, extracted |
+| `quiescent` | at most 100 | 45.978 | uA | tt | met, extracted |
+| `quiescent_stretch` | at most 50 | 45.978 | uA | tt | met, extracted (stretch) |
+| `supply_rejection` | at least 40 | 43.778 | dB | ff_hot | met, extracted |
+| `supply_rejection_stretch` | at least 20 | 22.707 | dB | ss_hot | met, extracted (stretch) |
+| `model_agreement` | at most 5 | 1.565 | mV | ff_hot | met, model against extracted |
+| `regulator_peak` | at most 1.95 | 1.8734 | V | ss_hot | met, extracted |
+| `startup_peak` | at most 1.95 | 1.8308 | V | ff_hot | met, extracted |
+| `load_step_peak` | at most 1.95 | 1.8715 | V | ss_hot | met, extracted |
+| `tap_selected` | at most 5 | 0.29467 | mV | ff_hot | met, extracted |
+| `tap_deselected` | at most 5 | 0.00049477 | mV | ff_hot | met, extracted |
+| `shutdown_current` | at most 1 | 0.046203 | uA | ff_hot | met, extracted |
+| `shutdown_output` | at most 0.05 | 1.8588e-06 | V | ff_hot | met, extracted |
+| `startup_no_bias` | at most 0.1 | 0.060049 | V | ff_hot | met, extracted |
 | `reference_current` | at least 0.97, at most 1.03 | 1.0005 | uA | ff_hot | met, extracted |
 | `regulation_enabled` | at least 1 | 1 |  | tt | met, extracted |
 | `regulation_enabled_mismatch` | at least 1 | 1 |  | tt sample 1 | met, extracted |
-| `tail_headroom` | at least 0.1 | 0.18717 | V | ss_cold | met, extracted |
-| `phase_margin_no_load` | at least 30 | 40.269 | deg | ss_cold iload=0 | met, extracted |
+| `tail_headroom` | at least 0.1 | 0.12387 | V | ss_cold | met, extracted |
+| `phase_margin_no_load` | at least 30 | 38.846 | deg | ss_cold iload=0 | met, extracted |
 | `loop_enabled` | at least 1 | 1 |  | tt | met, extracted |
 | `supply_rejection_enabled` | at least 1 | 1 |  | tt | met, extracted |
 | `line_step_enabled` | at least 1 | 1 |  | tt | met, extracted |
-| `line_step_low` | at least 1.71 | 1.7275 | V | ss_hot | met, extracted |
-| `line_step_high` | at most 1.89 | 1.8729 | V | ss_hot | met, extracted |
-| `line_step_fast_low` | at least 1.71 | 1.0282 | V | ss_hot | missed, extracted (stretch) |
-| `line_step_fast_high` | at most 1.89 | 2.5121 | V | ss_hot | missed, extracted (stretch) |
-| `model_iq_agreement` | at most 20 | 14.503 | % | ff_hot | met, model against extracted |
-| `model_pm_light_agreement` | at most 5 | 1.2429 | deg | ss_cold | met, model against extracted |
-| `model_pm_full_agreement` | at most 5 | 2.0116 | deg | ss_cold | met, model against extracted |
-| `model_startup_agreement` | at most 20 | 9.5117 | % | ss_cold | met, model against extracted |
+| `line_step_low` | at least 1.71 | 1.7675 | V | ss_hot | met, extracted |
+| `line_step_high` | at most 1.89 | 1.8415 | V | ss_hot | met, extracted |
+| `line_step_fast_low` | at least 1.71 | 1.5701 | V | ss_hot | missed, extracted (stretch) |
+| `line_step_fast_high` | at most 1.89 | 2.0626 | V | ss_hot | missed, extracted (stretch) |
+| `line_step_fast_peak` | at most 1.95 | 2.0626 | V | ss_hot | missed, extracted |
+| `quiescent_every_corner` | at most 50 | 49.096 | uA | ff_hot | met, extracted |
+| `loaded_supply` | at most 200 | 161.59 | uA | ff_hot | met, extracted |
+| `model_iq_agreement` | at most 5 | 2.4904 | % | ff_hot | met, model against extracted |
+| `model_pm_light_agreement` | at most 5 | 0.9991 | deg | ss_cold | met, model against extracted |
+| `model_pm_full_agreement` | at most 5 | 1.2463 | deg | ss_cold | met, model against extracted |
+| `model_startup_agreement` | at most 20 | 8.8065 | % | ss_cold | met, model against extracted |
 
 Quiescent current on the schematic (the leaf netlists without layout, from
 `signoff sim signoff/niprail.toml quiescent --corner tt --schematic`) is
-44.90 uA at tt, against 44.92 uA on the extraction above.
+45.98 uA at tt, the same as on the extraction above.
 
 The delivered cell `niprail` ends in SIGNOFF PASS in
 `signoff run signoff/niprail_layout.toml` (same CI run): zero DRC errors in
-KLayout's and Magic's decks, an LVS match, and a worst settled output error of
-3.75 mV (ff_hot) against 90 mV on its extraction at tt, ss_cold and ff_hot.
+KLayout's and Magic's decks, an LVS match, a worst settled output error of
+9.97 mV (ff_hot) against 90 mV on its extraction at tt, ss_cold and ff_hot, and
+an area of 63 808 um2 against its own row of 67 500 um2. `make capm` in the
+same run found no capm.10 edge in the drawn `niprail`.
 
 At no load the loop is stable but with less margin than the locked rows ask at
-0.1 mA. The CI run gives 38.9 to 40.9 deg of phase margin and 10.4 to 11.8 dB
+0.1 mA. The CI run gives 38.8 to 40.8 deg of phase margin and 10.4 to 11.8 dB
 of gain margin at no load (iload = 0), the lowest at ss_cold. The own row
 `phase_margin_no_load` holds 30 deg there. Magic adds about 1.9 pF across the
 Miller array in the extraction (79 fF a unit, which looks like the metal-4 to
@@ -256,19 +264,19 @@ by side.
 | `vsup_on`, `vsup_width` | 1.0 V, 0.1 V | place the supervisor's current on a rising VCC below `vcc_on`; that current is under 1 % of the quiescent current and moves no compared figure |
 | `loopbreak` | 0 | a bench switch that breaks the loop at the taps |
 
-The boost leaf's fitted parameters, from `signoff sim -j 2 signoff/niprail.toml
-model --corner tt,ss_cold,ss_hot,ff_hot --schematic` on the leaf netlists, are
-below. The feed-forward delivers 8 to 18 % more than the Miller capacitance
-needs. At rest and at tt each rising output unit carries 1.11 times its input's
-current and each falling one 1.19 times, from channel-length modulation at
-their drain voltages.
+The boost leaf's fitted parameters, from `FIT_JOBS=1 signoff sim -j 4
+signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the extracted
+layout on 2026-12-25, are below (`cc` includes the extracted wiring). The
+feed-forward delivers 8 to 19 % more than the Miller capacitance needs, because
+its output units carry more than their diodes' current at their drain voltages
+(channel-length modulation); the most is at ff_hot.
 
-| Corner | `cff` (pF) | `cff` / `cc` | `tff` (us) | `tff_lag` (us) | Rest current a side (uA) | `kboost` | `kboost_slope` | Tail boost at no load (uA) | Tail boost at 5 mA (uA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 46.58 | 1.114 | 0.396 | 0.141 | 2.93 | 0.0153 | -0.0060 | 1.14 | 75.6 |
-| ss_cold | 50.69 | 1.080 | 0.402 | 0.134 | 2.21 | 0.0128 | -0.0049 | 0.93 | 63.3 |
-| ss_hot | 51.12 | 1.090 | 0.655 | 0.189 | 2.46 | 0.0141 | -0.0027 | 0.64 | 67.9 |
-| ff_hot | 43.68 | 1.181 | 0.383 | 0.146 | 3.97 | 0.0180 | -0.0083 | 1.57 | 89.3 |
+| Corner | `cff` (pF) | `cff` / `cc` | `tff` (us) | `tff_lag` (us) | `kboost` | `kboost_slope` | Tail boost at no load (uA) | Tail boost at 5 mA (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 46.76 | 1.118 | 0.478 | 0.166 | 0.0173 | -0.0034 | 0.84 | 83.7 |
+| ss_cold | 50.88 | 1.085 | 0.505 | 0.163 | 0.0142 | -0.0024 | 0.62 | 68.6 |
+| ss_hot | 51.26 | 1.093 | 0.800 | 0.227 | 0.0162 | -0.0018 | 0.57 | 78.3 |
+| ff_hot | 43.89 | 1.187 | 0.448 | 0.168 | 0.0203 | -0.0043 | 1.06 | 98.1 |
 
 In the model, FB follows `kfb` times VOUT through the divider's Thevenin
 resistance, `rdiv kfb (1 - kfb)`, into the capacitance `cfb`, which is set so
@@ -345,11 +353,7 @@ model's margin is high at every corner, by 0.3 to 0.9 deg at 0.1 mA and 1.2 to
 1.5 deg at 5 mA on the leaf netlists and by 0.6 to 1.0 and 1.1 to 1.2 deg on
 the extraction. At 5 mA the tail boost raises the crossover to about 1.3 MHz,
 where the amplifier's mirror pole and the other poles that the model leaves out
-cost more. The Results table above was made before the release clamp's sense
-inverter was lengthened to L = 8 um, before the quiescent row was tightened
-from 20 to 5 %, before the boost leaf was added and before the divider's delay
-and the wiring entered the model, so its 14.5 % still counts the current of the
-shorter inverter (2.7 uA at tt and 5.7 uA at ff_hot). signoff reports the
+cost more. signoff reports the
 model rows as "on the schematic" because the bench also names the schematic
 leaves it fits from; in `signoff run` the transistor side of every comparison
 is the extracted `niprail_open`.
@@ -360,32 +364,25 @@ up to 5 mA with 1, 3 and 10 us edges, then supply edges of 4.5 to 5.5 V and
 back in 1 us at 0.1 and 5 mA, with and without the feed-forward), each at every
 corner's fit. Their tables are `doc/sweeps/regulation.md`,
 `doc/sweeps/load_step.md` and `doc/sweeps/line_step.md`, with the command and
-date that made them. They, the plots and the figures from them below were made
-before the divider's delay and the extracted wiring entered the fit. The datasheet is `doc/datasheet.md`, with its curves from
-`make plots` and its porting note.
+date that made them, from the fit of the run above. The datasheet is
+`doc/datasheet.md`, with its curves from `make plots` and `make curves` and its
+porting note.
 
-In those sweeps the model holds 1.8002 to 1.8078 V over supply, load and
-temperature, with at most 5.5 mV of line plus load regulation (ff_hot fit).
-The regulation bench on the leaf netlists (`signoff sim signoff/niprail.toml
-regulation --corner tt,ss_cold,ss_hot,ff_hot --schematic`) gives 3.0 to 8.3 mV
-at the corners, so the model understates line plus load regulation by 1 to
-4 mV. Load steps with the specification's 10 us edges undershoot by at most
-56 mV and peak at 1.874 V (ss_hot fit); with 1 us edges the ss_hot fit
-undershoots by 156.6 mV and peaks at 2.001 V, and the ff_hot fit peaks at
-1.958 V. Through 1 us supply edges the model holds VOUT within 1.676 to
-1.928 V at 5 mA and 1.548 to 2.052 V at 0.1 mA (both at ss_hot), against 1.594
-to 2.012 V and 1.124 to 2.455 V with the feed-forward removed. The line-step
-bench on the leaf netlists (`signoff sim signoff/niprail.toml line_step
---corner tt,ss_cold,ss_hot,ff_hot --schematic`) gives 1.681 to 1.925 V and
-1.613 to 2.041 V at ss_hot. At 5 mA the model is within 6 mV of the
-transistors at every corner, and at 0.1 mA its peak is within 11 mV and its
-dip 53 to 86 mV deeper. In the model the light-load case misses the window
-because the feed-forward's poles lag a 1 us edge, so VOUT first rises while the
-feed-forward catches up and dips once it overshoots after the edge. The model's
-supply rejection at 5 mA (`make plots`, tt) is 31.6 dB at 100 kHz and 63.4 dB
-at 1 kHz, against 31.4 and 54.9 dB from the supply-rejection bench on the leaf
-netlists (`signoff sim signoff/niprail.toml supply_rejection --corner tt
---schematic`).
+In those sweeps the model holds 1.8002 to 1.8072 V over supply, load and
+temperature, with at most 4.4 mV of line plus load regulation (ff_hot fit),
+against 2.7 to 7.7 mV from the regulation bench on the extraction, so the model
+understates line plus load regulation by a few millivolts. Load steps with the
+specification's 10 us edges undershoot by at most 58 mV and peak at 1.876 V
+(ss_hot fit); with 1 us edges the ss_hot fit undershoots by 161 mV and peaks at
+2.006 V, and the ff_hot fit peaks at 1.968 V. Through 1 us supply edges the
+model holds VOUT within 1.668 to 1.936 V at 5 mA and 1.508 to 2.088 V at 0.1 mA
+(both at ss_hot), against 1.602 to 2.005 V and 1.109 to 2.474 V with the
+feed-forward removed. The line-step bench on the extraction gives 1.666 to
+1.936 V and 1.570 to 2.063 V there. In the model, as in the transistors, the
+light-load case misses the window because the feed-forward's poles lag a 1 us
+edge, so VOUT first rises while the feed-forward catches up and dips once it
+overshoots after the edge. The model's supply rejection at 5 mA and tt is drawn
+beside the extracted one in the datasheet.
 
 ## Sizing
 

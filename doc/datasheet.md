@@ -69,21 +69,21 @@ Every figure below is simulated, never measured on silicon. Unless a row says ot
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Output voltage | 0.1 to 5 mA, 4.5 to 5.5 V | 1.8005 | | 1.8099 | V | extracted |
-| Output voltage, mismatch | 0.1 to 5 mA, 4.5 to 5.5 V, 30 samples a corner | 1.7903 | | 1.8207 | V | extracted |
-| Line plus load regulation | 4.5 to 5.5 V, 0.1 to 5 mA | 2.67 | 4.42 | 7.68 | mV | extracted |
-| Settled error in the whole-regulator run | start, selects, 5 mA steps, disable, re-enable | 1.39 | 3.43 | 9.96 | mV | extracted |
+| Output voltage, mismatch | 0.1 to 5 mA, 4.5 to 5.5 V, 30 samples a corner | 1.7957 | | 1.8224 | V | extracted |
+| Line plus load regulation | 4.5 to 5.5 V, 0.1 to 5 mA | 2.67 | 4.42 | 7.69 | mV | extracted |
+| Settled error in the whole-regulator run | start, selects, 5 mA steps, disable, re-enable | 1.39 | 3.43 | 9.97 | mV | extracted |
 | Phase margin | 0.1 mA | 66.4 | 67.4 | 70.3 | deg | extracted |
 | Phase margin | 5 mA | 63.4 | 66.3 | 69.7 | deg | extracted |
 | Gain margin | 0.1 mA | 16.7 | 17.5 | 18.6 | dB | extracted |
 | Gain margin | 5 mA | 20.7 | 21.0 | 22.7 | dB | extracted |
-| Phase margin | no load | 38.9 | 39.4 | 40.9 | deg | extracted |
+| Phase margin | no load | 38.8 | 39.4 | 40.8 | deg | extracted |
 | Start-up to 95 %, EN tied to the supply | 100 us ramp from 0 V, 0.1 mA, timed from the start of the ramp | 77.8 | 86.5 | 97.4 | us | extracted |
 | Start-up to 95 %, EN late | EN raised 50 us after the ramp, 5 mA, timed from EN | 10.2 | 12.1 | 14.1 | us | extracted |
 | Start-up to 95 %, IREF late | IREF arrives 50 us after the ramp, EN tied, 0.1 mA, timed from the start of the ramp | 162.9 | 165.0 | 167.6 | us | extracted |
 | Undershoot | 0.1 to 5 mA, 10 us edges, 200 pF | 27.8 | 37.2 | 56.7 | mV | extracted |
 | Highest VOUT | whole-regulator run, start-up cases, load release | | | 1.873 | V | extracted |
 | Quiescent current | no load, IREF included | 43.6 | 46.0 | 49.1 | uA | extracted |
-| Supply current at full load, less the load | 5 mA, IREF included | 135.4 | 149.2 | 161.8 | uA | extracted |
+| Supply current at full load, less the load | 5 mA, IREF included | 135.4 | 149.2 | 161.6 | uA | extracted |
 | Shutdown current | EN low, VCC and IREF | 0.003 | 0.004 | 0.046 | uA | extracted |
 | Supply rejection | 1 kHz, 5 mA | 43.8 | 54.9 | 66.9 | dB | extracted |
 | Supply rejection | 100 kHz, 5 mA | 22.7 | 29.3 | 29.7 | dB | extracted |
@@ -91,7 +91,7 @@ Every figure below is simulated, never measured on silicon. Unless a row says ot
 | Output through supply steps | 4.5 to 5.5 V and back, 1 us edges, 5 mA | 1.666 | | 1.935 | V | extracted |
 | Output through supply steps | 4.5 to 5.5 V and back, 1 us edges, 0.1 mA | 1.570 | | 2.063 | V | extracted |
 | Tap error, selected | against 19/27 and 20/27 of VOUT | 0.19 | 0.25 | 0.29 | mV | extracted |
-| VOUT with IREF absent | EN tied to the supply ramp | 0.014 | 0.025 | 0.047 | V | extracted |
+| VOUT with IREF absent | EN tied to the supply ramp | 0.017 | 0.032 | 0.060 | V | extracted |
 | EN threshold | DC, SEL high, OK high | 2.09 | 2.35 | 2.65 | V | schematic |
 | SEL_A, SEL_B threshold | DC, EN high | 1.81 | 2.00 | 2.22 | V | schematic |
 | Supervisor rising threshold | slow VCC ramp, IREF present | 3.596 | 3.597 | 3.600 | V | schematic |
@@ -143,7 +143,7 @@ The delivered cell measures 396.9 by 160.8 um (63 808 um2, the `niprail.area_um2
 
 **Monitor taps.** TAP_A reaches 1.2 V when VOUT falls to 1.705 V, and TAP_B when it falls to 1.62 V, so a comparator against VREF on each tap makes a two-level brown-out detector. Load each tap with no more than a comparator input and its wiring (0.5 pF): the taps sit near 35 kohm and their load adds a pole to the loop.
 
-**Light and no load.** The loop is stable down to no load, with 38.9 to 40.9 deg of phase margin there. The 15 uA bleed keeps the pass device conducting. Keep the load capacitance within the limits under Operating conditions, because the no-load margin falls as the capacitance grows. Magic's extraction adds about 1.9 pF across the Miller array (79 fF a unit, where the MIM plate shields the metal-4 to metal-3 overlap that it counts). Removing it from the extracted netlist of the earlier two-column layout lowered the no-load margin at ss_cold from 40.27 to 39.37 deg, so the extracted no-load margins read about 0.9 deg high.
+**Light and no load.** The loop is stable down to no load, with 38.8 to 40.8 deg of phase margin there. The 15 uA bleed keeps the pass device conducting. Keep the load capacitance within the limits under Operating conditions, because the no-load margin falls as the capacitance grows. Magic's extraction adds about 1.9 pF across the Miller array (79 fF a unit, where the MIM plate shields the metal-4 to metal-3 overlap that it counts). Removing it from the extracted netlist of the earlier two-column layout lowered the no-load margin at ss_cold from 40.27 to 39.37 deg, so the extracted no-load margins read about 0.9 deg high.
 
 ## Porting note
 
@@ -156,12 +156,12 @@ niprail ports the Miller-compensated LDO of a 0.35 um eSIM platform (LDO regulat
 | Pair sizing | gm = 250 uS at gm/ID = 15 /V, 16.7 uA a side | gm/ID 18 at 8 uA a side (144 uS at tt, 27 C), W = 70 um, L = 2 um, 8 fingers a side | redone on the kit's gm/ID tables (`make gmid`); the lower gm with a larger Cc keeps the unity-gain frequency near 0.3 MHz |
 | Tail | about 33 uA (16.7 uA a branch) | 16 uA, 16 units of 13 / 4 um | half the current; 16 uA still slews the gate at 0.4 V/us into the larger Cc |
 | Pass device width | 42 um at L = 0.5 um, sized for 5 mA at ss, 4.5 V, 125 C | 1000 um at L = 0.5 um, 50 fingers of 20 um | on SKY130 453 um already carries 5 mA at VSG = 1.3 V at ss and 125 C; 1000 um brings it near weak inversion at light load, where the second pole and the load step bind, with VSG = 1.117 V at 5 mA |
-| Compensation capacitor | 38.5 pF for 45 deg, gain margin 18.5 dB | 41.8 pF, 23 MIM units of 30 x 30 um | set by the no-load case: 38.9 deg at no load, 66.4 deg and 16.7 dB at 0.1 mA, at the worst corner |
+| Compensation capacitor | 38.5 pF for 45 deg, gain margin 18.5 dB | 41.8 pF, 23 MIM units of 30 x 30 um | set by the no-load case: 38.8 deg at no load, 66.4 deg and 16.7 dB at 0.1 mA, at the worst corner |
 | Minimum pass current | divider only | divider 10 uA and a 15 uA bleed | with the divider's 10 uA alone the plan's review estimated 12 to 20 deg at no load |
 | Start-up | enable switches only | supervisor with a VCC threshold and a bias detector, release clamp | EN tied to the supply overshot near 2.0 V, and a late IREF let VOUT follow VCC |
 | Divider | poly resistors | 27 res_high_po_1p41 units in common centroid | the plan's review estimated 3 mV of ratio error at 3 sigma, against 13 mV with narrow units |
 | Supply edges | not treated | supply-slope feed-forward into the gate and a load-adaptive tail | the pad supply is noisy, and a 1 us edge moved VOUT from 1.03 to 2.51 V without them |
-| Output | 1.817 V in the top-level run | 1.8005 to 1.8099 V over corners, 1.7903 to 1.8207 V with mismatch | extracted layout, see above |
+| Output | 1.817 V in the top-level run | 1.8005 to 1.8099 V over corners, 1.7957 to 1.8224 V with mismatch | extracted layout, see above |
 | Area | 300 x 225 um, 0.0675 mm2 | 396.9 x 160.8 um, 0.0638 mm2 | a column beside the Miller array, as in the 0.35 um block; the 41.8 pF capacitor alone takes 0.026 mm2 at 2 fF/um2 |
 
 The gm/ID tables and the pass-device sweep behind these sizes are written by `make gmid`; the Miller sweep is recorded in the design note on the Miller capacitor.
