@@ -436,11 +436,12 @@ check (`make capm`) and `make test`, which ends with a line `N passed, N
 failed`, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. It fails when the capm.10 check, a test or a configuration
 fails. Set `CI_JOBS` to limit the cores that `signoff run` takes (all of them
-by default). A whole `.ci/run` in a fresh clone with an empty HOME and
-`CI_JOBS=2` took 884 s on 2026-12-25, with "82 passed, 0 failed" from the
-tests. That run failed on the capm.10 check (522 edges in the supervisor) and
-on the LVS of `niprail`, whose release-clamp inverter is drawn at L = 1 um
-against 8 um in the schematic.
+by default). A whole `.ci/run` in a fresh clone with an empty HOME took 497 s
+on 8 cores on 2026-12-25, while the crossing run shared the machine, with "130
+passed, 0 failed" from the tests, no capm.10 edge, SIGNOFF OPEN for
+`signoff/niprail.toml` (the pending row `line_step_fast_peak`) and SIGNOFF PASS
+for `signoff/niprail_layout.toml`. `.ci/run` exits 0 on SIGNOFF OPEN, since
+every failure is then on the pending list.
 
 The kit is found under `PDK_ROOT` (default `/opt/pdk`) as `PDK` (default
 `sky130A`). niprail is drawn and signed off on sky130A only, so every target
@@ -462,7 +463,8 @@ Other targets:
 | `make model` | compiles the Verilog-A model to `build/model/niprail.osdi` |
 | `make fit` | runs the model bench at every corner, which writes the fitted parameters |
 | `make sweep-regulation`, `make sweep-load-step` | the model's sweeps, outside CI, into `doc/sweeps/` |
-| `make plots` | installs gnuplot from Debian if missing and draws the datasheet's curves into `doc/plots/` |
+| `make plots` | installs gnuplot from Debian if missing and draws the datasheet's model curves into `doc/plots/` |
+| `make curves` | runs the loop and supply-rejection benches at tt on the extraction and draws them beside the model's curves from `make plots` |
 
 ## Tools
 
