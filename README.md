@@ -512,8 +512,9 @@ machine carries and no package registry serves them in those versions.
 | `bench/unit/` | short benches of single leaves |
 | `gmid/` | gm/ID characterisation and sizing |
 | `signoff/` | both configurations, the copied locked limits and the pending list |
-| `scripts/` | the results table, the crossing run, the layout picture and the datasheet's plots |
+| `scripts/` | the results table, the crossing run, the capm.10 check, the layout picture and the datasheet's plots and extracted curves |
 | `doc/` | the datasheet, design review, design failures, design notes, the model's sweep tables and the plots |
+| `doc/attempts/` | the recorded attempts behind a row that stays missed |
 | `model/` | the Verilog-A model, its fit bench and its sweeps |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
