@@ -297,8 +297,9 @@ README.
        equilibrium (VOUT near 0 V), which was ngspice's 10 us transient
        fallback.
      - Bench
-     - The regulation bench lets the fallback run 1 ms. Both samples regulate
-       (1.7987 to 1.8001 V and 1.7984 to 1.7999 V, extracted).
+     - The regulation bench lets the fallback run 1 ms. In the crossing run
+       on the final design every sample regulates at both cold crossings
+       (1.7954 to 1.8157 V under mismatch, extracted).
      - Crossing run in ``doc/notes/crossings.md``; pending row removed
    * - D10
      - Magic adds about 1.9 pF across the Miller array, which raises the

@@ -166,8 +166,8 @@ crossing samples (this one and sample 20 at ff, -55 C and 4.5 V) were listed
 as pending. The collapse was ngspice's transient operating point, which runs
 10 us by default once gmin and source stepping fail, and ends wherever the
 hold-off nodes have got to. The regulation bench now lets that fallback run
-1 ms (``optran 1 1 1 100n 1m 0``), and both samples regulate (1.7987 to
-1.8001 V and 1.7984 to 1.7999 V, see the crossing note).
+1 ms (``optran 1 1 1 100n 1m 0``), and in the crossing run on the final
+design every sample regulates at both cold crossings (see the crossing note).
 
 False operating points of the model
 -----------------------------------

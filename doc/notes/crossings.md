@@ -5,8 +5,8 @@ and the fast process with low values, at the supply that each corner names.
 The crossing run takes every block's short benches once, outside CI, at the
 crossings that the specification's ranges allow: slow transistors with low
 passives at both ends of the temperature range, fast transistors hot and cold
-at the low supply, and slow hot transistors at the high supply. It was made on
-2026-12-25 with
+at the low supply, and slow hot transistors at the high supply. The run below
+was made on 2026-12-25, on the regulator with its boost leaf, with
 
 ```
 make crossings
@@ -33,48 +33,38 @@ temperature and supply.
 
 ## Results
 
-Every locked and own row was met at every crossing, with two exceptions.
+Every locked and own row was met at every crossing except those of the
+line-step bench with 1 us supply edges, which are missed at the locked corners
+too.
 
-- The stretch rows of the line-step bench with 1 us supply edges were missed
-  everywhere, as at the locked corners (VOUT from 1.03 to 2.51 V). They gate
-  nothing.
-- At tt and at ff, both at -55 C and 4.5 V, one mismatch sample of 30
-  (sample 17 and sample 20) solved one operating point of the regulation bench
-  to VOUT near 0 V with the release clamp on, so `output_low_mismatch` and
-  `regulation_enabled_mismatch` were missed there. In sample 17 the point at
-  4.5 V and 2.5 mA came out with GATE at 4.0 V and FB at -0.9 mV, after
-  ngspice's gmin stepping failed. With FB at 0 V the pair's REF side takes the
-  whole tail current from GATE, which nothing at 4.0 V can supply, so the
-  state is no equilibrium of the circuit. The start-up, load-step and
-  line-step transients at both crossings reach and hold 1.8 V. A nodeset on
-  GATE solved sample 17 but sent three samples at ff_hot to 0.29 V, so it was
-  not kept. The two samples are listed in `signoff/pending` under
-  `crossing_regulation_dc`, and the bench's handling of such a point is
-  described in the design failures.
+- `line_step_fast_low` and `line_step_fast_high` (stretch rows) were missed at
+  every crossing, with VOUT between 1.570 and 2.063 V, the widest at ss, 125 C
+  and 5.5 V.
+- `line_step_fast_peak` (at most 1.95 V) was missed at the three hot
+  crossings (2.028 to 2.063 V) and met at the three cold ones (1.942 to
+  1.947 V). This is the row that stands in `signoff/pending`, with its
+  attempts.
 
-The regulation bench now lets the transient fallback of a failed operating
-point run for 1 ms (`optran 1 1 1 100n 1m 0`) in place of ngspice's 10 us. Only
-that bench was then run again at the two cold crossings, on 2026-12-25 with
-`signoff sim -j 2 bench/crossings.toml regulation --corner tt_cold_low_supply`
-and the same at `ff_cold_low_supply`, on the extracted `niprail_open` with the
-same 30 samples. gmin and source stepping still fail at
-one point of each sample, but the fallback now settles, and both samples
-regulate at every point of the grid with the regulator enabled. VOUT spans
-1.79868 to 1.80005 V in sample 17 at tt and 1.79835 to 1.79986 V in sample 20
-at ff, and every row of the bench is met at both crossings. The table below is
-from the first run, and the other benches and crossings were not run again.
+The regulation bench lets the transient fallback of a failed operating point
+run for 1 ms (`optran 1 1 1 100n 1m 0`) in place of ngspice's 10 us. In the
+first crossing run, with the 10 us fallback, one mismatch sample at tt and one
+at ff, both at -55 C and 4.5 V (samples 17 and 20), had solved one point to
+VOUT near 0 V with GATE at 4.0 V, which is no equilibrium of the circuit. In
+this run every point of every sample regulates with the regulator enabled: the
+output under mismatch spans 1.7958 to 1.8140 V at tt_cold_low_supply and
+1.7954 to 1.8157 V at ff_cold_low_supply, and 1.7954 to 1.8227 V over all six
+crossings.
 
-The no-bias start-up case reads its highest VOUT, 0.075 V at ss, 125 C and
-5.5 V (0.066 V at the locked ss_hot corner), about 20 us into the supply ramp,
-with VCC near 0.9 V. Below about 1 V of VCC no gate of the supervisor or the
-control leaf is driven, so the pass device's gate is not yet held up and VOUT
-follows VCC through it until the hold-off engages. The peak is highest hot,
-where the thresholds are lowest, and at 5.5 V, where the ramp is fastest. By
-the end of the run VOUT is below 1 uV. The own row `startup_no_bias` holds it
-under 0.1 V at every crossing.
+The no-bias start-up case reads its highest VOUT, 0.063 V at ss, 125 C and
+5.5 V, early in the supply ramp, with VCC near 0.9 V. Below about 1 V of VCC no
+gate of the supervisor or the control leaf is driven, so the pass device's gate
+is not yet held up and VOUT follows VCC through it until the hold-off engages.
+The peak is highest hot, where the thresholds are lowest. The own row
+`startup_no_bias` holds it under 0.1 V at every crossing.
 
-Quiescent current at no load stayed between 40.8 and 47.2 uA at the
-crossings, under the 50 uA stretch limit.
+Quiescent current at no load stayed between 44.4 and 46.7 uA at the
+crossings, under 50 uA. The no-load phase margin stayed between 37.2 deg
+(ff_cold_low_supply) and 40.6 deg.
 
 The supervisor's rising threshold stayed at 3.596 to 3.600 V and its
 hysteresis at 0.18 to 0.33 V; every case of the control bench passed its truth
@@ -86,162 +76,180 @@ The table below was generated by `scripts/crossings.tcl` in the run above.
 
 | Crossing | Bench | Row | Verdict | View | Figure |
 |---|---|---|---|---|---|
-| ss_cold_passive_low | regulation | output_low | met | extracted | 1.79958 V (at least 1.71) at ss_cold_passive_low |
-| ss_cold_passive_low | regulation | output_high | met | extracted | 1.8009 V (at most 1.89) at ss_cold_passive_low |
-| ss_cold_passive_low | regulation | output_low_mismatch | met | extracted | 1.79625 V (at least 1.71) at ss_cold_passive_low sample 6; 30 values from 1.7962 to 1.8023 |
-| ss_cold_passive_low | regulation | output_high_mismatch | met | extracted | 1.80361 V (at most 1.89) at ss_cold_passive_low sample 30; 30 values from 1.7976 to 1.8036 |
-| ss_cold_passive_low | regulation | line_load_regulation | met | extracted | 1.32 mV (at most 20) at ss_cold_passive_low |
+| ss_cold_passive_low | regulation | output_low | met | extracted | 1.80043 V (at least 1.71) at ss_cold_passive_low |
+| ss_cold_passive_low | regulation | output_high | met | extracted | 1.8031 V (at most 1.89) at ss_cold_passive_low |
+| ss_cold_passive_low | regulation | output_low_mismatch | met | extracted | 1.79562 V (at least 1.71) at ss_cold_passive_low sample 9; 30 values from 1.7956 to 1.8052 |
+| ss_cold_passive_low | regulation | output_high_mismatch | met | extracted | 1.81232 V (at most 1.89) at ss_cold_passive_low sample 20; 30 values from 1.7982 to 1.8123 |
+| ss_cold_passive_low | regulation | line_load_regulation | met | extracted | 2.67 mV (at most 20) at ss_cold_passive_low |
 | ss_cold_passive_low | regulation | regulation_enabled | met | extracted | 1 (at least 1) at ss_cold_passive_low |
 | ss_cold_passive_low | regulation | regulation_enabled_mismatch | met | extracted | 1 (at least 1) at ss_cold_passive_low sample 1; 30 values from 1 to 1 |
-| ss_cold_passive_low | regulation | tail_headroom | met | extracted | 0.187172 V (at least 0.1) at ss_cold_passive_low |
-| ss_cold_passive_low | loop | phase_margin | met | extracted | 67.9292 deg (at least 45) at ss_cold_passive_low iload=100u; 2 values from 67.929 to 80.96 |
-| ss_cold_passive_low | loop | gain_margin | met | extracted | 17.61785 dB (at least 10) at ss_cold_passive_low iload=100u; 2 values from 17.618 to 29.743 |
-| ss_cold_passive_low | loop | phase_margin_no_load | met | extracted | 39.7409 deg (at least 30) at ss_cold_passive_low iload=0 |
+| ss_cold_passive_low | regulation | tail_headroom | met | extracted | 0.12386 V (at least 0.1) at ss_cold_passive_low |
+| ss_cold_passive_low | loop | phase_margin | met | extracted | 63.8401 deg (at least 45) at ss_cold_passive_low iload=5m; 2 values from 63.84 to 64.592 |
+| ss_cold_passive_low | loop | gain_margin | met | extracted | 16.48286 dB (at least 10) at ss_cold_passive_low iload=100u; 2 values from 16.483 to 19.668 |
+| ss_cold_passive_low | loop | phase_margin_no_load | met | extracted | 38.2837 deg (at least 30) at ss_cold_passive_low iload=0 |
 | ss_cold_passive_low | loop | loop_enabled | met | extracted | 1 (at least 1) at ss_cold_passive_low |
-| ss_cold_passive_low | startup | startup | met | extracted | 166.9018 us (at most 200) at ss_cold_passive_low |
-| ss_cold_passive_low | startup | startup_peak | met | extracted | 1.830159 V (at most 1.95) at ss_cold_passive_low |
-| ss_cold_passive_low | startup | startup_no_bias | met | extracted | 0.01850396 V (at most 0.1) at ss_cold_passive_low |
-| ss_cold_passive_low | load_step | undershoot | met | extracted | 27.3152 mV (at most 150) at ss_cold_passive_low |
-| ss_cold_passive_low | load_step | load_step_peak | met | extracted | 1.833175 V (at most 1.95) at ss_cold_passive_low |
+| ss_cold_passive_low | startup | startup | met | extracted | 165.3873 us (at most 200) at ss_cold_passive_low |
+| ss_cold_passive_low | startup | startup_peak | met | extracted | 1.819025 V (at most 1.95) at ss_cold_passive_low |
+| ss_cold_passive_low | startup | startup_no_bias | met | extracted | 0.0126956 V (at most 0.1) at ss_cold_passive_low |
+| ss_cold_passive_low | load_step | undershoot | met | extracted | 24.383 mV (at most 150) at ss_cold_passive_low |
+| ss_cold_passive_low | load_step | load_step_peak | met | extracted | 1.829081 V (at most 1.95) at ss_cold_passive_low |
 | ss_cold_passive_low | line_step | line_step_enabled | met | extracted | 1 (at least 1) at ss_cold_passive_low |
-| ss_cold_passive_low | line_step | line_step_low | met | extracted | 1.76627 V (at least 1.71) at ss_cold_passive_low |
-| ss_cold_passive_low | line_step | line_step_high | met | extracted | 1.833118 V (at most 1.89) at ss_cold_passive_low |
-| ss_cold_passive_low | line_step | line_step_fast_low | missed | extracted | 1.098541 V (at least 1.71) at ss_cold_passive_low |
-| ss_cold_passive_low | line_step | line_step_fast_high | missed | extracted | 2.396932 V (at most 1.89) at ss_cold_passive_low |
-| ss_cold_passive_low | quiescent | quiescent | met | extracted | 43.7946 uA (at most 100) at ss_cold_passive_low |
-| ss_cold_passive_low | quiescent | quiescent_stretch | met | extracted | 43.7946 uA (at most 50) at ss_cold_passive_low |
-| ss_cold_passive_low | quiescent | shutdown_current | met | extracted | 0.000539193 uA (at most 1) at ss_cold_passive_low |
-| ss_cold_passive_low | quiescent | shutdown_output | met | extracted | 1.95985e-08 V (at most 0.05) at ss_cold_passive_low |
-| ss_hot_passive_low | regulation | output_low | met | extracted | 1.79941 V (at least 1.71) at ss_hot_passive_low |
-| ss_hot_passive_low | regulation | output_high | met | extracted | 1.80301 V (at most 1.89) at ss_hot_passive_low |
-| ss_hot_passive_low | regulation | output_low_mismatch | met | extracted | 1.79594 V (at least 1.71) at ss_hot_passive_low sample 6; 30 values from 1.7959 to 1.8022 |
-| ss_hot_passive_low | regulation | output_high_mismatch | met | extracted | 1.80575 V (at most 1.89) at ss_hot_passive_low sample 30; 30 values from 1.7995 to 1.8057 |
-| ss_hot_passive_low | regulation | line_load_regulation | met | extracted | 3.6 mV (at most 20) at ss_hot_passive_low |
+| ss_cold_passive_low | line_step | line_step_low | met | extracted | 1.782302 V (at least 1.71) at ss_cold_passive_low |
+| ss_cold_passive_low | line_step | line_step_high | met | extracted | 1.821413 V (at most 1.89) at ss_cold_passive_low |
+| ss_cold_passive_low | line_step | line_step_fast_low | missed | extracted | 1.67164 V (at least 1.71) at ss_cold_passive_low |
+| ss_cold_passive_low | line_step | line_step_fast_high | missed | extracted | 1.941502 V (at most 1.89) at ss_cold_passive_low |
+| ss_cold_passive_low | line_step | line_step_fast_peak | met | extracted | 1.941502 V (at most 1.95) at ss_cold_passive_low |
+| ss_cold_passive_low | quiescent | quiescent | met | extracted | 46.6928 uA (at most 100) at ss_cold_passive_low |
+| ss_cold_passive_low | quiescent | quiescent_stretch | met | extracted | 46.6928 uA (at most 50) at ss_cold_passive_low |
+| ss_cold_passive_low | quiescent | shutdown_current | met | extracted | 0.00266804 uA (at most 1) at ss_cold_passive_low |
+| ss_cold_passive_low | quiescent | shutdown_output | met | extracted | 1.988025e-08 V (at most 0.05) at ss_cold_passive_low |
+| ss_cold_passive_low | quiescent | quiescent_every_corner | met | extracted | 46.6928 uA (at most 50) at ss_cold_passive_low |
+| ss_cold_passive_low | quiescent | loaded_supply | met | extracted | 138.374 uA (at most 200) at ss_cold_passive_low |
+| ss_hot_passive_low | regulation | output_low | met | extracted | 1.80156 V (at least 1.71) at ss_hot_passive_low |
+| ss_hot_passive_low | regulation | output_high | met | extracted | 1.80784 V (at most 1.89) at ss_hot_passive_low |
+| ss_hot_passive_low | regulation | output_low_mismatch | met | extracted | 1.79675 V (at least 1.71) at ss_hot_passive_low sample 9; 30 values from 1.7968 to 1.8064 |
+| ss_hot_passive_low | regulation | output_high_mismatch | met | extracted | 1.81849 V (at most 1.89) at ss_hot_passive_low sample 20; 30 values from 1.8017 to 1.8185 |
+| ss_hot_passive_low | regulation | line_load_regulation | met | extracted | 6.28 mV (at most 20) at ss_hot_passive_low |
 | ss_hot_passive_low | regulation | regulation_enabled | met | extracted | 1 (at least 1) at ss_hot_passive_low |
 | ss_hot_passive_low | regulation | regulation_enabled_mismatch | met | extracted | 1 (at least 1) at ss_hot_passive_low sample 1; 30 values from 1 to 1 |
-| ss_hot_passive_low | regulation | tail_headroom | met | extracted | 0.347251 V (at least 0.1) at ss_hot_passive_low |
-| ss_hot_passive_low | loop | phase_margin | met | extracted | 71.7356 deg (at least 45) at ss_hot_passive_low iload=100u; 2 values from 71.736 to 83.865 |
-| ss_hot_passive_low | loop | gain_margin | met | extracted | 19.77763 dB (at least 10) at ss_hot_passive_low iload=100u; 2 values from 19.778 to 33.191 |
-| ss_hot_passive_low | loop | phase_margin_no_load | met | extracted | 41.2472 deg (at least 30) at ss_hot_passive_low iload=0 |
+| ss_hot_passive_low | regulation | tail_headroom | met | extracted | 0.230732 V (at least 0.1) at ss_hot_passive_low |
+| ss_hot_passive_low | loop | phase_margin | met | extracted | 68.2704 deg (at least 45) at ss_hot_passive_low iload=100u; 2 values from 68.27 to 69.986 |
+| ss_hot_passive_low | loop | gain_margin | met | extracted | 18.47816 dB (at least 10) at ss_hot_passive_low iload=100u; 2 values from 18.478 to 21.691 |
+| ss_hot_passive_low | loop | phase_margin_no_load | met | extracted | 40.0257 deg (at least 30) at ss_hot_passive_low iload=0 |
 | ss_hot_passive_low | loop | loop_enabled | met | extracted | 1 (at least 1) at ss_hot_passive_low |
-| ss_hot_passive_low | startup | startup | met | extracted | 164.7041 us (at most 200) at ss_hot_passive_low |
-| ss_hot_passive_low | startup | startup_peak | met | extracted | 1.848646 V (at most 1.95) at ss_hot_passive_low |
-| ss_hot_passive_low | startup | startup_no_bias | met | extracted | 0.05616726 V (at most 0.1) at ss_hot_passive_low |
-| ss_hot_passive_low | load_step | undershoot | met | extracted | 56.8782 mV (at most 150) at ss_hot_passive_low |
-| ss_hot_passive_low | load_step | load_step_peak | met | extracted | 1.872146 V (at most 1.95) at ss_hot_passive_low |
+| ss_hot_passive_low | startup | startup | met | extracted | 163.2155 us (at most 200) at ss_hot_passive_low |
+| ss_hot_passive_low | startup | startup_peak | met | extracted | 1.828696 V (at most 1.95) at ss_hot_passive_low |
+| ss_hot_passive_low | startup | startup_no_bias | met | extracted | 0.04916231 V (at most 0.1) at ss_hot_passive_low |
+| ss_hot_passive_low | load_step | undershoot | met | extracted | 50.873 mV (at most 150) at ss_hot_passive_low |
+| ss_hot_passive_low | load_step | load_step_peak | met | extracted | 1.86244 V (at most 1.95) at ss_hot_passive_low |
 | ss_hot_passive_low | line_step | line_step_enabled | met | extracted | 1 (at least 1) at ss_hot_passive_low |
-| ss_hot_passive_low | line_step | line_step_low | met | extracted | 1.742608 V (at least 1.71) at ss_hot_passive_low |
-| ss_hot_passive_low | line_step | line_step_high | met | extracted | 1.857971 V (at most 1.89) at ss_hot_passive_low |
-| ss_hot_passive_low | line_step | line_step_fast_low | missed | extracted | 1.085464 V (at least 1.71) at ss_hot_passive_low |
-| ss_hot_passive_low | line_step | line_step_fast_high | missed | extracted | 2.446687 V (at most 1.89) at ss_hot_passive_low |
-| ss_hot_passive_low | quiescent | quiescent | met | extracted | 43.2949 uA (at most 100) at ss_hot_passive_low |
-| ss_hot_passive_low | quiescent | quiescent_stretch | met | extracted | 43.2949 uA (at most 50) at ss_hot_passive_low |
-| ss_hot_passive_low | quiescent | shutdown_current | met | extracted | 0.00627256 uA (at most 1) at ss_hot_passive_low |
-| ss_hot_passive_low | quiescent | shutdown_output | met | extracted | 2.072008e-07 V (at most 0.05) at ss_hot_passive_low |
-| ff_hot_low_supply | regulation | output_low | met | extracted | 1.79981 V (at least 1.71) at ff_hot_low_supply |
-| ff_hot_low_supply | regulation | output_high | met | extracted | 1.80388 V (at most 1.89) at ff_hot_low_supply |
-| ff_hot_low_supply | regulation | output_low_mismatch | met | extracted | 1.79634 V (at least 1.71) at ff_hot_low_supply sample 6; 30 values from 1.7963 to 1.8026 |
-| ff_hot_low_supply | regulation | output_high_mismatch | met | extracted | 1.80662 V (at most 1.89) at ff_hot_low_supply sample 30; 30 values from 1.8004 to 1.8066 |
-| ff_hot_low_supply | regulation | line_load_regulation | met | extracted | 4.07 mV (at most 20) at ff_hot_low_supply |
+| ss_hot_passive_low | line_step | line_step_low | met | extracted | 1.773232 V (at least 1.71) at ss_hot_passive_low |
+| ss_hot_passive_low | line_step | line_step_high | met | extracted | 1.835216 V (at most 1.89) at ss_hot_passive_low |
+| ss_hot_passive_low | line_step | line_step_fast_low | missed | extracted | 1.59725 V (at least 1.71) at ss_hot_passive_low |
+| ss_hot_passive_low | line_step | line_step_fast_high | missed | extracted | 2.027915 V (at most 1.89) at ss_hot_passive_low |
+| ss_hot_passive_low | line_step | line_step_fast_peak | missed | extracted | 2.027915 V (at most 1.95) at ss_hot_passive_low |
+| ss_hot_passive_low | quiescent | quiescent | met | extracted | 46.4394 uA (at most 100) at ss_hot_passive_low |
+| ss_hot_passive_low | quiescent | quiescent_stretch | met | extracted | 46.4394 uA (at most 50) at ss_hot_passive_low |
+| ss_hot_passive_low | quiescent | shutdown_current | met | extracted | 0.0127085 uA (at most 1) at ss_hot_passive_low |
+| ss_hot_passive_low | quiescent | shutdown_output | met | extracted | 2.074299e-07 V (at most 0.05) at ss_hot_passive_low |
+| ss_hot_passive_low | quiescent | quiescent_every_corner | met | extracted | 46.4394 uA (at most 50) at ss_hot_passive_low |
+| ss_hot_passive_low | quiescent | loaded_supply | met | extracted | 148.308 uA (at most 200) at ss_hot_passive_low |
+| ff_hot_low_supply | regulation | output_low | met | extracted | 1.80241 V (at least 1.71) at ff_hot_low_supply |
+| ff_hot_low_supply | regulation | output_high | met | extracted | 1.81012 V (at most 1.89) at ff_hot_low_supply |
+| ff_hot_low_supply | regulation | output_low_mismatch | met | extracted | 1.7977 V (at least 1.71) at ff_hot_low_supply sample 4; 30 values from 1.7977 to 1.8075 |
+| ff_hot_low_supply | regulation | output_high_mismatch | met | extracted | 1.82266 V (at most 1.89) at ff_hot_low_supply sample 20; 30 values from 1.8031 to 1.8227 |
+| ff_hot_low_supply | regulation | line_load_regulation | met | extracted | 7.71 mV (at most 20) at ff_hot_low_supply |
 | ff_hot_low_supply | regulation | regulation_enabled | met | extracted | 1 (at least 1) at ff_hot_low_supply |
 | ff_hot_low_supply | regulation | regulation_enabled_mismatch | met | extracted | 1 (at least 1) at ff_hot_low_supply sample 1; 30 values from 1 to 1 |
-| ff_hot_low_supply | regulation | tail_headroom | met | extracted | 0.386521 V (at least 0.1) at ff_hot_low_supply |
-| ff_hot_low_supply | loop | phase_margin | met | extracted | 73.0562 deg (at least 45) at ff_hot_low_supply iload=100u; 2 values from 73.056 to 83.741 |
-| ff_hot_low_supply | loop | gain_margin | met | extracted | 19.7049 dB (at least 10) at ff_hot_low_supply iload=100u; 2 values from 19.705 to 35.849 |
-| ff_hot_low_supply | loop | phase_margin_no_load | met | extracted | 41.8584 deg (at least 30) at ff_hot_low_supply iload=0 |
+| ff_hot_low_supply | regulation | tail_headroom | met | extracted | 0.263248 V (at least 0.1) at ff_hot_low_supply |
+| ff_hot_low_supply | loop | phase_margin | met | extracted | 68.4484 deg (at least 45) at ff_hot_low_supply iload=5m; 2 values from 68.448 to 69.853 |
+| ff_hot_low_supply | loop | gain_margin | met | extracted | 18.40508 dB (at least 10) at ff_hot_low_supply iload=100u; 2 values from 18.405 to 22.469 |
+| ff_hot_low_supply | loop | phase_margin_no_load | met | extracted | 40.6117 deg (at least 30) at ff_hot_low_supply iload=0 |
 | ff_hot_low_supply | loop | loop_enabled | met | extracted | 1 (at least 1) at ff_hot_low_supply |
-| ff_hot_low_supply | startup | startup | met | extracted | 165.9599 us (at most 200) at ff_hot_low_supply |
-| ff_hot_low_supply | startup | startup_peak | met | extracted | 1.854102 V (at most 1.95) at ff_hot_low_supply |
-| ff_hot_low_supply | startup | startup_no_bias | met | extracted | 0.05904753 V (at most 0.1) at ff_hot_low_supply |
-| ff_hot_low_supply | load_step | undershoot | met | extracted | 62.4164 mV (at most 150) at ff_hot_low_supply |
-| ff_hot_low_supply | load_step | load_step_peak | met | extracted | 1.882297 V (at most 1.95) at ff_hot_low_supply |
+| ff_hot_low_supply | startup | startup | met | extracted | 164.0565 us (at most 200) at ff_hot_low_supply |
+| ff_hot_low_supply | startup | startup_peak | met | extracted | 1.828008 V (at most 1.95) at ff_hot_low_supply |
+| ff_hot_low_supply | startup | startup_no_bias | met | extracted | 0.06099655 V (at most 0.1) at ff_hot_low_supply |
+| ff_hot_low_supply | load_step | undershoot | met | extracted | 54.7757 mV (at most 150) at ff_hot_low_supply |
+| ff_hot_low_supply | load_step | load_step_peak | met | extracted | 1.869704 V (at most 1.95) at ff_hot_low_supply |
 | ff_hot_low_supply | line_step | line_step_enabled | met | extracted | 1 (at least 1) at ff_hot_low_supply |
-| ff_hot_low_supply | line_step | line_step_low | met | extracted | 1.728265 V (at least 1.71) at ff_hot_low_supply |
-| ff_hot_low_supply | line_step | line_step_high | met | extracted | 1.873059 V (at most 1.89) at ff_hot_low_supply |
-| ff_hot_low_supply | line_step | line_step_fast_low | missed | extracted | 1.028431 V (at least 1.71) at ff_hot_low_supply |
-| ff_hot_low_supply | line_step | line_step_fast_high | missed | extracted | 2.512433 V (at most 1.89) at ff_hot_low_supply |
-| ff_hot_low_supply | quiescent | quiescent | met | extracted | 40.7595 uA (at most 100) at ff_hot_low_supply |
-| ff_hot_low_supply | quiescent | quiescent_stretch | met | extracted | 40.7595 uA (at most 50) at ff_hot_low_supply |
-| ff_hot_low_supply | quiescent | shutdown_current | met | extracted | 0.0250507 uA (at most 1) at ff_hot_low_supply |
-| ff_hot_low_supply | quiescent | shutdown_output | met | extracted | 1.174989e-06 V (at most 0.05) at ff_hot_low_supply |
-| ff_cold_low_supply | regulation | output_low | met | extracted | 1.79976 V (at least 1.71) at ff_cold_low_supply |
-| ff_cold_low_supply | regulation | output_high | met | extracted | 1.80124 V (at most 1.89) at ff_cold_low_supply |
-| ff_cold_low_supply | regulation | output_low_mismatch | missed | extracted | -0.000665661 V (at least 1.71) at ff_cold_low_supply sample 20; 30 values from -0.00066566 to 1.8025, 1 outside |
-| ff_cold_low_supply | regulation | output_high_mismatch | met | extracted | 1.80395 V (at most 1.89) at ff_cold_low_supply sample 30; 30 values from 1.7979 to 1.8039 |
-| ff_cold_low_supply | regulation | line_load_regulation | met | extracted | 1.48 mV (at most 20) at ff_cold_low_supply |
+| ff_hot_low_supply | line_step | line_step_low | met | extracted | 1.770856 V (at least 1.71) at ff_hot_low_supply |
+| ff_hot_low_supply | line_step | line_step_high | met | extracted | 1.83912 V (at most 1.89) at ff_hot_low_supply |
+| ff_hot_low_supply | line_step | line_step_fast_low | missed | extracted | 1.592053 V (at least 1.71) at ff_hot_low_supply |
+| ff_hot_low_supply | line_step | line_step_fast_high | missed | extracted | 2.048724 V (at most 1.89) at ff_hot_low_supply |
+| ff_hot_low_supply | line_step | line_step_fast_peak | missed | extracted | 2.048724 V (at most 1.95) at ff_hot_low_supply |
+| ff_hot_low_supply | quiescent | quiescent | met | extracted | 44.4163 uA (at most 100) at ff_hot_low_supply |
+| ff_hot_low_supply | quiescent | quiescent_stretch | met | extracted | 44.4163 uA (at most 50) at ff_hot_low_supply |
+| ff_hot_low_supply | quiescent | shutdown_current | met | extracted | 0.0325649 uA (at most 1) at ff_hot_low_supply |
+| ff_hot_low_supply | quiescent | shutdown_output | met | extracted | 1.175591e-06 V (at most 0.05) at ff_hot_low_supply |
+| ff_hot_low_supply | quiescent | quiescent_every_corner | met | extracted | 44.4163 uA (at most 50) at ff_hot_low_supply |
+| ff_hot_low_supply | quiescent | loaded_supply | met | extracted | 156.542 uA (at most 200) at ff_hot_low_supply |
+| ff_cold_low_supply | regulation | output_low | met | extracted | 1.80083 V (at least 1.71) at ff_cold_low_supply |
+| ff_cold_low_supply | regulation | output_high | met | extracted | 1.80422 V (at most 1.89) at ff_cold_low_supply |
+| ff_cold_low_supply | regulation | output_low_mismatch | met | extracted | 1.7954 V (at least 1.71) at ff_cold_low_supply sample 4; 30 values from 1.7954 to 1.8058 |
+| ff_cold_low_supply | regulation | output_high_mismatch | met | extracted | 1.81573 V (at most 1.89) at ff_cold_low_supply sample 20; 30 values from 1.7987 to 1.8157 |
+| ff_cold_low_supply | regulation | line_load_regulation | met | extracted | 3.39 mV (at most 20) at ff_cold_low_supply |
 | ff_cold_low_supply | regulation | regulation_enabled | met | extracted | 1 (at least 1) at ff_cold_low_supply |
-| ff_cold_low_supply | regulation | regulation_enabled_mismatch | missed | extracted | 0 (at least 1) at ff_cold_low_supply sample 20; 30 values from 0 to 1, 1 outside |
-| ff_cold_low_supply | regulation | tail_headroom | met | extracted | 0.225229 V (at least 0.1) at ff_cold_low_supply |
-| ff_cold_low_supply | loop | phase_margin | met | extracted | 68.4781 deg (at least 45) at ff_cold_low_supply iload=100u; 2 values from 68.478 to 80.68 |
-| ff_cold_low_supply | loop | gain_margin | met | extracted | 17.53718 dB (at least 10) at ff_cold_low_supply iload=100u; 2 values from 17.537 to 30.678 |
-| ff_cold_low_supply | loop | phase_margin_no_load | met | extracted | 39.0168 deg (at least 30) at ff_cold_low_supply iload=0 |
+| ff_cold_low_supply | regulation | regulation_enabled_mismatch | met | extracted | 1 (at least 1) at ff_cold_low_supply sample 1; 30 values from 1 to 1 |
+| ff_cold_low_supply | regulation | tail_headroom | met | extracted | 0.155331 V (at least 0.1) at ff_cold_low_supply |
+| ff_cold_low_supply | loop | phase_margin | met | extracted | 61.4099 deg (at least 45) at ff_cold_low_supply iload=5m; 2 values from 61.41 to 64.207 |
+| ff_cold_low_supply | loop | gain_margin | met | extracted | 16.22532 dB (at least 10) at ff_cold_low_supply iload=100u; 2 values from 16.225 to 19.711 |
+| ff_cold_low_supply | loop | phase_margin_no_load | met | extracted | 37.2326 deg (at least 30) at ff_cold_low_supply iload=0 |
 | ff_cold_low_supply | loop | loop_enabled | met | extracted | 1 (at least 1) at ff_cold_low_supply |
-| ff_cold_low_supply | startup | startup | met | extracted | 166.5737 us (at most 200) at ff_cold_low_supply |
-| ff_cold_low_supply | startup | startup_peak | met | extracted | 1.831916 V (at most 1.95) at ff_cold_low_supply |
-| ff_cold_low_supply | startup | startup_no_bias | met | extracted | 0.01741627 V (at most 0.1) at ff_cold_low_supply |
-| ff_cold_low_supply | load_step | undershoot | met | extracted | 28.8224 mV (at most 150) at ff_cold_low_supply |
-| ff_cold_low_supply | load_step | load_step_peak | met | extracted | 1.835834 V (at most 1.95) at ff_cold_low_supply |
+| ff_cold_low_supply | startup | startup | met | extracted | 165.1439 us (at most 200) at ff_cold_low_supply |
+| ff_cold_low_supply | startup | startup_peak | met | extracted | 1.819809 V (at most 1.95) at ff_cold_low_supply |
+| ff_cold_low_supply | startup | startup_no_bias | met | extracted | 0.01569403 V (at most 0.1) at ff_cold_low_supply |
+| ff_cold_low_supply | load_step | undershoot | met | extracted | 25.3374 mV (at most 150) at ff_cold_low_supply |
+| ff_cold_low_supply | load_step | load_step_peak | met | extracted | 1.830832 V (at most 1.95) at ff_cold_low_supply |
 | ff_cold_low_supply | line_step | line_step_enabled | met | extracted | 1 (at least 1) at ff_cold_low_supply |
-| ff_cold_low_supply | line_step | line_step_low | met | extracted | 1.762704 V (at least 1.71) at ff_cold_low_supply |
-| ff_cold_low_supply | line_step | line_step_high | met | extracted | 1.837075 V (at most 1.89) at ff_cold_low_supply |
-| ff_cold_low_supply | line_step | line_step_fast_low | missed | extracted | 1.067873 V (at least 1.71) at ff_cold_low_supply |
-| ff_cold_low_supply | line_step | line_step_fast_high | missed | extracted | 2.442276 V (at most 1.89) at ff_cold_low_supply |
-| ff_cold_low_supply | quiescent | quiescent | met | extracted | 42.6692 uA (at most 100) at ff_cold_low_supply |
-| ff_cold_low_supply | quiescent | quiescent_stretch | met | extracted | 42.6692 uA (at most 50) at ff_cold_low_supply |
-| ff_cold_low_supply | quiescent | shutdown_current | met | extracted | 0.000546783 uA (at most 1) at ff_cold_low_supply |
-| ff_cold_low_supply | quiescent | shutdown_output | met | extracted | 1.943709e-08 V (at most 0.05) at ff_cold_low_supply |
-| tt_cold_low_supply | regulation | output_low | met | extracted | 1.7997 V (at least 1.71) at tt_cold_low_supply |
-| tt_cold_low_supply | regulation | output_high | met | extracted | 1.8011 V (at most 1.89) at tt_cold_low_supply |
-| tt_cold_low_supply | regulation | output_low_mismatch | missed | extracted | -0.00124084 V (at least 1.71) at tt_cold_low_supply sample 17; 30 values from -0.0012408 to 1.8024, 1 outside |
-| tt_cold_low_supply | regulation | output_high_mismatch | met | extracted | 1.80381 V (at most 1.89) at tt_cold_low_supply sample 30; 30 values from 1.7978 to 1.8038 |
-| tt_cold_low_supply | regulation | line_load_regulation | met | extracted | 1.4 mV (at most 20) at tt_cold_low_supply |
+| ff_cold_low_supply | line_step | line_step_low | met | extracted | 1.782953 V (at least 1.71) at ff_cold_low_supply |
+| ff_cold_low_supply | line_step | line_step_high | met | extracted | 1.821304 V (at most 1.89) at ff_cold_low_supply |
+| ff_cold_low_supply | line_step | line_step_fast_low | missed | extracted | 1.677563 V (at least 1.71) at ff_cold_low_supply |
+| ff_cold_low_supply | line_step | line_step_fast_high | missed | extracted | 1.942234 V (at most 1.89) at ff_cold_low_supply |
+| ff_cold_low_supply | line_step | line_step_fast_peak | met | extracted | 1.942234 V (at most 1.95) at ff_cold_low_supply |
+| ff_cold_low_supply | quiescent | quiescent | met | extracted | 46.048 uA (at most 100) at ff_cold_low_supply |
+| ff_cold_low_supply | quiescent | quiescent_stretch | met | extracted | 46.048 uA (at most 50) at ff_cold_low_supply |
+| ff_cold_low_supply | quiescent | shutdown_current | met | extracted | 0.00282101 uA (at most 1) at ff_cold_low_supply |
+| ff_cold_low_supply | quiescent | shutdown_output | met | extracted | 1.973946e-08 V (at most 0.05) at ff_cold_low_supply |
+| ff_cold_low_supply | quiescent | quiescent_every_corner | met | extracted | 46.048 uA (at most 50) at ff_cold_low_supply |
+| ff_cold_low_supply | quiescent | loaded_supply | met | extracted | 152.464 uA (at most 200) at ff_cold_low_supply |
+| tt_cold_low_supply | regulation | output_low | met | extracted | 1.80066 V (at least 1.71) at tt_cold_low_supply |
+| tt_cold_low_supply | regulation | output_high | met | extracted | 1.80366 V (at most 1.89) at tt_cold_low_supply |
+| tt_cold_low_supply | regulation | output_low_mismatch | met | extracted | 1.79582 V (at least 1.71) at tt_cold_low_supply sample 6; 30 values from 1.7958 to 1.8055 |
+| tt_cold_low_supply | regulation | output_high_mismatch | met | extracted | 1.81398 V (at most 1.89) at tt_cold_low_supply sample 20; 30 values from 1.7985 to 1.814 |
+| tt_cold_low_supply | regulation | line_load_regulation | met | extracted | 3 mV (at most 20) at tt_cold_low_supply |
 | tt_cold_low_supply | regulation | regulation_enabled | met | extracted | 1 (at least 1) at tt_cold_low_supply |
-| tt_cold_low_supply | regulation | regulation_enabled_mismatch | missed | extracted | 0 (at least 1) at tt_cold_low_supply sample 17; 30 values from 0 to 1, 1 outside |
-| tt_cold_low_supply | regulation | tail_headroom | met | extracted | 0.206154 V (at least 0.1) at tt_cold_low_supply |
-| tt_cold_low_supply | loop | phase_margin | met | extracted | 68.5672 deg (at least 45) at tt_cold_low_supply iload=100u; 2 values from 68.567 to 80.744 |
-| tt_cold_low_supply | loop | gain_margin | met | extracted | 17.59984 dB (at least 10) at tt_cold_low_supply iload=100u; 2 values from 17.6 to 30.549 |
-| tt_cold_low_supply | loop | phase_margin_no_load | met | extracted | 39.4029 deg (at least 30) at tt_cold_low_supply iload=0 |
+| tt_cold_low_supply | regulation | regulation_enabled_mismatch | met | extracted | 1 (at least 1) at tt_cold_low_supply sample 1; 30 values from 1 to 1 |
+| tt_cold_low_supply | regulation | tail_headroom | met | extracted | 0.139429 V (at least 0.1) at tt_cold_low_supply |
+| tt_cold_low_supply | loop | phase_margin | met | extracted | 62.4115 deg (at least 45) at tt_cold_low_supply iload=5m; 2 values from 62.411 to 64.895 |
+| tt_cold_low_supply | loop | gain_margin | met | extracted | 16.42004 dB (at least 10) at tt_cold_low_supply iload=100u; 2 values from 16.42 to 19.92 |
+| tt_cold_low_supply | loop | phase_margin_no_load | met | extracted | 37.7775 deg (at least 30) at tt_cold_low_supply iload=0 |
 | tt_cold_low_supply | loop | loop_enabled | met | extracted | 1 (at least 1) at tt_cold_low_supply |
-| tt_cold_low_supply | startup | startup | met | extracted | 167.0705 us (at most 200) at tt_cold_low_supply |
-| tt_cold_low_supply | startup | startup_peak | met | extracted | 1.831617 V (at most 1.95) at tt_cold_low_supply |
-| tt_cold_low_supply | startup | startup_no_bias | met | extracted | 0.01915367 V (at most 0.1) at tt_cold_low_supply |
-| tt_cold_low_supply | load_step | undershoot | met | extracted | 29.023 mV (at most 150) at tt_cold_low_supply |
-| tt_cold_low_supply | load_step | load_step_peak | met | extracted | 1.836037 V (at most 1.95) at tt_cold_low_supply |
+| tt_cold_low_supply | startup | startup | met | extracted | 165.7274 us (at most 200) at tt_cold_low_supply |
+| tt_cold_low_supply | startup | startup_peak | met | extracted | 1.818809 V (at most 1.95) at tt_cold_low_supply |
+| tt_cold_low_supply | startup | startup_no_bias | met | extracted | 0.01520625 V (at most 0.1) at tt_cold_low_supply |
+| tt_cold_low_supply | load_step | undershoot | met | extracted | 25.7755 mV (at most 150) at tt_cold_low_supply |
+| tt_cold_low_supply | load_step | load_step_peak | met | extracted | 1.831205 V (at most 1.95) at tt_cold_low_supply |
 | tt_cold_low_supply | line_step | line_step_enabled | met | extracted | 1 (at least 1) at tt_cold_low_supply |
-| tt_cold_low_supply | line_step | line_step_low | met | extracted | 1.762397 V (at least 1.71) at tt_cold_low_supply |
-| tt_cold_low_supply | line_step | line_step_high | met | extracted | 1.837169 V (at most 1.89) at tt_cold_low_supply |
-| tt_cold_low_supply | line_step | line_step_fast_low | missed | extracted | 1.066162 V (at least 1.71) at tt_cold_low_supply |
-| tt_cold_low_supply | line_step | line_step_fast_high | missed | extracted | 2.440343 V (at most 1.89) at tt_cold_low_supply |
-| tt_cold_low_supply | quiescent | quiescent | met | extracted | 42.2568 uA (at most 100) at tt_cold_low_supply |
-| tt_cold_low_supply | quiescent | quiescent_stretch | met | extracted | 42.2568 uA (at most 50) at tt_cold_low_supply |
-| tt_cold_low_supply | quiescent | shutdown_current | met | extracted | 0.000542304 uA (at most 1) at tt_cold_low_supply |
-| tt_cold_low_supply | quiescent | shutdown_output | met | extracted | 1.948582e-08 V (at most 0.05) at tt_cold_low_supply |
-| ss_hot_high_supply | regulation | output_low | met | extracted | 1.79958 V (at least 1.71) at ss_hot_high_supply |
-| ss_hot_high_supply | regulation | output_high | met | extracted | 1.80318 V (at most 1.89) at ss_hot_high_supply |
-| ss_hot_high_supply | regulation | output_low_mismatch | met | extracted | 1.79612 V (at least 1.71) at ss_hot_high_supply sample 6; 30 values from 1.7961 to 1.8024 |
-| ss_hot_high_supply | regulation | output_high_mismatch | met | extracted | 1.80593 V (at most 1.89) at ss_hot_high_supply sample 30; 30 values from 1.7997 to 1.8059 |
-| ss_hot_high_supply | regulation | line_load_regulation | met | extracted | 3.6 mV (at most 20) at ss_hot_high_supply |
+| tt_cold_low_supply | line_step | line_step_low | met | extracted | 1.781634 V (at least 1.71) at tt_cold_low_supply |
+| tt_cold_low_supply | line_step | line_step_high | met | extracted | 1.822297 V (at most 1.89) at tt_cold_low_supply |
+| tt_cold_low_supply | line_step | line_step_fast_low | missed | extracted | 1.671918 V (at least 1.71) at tt_cold_low_supply |
+| tt_cold_low_supply | line_step | line_step_fast_high | missed | extracted | 1.947213 V (at most 1.89) at tt_cold_low_supply |
+| tt_cold_low_supply | line_step | line_step_fast_peak | met | extracted | 1.947213 V (at most 1.95) at tt_cold_low_supply |
+| tt_cold_low_supply | quiescent | quiescent | met | extracted | 45.427 uA (at most 100) at tt_cold_low_supply |
+| tt_cold_low_supply | quiescent | quiescent_stretch | met | extracted | 45.427 uA (at most 50) at tt_cold_low_supply |
+| tt_cold_low_supply | quiescent | shutdown_current | met | extracted | 0.00279083 uA (at most 1) at tt_cold_low_supply |
+| tt_cold_low_supply | quiescent | shutdown_output | met | extracted | 1.977978e-08 V (at most 0.05) at tt_cold_low_supply |
+| tt_cold_low_supply | quiescent | quiescent_every_corner | met | extracted | 45.427 uA (at most 50) at tt_cold_low_supply |
+| tt_cold_low_supply | quiescent | loaded_supply | met | extracted | 144.539 uA (at most 200) at tt_cold_low_supply |
+| ss_hot_high_supply | regulation | output_low | met | extracted | 1.80173 V (at least 1.71) at ss_hot_high_supply |
+| ss_hot_high_supply | regulation | output_high | met | extracted | 1.80803 V (at most 1.89) at ss_hot_high_supply |
+| ss_hot_high_supply | regulation | output_low_mismatch | met | extracted | 1.79693 V (at least 1.71) at ss_hot_high_supply sample 9; 30 values from 1.7969 to 1.8066 |
+| ss_hot_high_supply | regulation | output_high_mismatch | met | extracted | 1.81873 V (at most 1.89) at ss_hot_high_supply sample 20; 30 values from 1.8019 to 1.8187 |
+| ss_hot_high_supply | regulation | line_load_regulation | met | extracted | 6.3 mV (at most 20) at ss_hot_high_supply |
 | ss_hot_high_supply | regulation | regulation_enabled | met | extracted | 1 (at least 1) at ss_hot_high_supply |
 | ss_hot_high_supply | regulation | regulation_enabled_mismatch | met | extracted | 1 (at least 1) at ss_hot_high_supply sample 1; 30 values from 1 to 1 |
-| ss_hot_high_supply | regulation | tail_headroom | met | extracted | 0.34725 V (at least 0.1) at ss_hot_high_supply |
-| ss_hot_high_supply | loop | phase_margin | met | extracted | 72.6413 deg (at least 45) at ss_hot_high_supply iload=100u; 2 values from 72.641 to 83.746 |
-| ss_hot_high_supply | loop | gain_margin | met | extracted | 19.5341 dB (at least 10) at ss_hot_high_supply iload=100u; 2 values from 19.534 to 34.984 |
-| ss_hot_high_supply | loop | phase_margin_no_load | met | extracted | 41.5495 deg (at least 30) at ss_hot_high_supply iload=0 |
+| ss_hot_high_supply | regulation | tail_headroom | met | extracted | 0.23074 V (at least 0.1) at ss_hot_high_supply |
+| ss_hot_high_supply | loop | phase_margin | met | extracted | 69.5749 deg (at least 45) at ss_hot_high_supply iload=5m; 2 values from 69.575 to 69.858 |
+| ss_hot_high_supply | loop | gain_margin | met | extracted | 18.4508 dB (at least 10) at ss_hot_high_supply iload=100u; 2 values from 18.451 to 22.653 |
+| ss_hot_high_supply | loop | phase_margin_no_load | met | extracted | 40.5938 deg (at least 30) at ss_hot_high_supply iload=0 |
 | ss_hot_high_supply | loop | loop_enabled | met | extracted | 1 (at least 1) at ss_hot_high_supply |
-| ss_hot_high_supply | startup | startup | met | extracted | 167.7332 us (at most 200) at ss_hot_high_supply |
-| ss_hot_high_supply | startup | startup_peak | met | extracted | 1.861723 V (at most 1.95) at ss_hot_high_supply |
-| ss_hot_high_supply | startup | startup_no_bias | met | extracted | 0.07489584 V (at most 0.1) at ss_hot_high_supply |
-| ss_hot_high_supply | load_step | undershoot | met | extracted | 63.9943 mV (at most 150) at ss_hot_high_supply |
-| ss_hot_high_supply | load_step | load_step_peak | met | extracted | 1.884905 V (at most 1.95) at ss_hot_high_supply |
+| ss_hot_high_supply | startup | startup | met | extracted | 165.8818 us (at most 200) at ss_hot_high_supply |
+| ss_hot_high_supply | startup | startup_peak | met | extracted | 1.827152 V (at most 1.95) at ss_hot_high_supply |
+| ss_hot_high_supply | startup | startup_no_bias | met | extracted | 0.06289845 V (at most 0.1) at ss_hot_high_supply |
+| ss_hot_high_supply | load_step | undershoot | met | extracted | 57.0939 mV (at most 150) at ss_hot_high_supply |
+| ss_hot_high_supply | load_step | load_step_peak | met | extracted | 1.875343 V (at most 1.95) at ss_hot_high_supply |
 | ss_hot_high_supply | line_step | line_step_enabled | met | extracted | 1 (at least 1) at ss_hot_high_supply |
-| ss_hot_high_supply | line_step | line_step_low | met | extracted | 1.727542 V (at least 1.71) at ss_hot_high_supply |
-| ss_hot_high_supply | line_step | line_step_high | met | extracted | 1.872885 V (at most 1.89) at ss_hot_high_supply |
-| ss_hot_high_supply | line_step | line_step_fast_low | missed | extracted | 1.028175 V (at least 1.71) at ss_hot_high_supply |
-| ss_hot_high_supply | line_step | line_step_fast_high | missed | extracted | 2.512135 V (at most 1.89) at ss_hot_high_supply |
-| ss_hot_high_supply | quiescent | quiescent | met | extracted | 47.2027 uA (at most 100) at ss_hot_high_supply |
-| ss_hot_high_supply | quiescent | quiescent_stretch | met | extracted | 47.2027 uA (at most 50) at ss_hot_high_supply |
-| ss_hot_high_supply | quiescent | shutdown_current | met | extracted | 0.010171 uA (at most 1) at ss_hot_high_supply |
-| ss_hot_high_supply | quiescent | shutdown_output | met | extracted | 4.873711e-07 V (at most 0.05) at ss_hot_high_supply |
+| ss_hot_high_supply | line_step | line_step_low | met | extracted | 1.76747 V (at least 1.71) at ss_hot_high_supply |
+| ss_hot_high_supply | line_step | line_step_high | met | extracted | 1.841493 V (at most 1.89) at ss_hot_high_supply |
+| ss_hot_high_supply | line_step | line_step_fast_low | missed | extracted | 1.57006 V (at least 1.71) at ss_hot_high_supply |
+| ss_hot_high_supply | line_step | line_step_fast_high | missed | extracted | 2.06259 V (at most 1.89) at ss_hot_high_supply |
+| ss_hot_high_supply | line_step | line_step_fast_peak | missed | extracted | 2.06259 V (at most 1.95) at ss_hot_high_supply |
+| ss_hot_high_supply | quiescent | quiescent | met | extracted | 45.265 uA (at most 100) at ss_hot_high_supply |
+| ss_hot_high_supply | quiescent | quiescent_stretch | met | extracted | 45.265 uA (at most 50) at ss_hot_high_supply |
+| ss_hot_high_supply | quiescent | shutdown_current | met | extracted | 0.0175897 uA (at most 1) at ss_hot_high_supply |
+| ss_hot_high_supply | quiescent | shutdown_output | met | extracted | 4.876259e-07 V (at most 0.05) at ss_hot_high_supply |
+| ss_hot_high_supply | quiescent | quiescent_every_corner | met | extracted | 45.265 uA (at most 50) at ss_hot_high_supply |
+| ss_hot_high_supply | quiescent | loaded_supply | met | extracted | 147.339 uA (at most 200) at ss_hot_high_supply |
 | ss_cold_passive_low | supervisor | - | printed | schematic | sweep ss:-55:4.5: vcc_rise_v=3.5997 vcc_fall_v=3.3975 hysteresis_v=0.202198 icc_ua=0.107386 icc_no_iref_ua=0.135712 icc_off_na=0.0333081 ramp_ok_max_v=0.30875 no_iref_low=1 off_low=1 late_iref_ok=1 late_iref_delay_us=5.5079 iref_trip_ua=0.0464934 |
 | ss_cold_passive_low | control | - | printed | schematic | sweep ss:-55:4.5: order_ns=0.9 order_ok=1 edge_ns=5.23515 truth_ok=1 static_na=0.256372 ron_a_ohm=569.6 ron_b_ohm=584.155 leak_a_na=0.00195988 leak_b_na=0.00183987 |
 | ss_hot_passive_low | supervisor | - | printed | schematic | sweep ss:125:4.5: vcc_rise_v=3.59629 vcc_fall_v=3.26448 hysteresis_v=0.331815 icc_ua=0.14552 icc_no_iref_ua=0.127131 icc_off_na=0.456593 ramp_ok_max_v=0.0267112 no_iref_low=1 off_low=1 late_iref_ok=1 late_iref_delay_us=4.9351 iref_trip_ua=0.0495262 |
