@@ -269,7 +269,11 @@ signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the extracted
 layout on 2026-12-25, are below (`cc` includes the extracted wiring). The
 feed-forward delivers 8 to 19 % more than the Miller capacitance needs, because
 its output units carry more than their diodes' current at their drain voltages
-(channel-length modulation); the most is at ff_hot.
+(channel-length modulation); the most is at ff_hot. Outputs of 21 or 22 units
+would centre the gain, but in the line-step cases on the schematic leaves
+(ngspice, 1 us edges) they raised the 0.1 mA peak at ss_hot from 2.048 to 2.052
+and 2.057 V, because the extra gain offsets part of the input's delay, so the
+23 units are kept.
 
 | Corner | `cff` (pF) | `cff` / `cc` | `tff` (us) | `tff_lag` (us) | `kboost` | `kboost_slope` | Tail boost at no load (uA) | Tail boost at 5 mA (uA) |
 |---|---|---|---|---|---|---|---|---|
