@@ -440,9 +440,8 @@ check (`make capm`) and `make test`, which ends with a line `N passed, N
 failed`, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. It fails when the capm.10 check, a test or a configuration
 fails. Set `CI_JOBS` to limit the cores that `signoff run` takes (all of them
-by default). A whole `.ci/run` in a fresh clone with an empty HOME took 497 s
-on 8 cores on 2026-12-25, while the crossing run shared the machine, with "130
-passed, 0 failed" from the tests, no capm.10 edge, SIGNOFF OPEN for
+by default). A whole `.ci/run` in a fresh clone with an empty HOME took 470 s
+on 8 cores on 2026-12-25, with "130 passed, 0 failed" from the tests, no capm.10 edge, SIGNOFF OPEN for
 `signoff/niprail.toml` (the pending row `line_step_fast_peak`) and SIGNOFF PASS
 for `signoff/niprail_layout.toml`. `.ci/run` exits 0 on SIGNOFF OPEN, since
 every failure is then on the pending list.
