@@ -60,7 +60,7 @@ Stress beyond these values was not simulated, and the design assumes none.
 | Supply ramp to VCC | | 100 | | us |
 | Tap load, each | | 0.5 | | pF |
 
-The load-capacitance limits are where the loop bench on the extracted layout still gives at least 45 deg of phase margin and 10 dB of gain margin at 0.1 mA, and 30 deg at no load, at tt, ss_cold and ff_hot (`signoff sim signoff/niprail.toml loop --corner ss_cold,tt,ff_hot --at iload=0,100u --at cload=50p,100p,200p,330p,470p,680p,1n`, 2026-12-25). At 680 pF the phase margin at 0.1 mA is 48.6 deg (ss_cold and ff_hot) and at 1 nF 41.9 deg. At no load it is 31.3 deg at 330 pF and 26.7 deg at 470 pF (ss_cold). Less capacitance raises both margins: at 50 pF they are 74.5 and 58.1 deg.
+The load-capacitance limits are where the loop bench on the extracted layout still gives at least 45 deg of phase margin and 10 dB of gain margin at 0.1 mA, and 30 deg at no load, at tt, ss_cold and ff_hot (`signoff sim signoff/niprail.toml loop --corner ss_cold,tt,ff_hot --at iload=0,100u --at cload=50p,330p,470p,680p,1n` on 2026-12-25, with 200 pF from the CI run). At 680 pF the phase margin at 0.1 mA is 48.5 deg (ff_hot) and at 1 nF 41.8 deg (ss_cold). At no load it is 31.3 deg at 330 pF and 26.6 deg at 470 pF (ss_cold). Less capacitance raises both margins: at 50 pF they are 74.5 and 58.1 deg (ss_cold).
 
 ## Electrical characteristics
 
