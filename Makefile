@@ -16,7 +16,7 @@ CORNER ?= tt
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 OSDI := build/model/niprail.osdi
 
-.PHONY: all netlist gmid layout picture capm sim regulator test signoff unit crossings clean
+.PHONY: all netlist gmid layout lef picture capm sim regulator test signoff unit crossings clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -51,6 +51,15 @@ build/layout/niprail.gds: build/layout/niprail.mag
 	rm -f $@
 	cd build/layout && echo 'load niprail; gds write niprail.gds; quit -noprompt' > gds.tcl && $(MAGIC) gds.tcl </dev/null >gds.log 2>&1 || { tail -20 gds.log; exit 1; }
 	test -s $@ || { echo "layout: Magic wrote no $@" >&2; exit 1; }
+
+# the delivered cell's LEF abstract: pins, and obstructions over the rest of
+# each layer
+lef: build/layout/niprail.lef
+
+build/layout/niprail.lef: build/layout/niprail.mag
+	rm -f $@
+	cd build/layout && echo 'load niprail; lef write niprail.lef -hide; quit -noprompt' > lef.tcl && $(MAGIC) lef.tcl </dev/null >lef.log 2>&1 || { tail -20 lef.log; exit 1; }
+	grep -q '^MACRO niprail$$' $@ || { echo "lef: Magic wrote no macro niprail into $@" >&2; exit 1; }
 
 # the datasheet's layout picture
 picture: doc/niprail_layout.png
@@ -88,7 +97,7 @@ crossings: netlist layout $(OSDI)
 test: netlist
 	tclsh tests/all.tcl
 
-signoff: netlist layout $(OSDI)
+signoff: netlist layout lef $(OSDI)
 	signoff run signoff/niprail.toml
 	signoff run signoff/niprail_layout.toml
 
