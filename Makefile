@@ -16,7 +16,7 @@ CORNER ?= tt
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 OSDI := build/model/niprail.osdi
 
-.PHONY: all netlist gmid layout lef picture capm sim regulator test signoff unit crossings clean
+.PHONY: all netlist gmid layout lef symbol picture capm sim regulator test signoff unit crossings clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -27,6 +27,12 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $< $@
+
+# the delivered cell's xschem symbol, with the pins of its .subckt line
+symbol: build/xschem/niprail.sym
+
+build/xschem/niprail.sym: xschem/symbol.tcl spice/niprail.spice
+	tclsh xschem/symbol.tcl spice/niprail.spice $@
 
 # layout: each script runs in build/layout and writes its cells there; a
 # script starts from an empty cell, since load reads an old .mag back
