@@ -493,16 +493,18 @@ machine carries and no package registry serves them in those versions.
 
 ## Pins
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VCC | supply | 4.5 to 5.5 V | pad supply, also the logic level of EN and SEL |
-| VSS | ground | 0 V | |
-| VOUT | output | 1.8 V | regulated rail, 0.1 to 5 mA; at no load the margins are lower (see Results) |
-| VREF | input | 1.2 V | reference from the bandgap, a gate input |
-| IREF | input | 1 uA | reference current, sunk by the bias mirror |
-| EN | input | VCC logic | high enables; low opens every branch and discharges VOUT |
-| SEL_A, SEL_B | input | VCC logic | connect TAP_A and TAP_B to their pins while the regulator is enabled |
-| TAP_A, TAP_B | output | below 1.35 V | VOUT times 19/27 and 20/27, pulled to VSS when deselected |
+| Pin | Direction | Level | Layer | Side | Function |
+|---|---|---|---|---|---|
+| VCC | supply | 4.5 to 5.5 V | metal 4 | inside | pad supply, also the logic level of EN and SEL |
+| VSS | ground | 0 V | metal 2 | bottom | |
+| VOUT | output | 1.8 V | metal 4 | inside | regulated rail, 0.1 to 5 mA; at no load the margins are lower (see Results) |
+| VREF | input | 1.2 V | metal 2 | bottom | reference from the bandgap, a gate input |
+| IREF | input | 1 uA | metal 2 | bottom | reference current, sunk by the bias mirror |
+| EN | input | VCC logic | metal 2 | bottom | high enables; low opens every branch and discharges VOUT |
+| SEL_A, SEL_B | input | VCC logic | metal 2 | bottom | connect TAP_A and TAP_B to their pins while the regulator is enabled |
+| TAP_A, TAP_B | output | below 1.35 V | metal 2 | bottom | VOUT times 19/27 and 20/27, pulled to VSS when deselected |
+
+Layers and sides are read from the LEF abstract that `make lef` writes, and the datasheet gives the pins' places.
 
 ## Layout of the repository
 

@@ -23,16 +23,18 @@ An NMOS-input five-transistor amplifier compares 2/3 of VOUT with VREF and drive
 
 ## Pins
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VCC | supply | 4.5 to 5.5 V | pad supply, also the logic level of EN and SEL_A, SEL_B |
-| VSS | ground | 0 V | substrate and return |
-| VOUT | output | 1.8 V | regulated rail, 0.1 to 5 mA, with at least 200 pF on it |
-| VREF | input | 1.2 V | bandgap reference, a gate input |
-| IREF | input | 1 uA | reference current, sunk by the bias mirror's diode |
-| EN | input | VCC logic | high enables; low opens every branch and discharges VOUT |
-| SEL_A, SEL_B | input | VCC logic | connect TAP_A and TAP_B to the divider while the regulator is enabled |
-| TAP_A, TAP_B | output | below 1.35 V | VOUT times 19/27 and 20/27, pulled to VSS when deselected |
+| Pin | Direction | Level | Layer | Side | Function |
+|---|---|---|---|---|---|
+| VCC | supply | 4.5 to 5.5 V | metal 4 | inside | pad supply, also the logic level of EN and SEL_A, SEL_B |
+| VSS | ground | 0 V | metal 2 | bottom | substrate and return |
+| VOUT | output | 1.8 V | metal 4 | inside | regulated rail, 0.1 to 5 mA, with at least 200 pF on it |
+| VREF | input | 1.2 V | metal 2 | bottom | bandgap reference, a gate input |
+| IREF | input | 1 uA | metal 2 | bottom | reference current, sunk by the bias mirror's diode |
+| EN | input | VCC logic | metal 2 | bottom | high enables; low opens every branch and discharges VOUT |
+| SEL_A, SEL_B | input | VCC logic | metal 2 | bottom | connect TAP_A and TAP_B to the divider while the regulator is enabled |
+| TAP_A, TAP_B | output | below 1.35 V | metal 2 | bottom | VOUT times 19/27 and 20/27, pulled to VSS when deselected |
+
+Layers and sides are those of the LEF abstract that `make lef` writes (`build/layout/niprail.lef`). The metal-2 pins meet the bottom edge side by side between x = 247.6 and 263.1 um. VCC and VOUT are 10 um squares of metal 4 at the ends of the two supply straps, centred at (267.6, 135.75) and (246.6, 123.75) um. The LEF obstructs the metal 4 around them and no metal 5, so you reach them from metal 5. `make symbol` writes an xschem symbol with these pins (`build/xschem/niprail.sym`).
 
 ## Absolute maximum ratings
 
