@@ -20,7 +20,10 @@ lassign [dict get $pins FB] fx1 fy1 fx2 fy2
 lassign [dict get $pins FBG] gx1 gy1 gx2 gy2
 rect m2 [expr {min($fx1, $gx1)}] $fy1 [expr {max($fx2, $gx2)}] $fy2
 
-# Label the delivered pins on the same shapes
+# Label the delivered pins on the same shapes, with their direction and use
+set classes {VCC inout VSS inout VOUT output VREF input IREF input EN input
+    SEL_A input SEL_B input TAP_A output TAP_B output}
+set uses {VCC power VSS ground VOUT power}
 dict for {port rect} $pins {
     if {$port in {FB FBG}} {
         continue
@@ -29,6 +32,8 @@ dict for {port rect} $pins {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $port c [expr {$port in {VCC VOUT} ? "m4" : "m2"}]
     port make
+    port class [dict get $classes $port]
+    port use [expr {[dict exists $uses $port] ? [dict get $uses $port] : "signal"}]
 }
 
 # Write only the cell made here, as in the assembly
