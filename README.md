@@ -458,6 +458,8 @@ Other targets:
 | `make layout` | runs the Magic scripts under `layout/` and writes the cells to `build/layout/` |
 | `make picture` | renders the delivered cell to `doc/niprail_layout.png` |
 | `make capm` | writes the GDS of the delivered cell and runs the capm.10 lines of the kit's full KLayout deck on it, and fails on any edge |
+| `make lef` | writes the LEF abstract of the delivered cell, `build/layout/niprail.lef`, which the layout configuration checks |
+| `make symbol` | types out the xschem symbol of `niprail`, `build/xschem/niprail.sym`, from the SPICE level's pin list |
 | `make gmid` | writes the gm/ID tables, the pass-device sweep and the sizing report to `build/gmid/` |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner, after building what it loads |
 | `make test` | runs the project's own tests |
@@ -510,7 +512,7 @@ Layers and sides are read from the LEF abstract that `make lef` writes, and the 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics, the scripts that type out the regular ones, and the netlisting script |
+| `xschem/` | leaf schematics, the scripts that type out the regular ones and the symbol, and the netlisting script |
 | `spice/` | the hand-written level above the leaves (`niprail`, `niprail_open`, the straps) |
 | `layout/` | the Magic Tcl scripts of the leaves, the assembly and the delivered cell, and the build check |
 | `bench/` | the ngspice benches that signoff runs, the bench sources and the crossing corners |
