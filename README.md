@@ -127,6 +127,26 @@ ss_cold from 40.27 to 39.37 deg and from 10.33 to 10.20 dB, so the extracted
 no-load margins above read about 0.9 deg and 0.1 dB high. The datasheet gives
 the range of load capacitance over which the loop keeps its margins.
 
+signoff does not check the voltage across devices, so the own row
+`gate_oxide` holds the largest |VGS| and |VGD| of every g5v0d10v5 device of
+the regulator to 5.5 V. The bench `stress` runs the start-up cases (EN tied to
+the ramp at 0.1 mA, EN raised late at 5 mA) and the 1 us supply steps at 0.1
+and 5 mA, and `scripts/stress.tcl` reads the devices from the run's netlist and
+prints the worst device beside `gate_oxide_v` and `drain_source_v`. In
+`signoff sim -j 2 signoff/niprail.toml stress --corner tt,ff_hot` on the
+extracted layout on 2026-12-25 the row is missed at both corners. At tt it
+reads 5.5007 V from gate to drain of the supervisor's MCLR, because the
+deglitch capacitors pull its gate NOBIAS as far as 48 mV below VSS when VCC
+falls in 1 us, while its drain ABOVE still sits at 5.5 V. At ff_hot it reads
+6.4356 V on the control leaf's node B_REQ_MID in the late-enable case, where
+one trapezoidal time step spans the EN_H edge. In ngspice runs of that case
+alone at ff_hot, with gear integration, a 5 ns step limit or `trtol=1`, the
+node peaks at 4.63 to 4.67 V instead. The largest |VDS| is 5.5008 V at tt and
+6.4356 V at ff_hot. Note that the figures at fast edges depend on the
+integration. With `trtol=1` in the whole bench (the same command), node MID3
+of the supervisor's long PMOS stack swings to -10.5 V at tt on the 100 ns EN
+edge, and the row reads 10.491 V at tt and 11.612 V at ff_hot.
+
 ## Layout
 
 ![niprail layout](doc/niprail_layout.png)
