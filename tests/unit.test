@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root xschem netlist.tcl]
 
 # Run a unit bench through the sweep script and return its figures
 proc unit {deck point} {
@@ -36,6 +37,22 @@ test inputs-tt {EN and select thresholds between a third and two thirds of VCC} 
     list [expr {[dict get $figures en_threshold_v] > 5.0 / 3 && [dict get $figures en_threshold_v] < 10.0 / 3}] \
         [expr {[dict get $figures sel_threshold_v] > 5.0 / 3 && [dict get $figures sel_threshold_v] < 10.0 / 3}]
 } -result {1 1}
+
+# make netlist covers only the regulator's leaves, so the brown-out
+# comparators are netlisted here, ahead of their bench
+test brownout-tt {falling thresholds, hysteresis, tap pulses, disabled flags, delay and current} -setup {
+    schematic::netlist [file join $root xschem niprail_brownout.sch] [file join $root build netlist niprail_brownout.spice]
+} -body {
+    set figures [unit brownout.sp tt:27:5.0]
+    set checks {}
+    foreach channel {a b} threshold {1.705 1.62} {
+        set hysteresis [dict get $figures hysteresis_${channel}_v]
+        lappend checks [expr {abs([dict get $figures fall_${channel}_v] - $threshold) <= 0.015}] \
+            [expr {$hysteresis >= 0.010 && $hysteresis <= 0.040}] [dict get $figures glitch_${channel}_ok] \
+            [expr {[dict get $figures delay_${channel}_us] <= 2}]
+    }
+    lappend checks [dict get $figures off_ok] [dict get $figures enable_ok] [expr {[dict get $figures icc_ua] <= 4}]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test unit-bad-point {a malformed corner point fails} -body {
     unit supervisor.sp tt:27
