@@ -13,7 +13,9 @@ LEAVES := niprail_bias niprail_units niprail_amp niprail_pass niprail_divider ni
 CELLS := $(LEAVES) niprail_open niprail
 BENCH ?= regulator
 CORNER ?= tt
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+# leaves with a schematic and a unit bench that the regulator does not place yet
+UNPLACED := niprail_brownout
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(UNPLACED:%=build/netlist/%.spice)
 OSDI := build/model/niprail.osdi
 
 .PHONY: all netlist gmid layout lef symbol picture capm sim regulator test signoff unit crossings clean
