@@ -549,7 +549,7 @@ Layers and sides are read from the LEF abstract that `make lef` writes, and the 
 
 Everything not yet met or built is listed in `signoff/pending`, which CI
 prints, and `signoff run signoff/niprail.toml` ends in SIGNOFF OPEN because of
-the one design row there.
+the two design rows there.
 
 The own row `line_step_fast_peak` is missed. With 1 us supply edges at
 0.1 mA, where the pass device is in weak inversion, VOUT peaks at 1.96 to
@@ -561,7 +561,19 @@ Three attempts are recorded in `doc/attempts/` and summed up in
 0.1 mA, 1.666 to 1.935 V at 5 mA), and stretch rows cannot be listed as
 pending. With 10 us edges VOUT stays within 1.767 to 1.842 V.
 
-The second row there, `capm10`, is a gap in the sign-off command: its DRC
+The own row `gate_oxide` is missed too. The device-voltage check of the
+`stress` bench reads 5.5005 to 5.503 V on the supervisor's MCLR at tt, ss_cold
+and ss_hot, where the deglitch capacitors pull its gate about 50 mV below VSS
+as VCC falls in 1 us, and 6.44 V at ff_hot on a control node where one time
+step spans the EN_H edge. The figures at fast edges depend on the integration
+and are not settled yet.
+
+The brown-out comparators exist as the leaf `niprail_brownout` with its own
+unit bench (`bench/unit/brownout.sp`, see `doc/notes/brownout.md`). The
+regulator does not place them yet, so they have no pins, layout or rows in
+sign-off.
+
+The next row in the pending list, `capm10`, is a gap in the sign-off command: its DRC
 decks do not check rule capm.10, so `make capm` runs the kit's own capm.10
 lines on the drawn cell in CI, and finds no edge. The area goal of 0.05 mm2
 is missed as described under Layout, within the own row of 67 500 um2.
