@@ -40,11 +40,21 @@ puts "| Row | Limit | Worst | Unit | Where | Status |"
 puts "|---|---|---|---|---|---|"
 set rows 0
 foreach line [split [slurp $table] \n] {
-    set cells [lrange [split $line |] 1 end-1]
-    if {[llength $cells] != 8 || [string trim [lindex $cells 0]] in {Row ---}} {
+    if {![string match |* [string trim $line]]} {
         continue
     }
-    lassign [lmap cell $cells {string trim $cell}] about limit worst unit where least greatest status
+
+    # Split on the column bars only, since a description may hold an escaped bar
+    set cells [lrange [split [string map {\\| \x01} $line] |] 1 end-1]
+    set cells [lmap cell $cells {string trim [string map {\x01 |} $cell]}]
+    if {[llength $cells] != 8} {
+        puts stderr "results: a table line has [llength $cells] columns, not 8: $line"
+        exit 1
+    }
+    if {[lindex $cells 0] in {Row ---}} {
+        continue
+    }
+    lassign $cells about limit worst unit where least greatest status
     if {![dict exists $names $about]} {
         puts stderr "results: no row is described as '$about'"
         exit 1

@@ -55,9 +55,9 @@ signoff/niprail.toml`. Worst is the value nearest its limit over the four
 corners (tt, ss_cold, ss_hot, ff_hot), and over 30 fixed-seed mismatch samples
 at each corner for the mismatch rows. The run ended in SIGNOFF OPEN: every row
 is met except `line_step_fast_peak`, which stands in `signoff/pending` with its
-three recorded attempts (see Open items), and the two stretch rows on the same
-1 us supply edges. The model rows compare the Verilog-A model with the
-extracted transistors (see Model).
+three recorded attempts, `gate_oxide`, which stands there as not yet fixed (see
+Open items), and the two stretch rows on the same 1 us supply edges. The model
+rows compare the Verilog-A model with the extracted transistors (see Model).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -100,6 +100,7 @@ extracted transistors (see Model).
 | `line_step_fast_peak` | at most 1.95 | 2.0626 | V | ss_hot | missed, extracted |
 | `quiescent_every_corner` | at most 50 | 49.096 | uA | ff_hot | met, extracted |
 | `loaded_supply` | at most 200 | 161.59 | uA | ff_hot | met, extracted |
+| `gate_oxide` | at most 5.5 | 6.4356 | V | ff_hot | missed, extracted |
 | `model_iq_agreement` | at most 5 | 2.4904 | % | ff_hot | met, model against extracted |
 | `model_pm_light_agreement` | at most 5 | 0.9991 | deg | ss_cold | met, model against extracted |
 | `model_pm_full_agreement` | at most 5 | 1.2463 | deg | ss_cold | met, model against extracted |
@@ -460,10 +461,11 @@ check (`make capm`) and `make test`, which ends with a line `N passed, N
 failed`, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. It fails when the capm.10 check, a test or a configuration
 fails. Set `CI_JOBS` to limit the cores that `signoff run` takes (all of them
-by default). A whole `.ci/run` in a fresh clone with an empty HOME took 470 s
-on 8 cores on 2026-12-25, with "130 passed, 0 failed" from the tests, no capm.10 edge, SIGNOFF OPEN for
-`signoff/niprail.toml` (the pending row `line_step_fast_peak`) and SIGNOFF PASS
-for `signoff/niprail_layout.toml`. `.ci/run` exits 0 on SIGNOFF OPEN, since
+by default). A whole `.ci/run` in a fresh clone with an empty HOME took 478 s
+on 8 cores on 2026-12-25, with "148 passed, 0 failed" from the tests, no
+capm.10 edge, SIGNOFF OPEN for `signoff/niprail.toml` (the pending rows
+`line_step_fast_peak` and `gate_oxide`) and SIGNOFF PASS for
+`signoff/niprail_layout.toml`. `.ci/run` exits 0 on SIGNOFF OPEN, since
 every failure is then on the pending list.
 
 The kit is found under `PDK_ROOT` (default `/opt/pdk`) as `PDK` (default
