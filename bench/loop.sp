@@ -45,6 +45,7 @@ let loop_gain = -v(fb)/v(fbg)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
 set wr_singlescale
+set wr_vecnames
 wrdata loop_curve.txt loop_db loop_deg
 meas ac unity_hz when loop_db=0 fall=1
 meas ac unity_deg find loop_deg when loop_db=0 fall=1

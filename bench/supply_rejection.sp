@@ -35,6 +35,7 @@ print enabled
 ac dec 20 100 10meg
 let rejection_db = -db(v(vout)/v(vcc))
 set wr_singlescale
+set wr_vecnames
 wrdata rejection_curve.txt rejection_db
 meas ac psr_1k_db find rejection_db at=1k
 meas ac psr_100k_db find rejection_db at=100k

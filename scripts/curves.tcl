@@ -2,6 +2,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root gmid spice.tcl]
 set runs [file join $root build signoff curves]
 set data [file join $root build curves]
 set model [file join $root build plots]
@@ -16,28 +17,6 @@ proc say {text} {
 proc fail {text} {
     puts stderr "curves: $text"
     exit 1
-}
-
-# Read the columns of one wrdata file, failing when it is missing or short
-proc columns {path count} {
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set rows {}
-    foreach line [split [string trim [read $channel]] \n] {
-        set values [string trim $line]
-        if {[llength $values] != $count || [lsearch -not [lmap value $values {string is double -strict $value}] 1] >= 0} {
-            close $channel
-            fail "$path has a line that is not $count numbers: $line"
-        }
-        lappend rows $values
-    }
-    close $channel
-    if {[llength $rows] < 50} {
-        fail "$path has only [llength $rows] points"
-    }
-    return $rows
 }
 
 proc write_rows {name rows} {
@@ -58,13 +37,17 @@ if {[catch {exec signoff sim -j $jobs --out $runs [file join $root signoff nipra
 }
 file mkdir $data
 
-# Convert the curves
-foreach {name folder} {loop_0p1ma tt_iload_100u loop_5ma tt_iload_5m} {
-    write_rows $name [lmap row [columns [file join $runs spec loop $folder loop_curve.txt] 3] {
-        lrange $row 0 2
-    }]
+# Convert the curves, failing on a missing, short or garbled file
+if {[catch {
+    foreach {name folder} {loop_0p1ma tt_iload_100u loop_5ma tt_iload_5m} {
+        lassign [spice::read_vectors [file join $runs spec loop $folder loop_curve.txt] 2 1e9] frequencies gains phases
+        write_rows $name [lmap f $frequencies g $gains p $phases {list $f $g $p}]
+    }
+    lassign [spice::read_vectors [file join $runs spec supply_rejection tt rejection_curve.txt] 1 1e7] frequencies rejections
+    write_rows supply_rejection [lmap f $frequencies r $rejections {list $f $r}]
+} message]} {
+    fail $message
 }
-write_rows supply_rejection [columns [file join $runs spec supply_rejection tt rejection_curve.txt] 2]
 
 # Draw beside the model's curves
 say "drawing into $pictures"
