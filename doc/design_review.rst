@@ -338,7 +338,7 @@ README.
        ss and -55 C.
      - Margin
      - The adaptive tail adds I_pass/50 (about 100 uA at 5 mA), which puts
-       the crossover at 5 mA near 1.1 to 1.3 MHz (schematic loop bench), well
+       the crossover at 5 mA near 1.1 to 1.4 MHz (schematic loop bench), well
        under the pole, so no capacitor from VOUT to FB was needed.
      - Locked ``phase_margin`` at 5 mA (63.4 deg at ss_cold, extracted)
    * - B5

@@ -262,3 +262,34 @@ than 1/200, and the no-load current at ff and 125 C read 50.27 uA against
 50 uA. A PMOS cascode with its gate on VREF now holds the replica's drain near
 2 V, and the feed-forward's rest bias was trimmed from 1.3 to 1.1 um, which
 gave 48.90 uA.
+
+Cascode stubs too close to the tail units' stubs
+------------------------------------------------
+
+The replica's cascode was first placed beside the replica where its gate stub
+ran up the boost leaf's core channel next to the tail units' gate stubs, and
+its drain via landed 0.3 um from a tail unit's via on the same track. The
+layout configuration then failed DRC with 2 KLayout and 16 Magic metal-1
+spacing errors, and a later placement with 13 metal-2 and 8 via-2 errors. The
+cascode's gate now takes FALL_N, whose track lies below the core row's stubs,
+the cascode sits where its drain via clears every tail via, and a metal-1 fill
+closes the notches of its short gate stub. Magic's DRC of the leaf and the
+layout configuration are clean.
+
+A results row dropped without a word
+------------------------------------
+
+The README's results table is made by ``scripts/results.tcl`` from signoff's
+table. The description of the device-voltage row contains ``|VGS|``, which
+signoff writes as ``\|VGS\|``, and the script split that line into eleven
+columns and skipped it as a non-row, so the table came out one row short with
+no error. The script now splits on the column bars only and fails on any
+table line that does not have eight columns, with tests of both.
+
+Curve files written into the checkout
+-------------------------------------
+
+After the AC benches gained ``wrdata`` of their curves, ``make test`` left
+``loop_curve.txt`` and ``rejection_curve.txt`` in the checkout's root, because
+the bench-measure tests ran ngspice from there. Each test's deck now runs in
+its own folder under ``build/tests``.

@@ -122,8 +122,9 @@ At no load the loop is stable but with less margin than the locked rows ask at
 of gain margin at no load (iload = 0), the lowest at ss_cold. The own row
 `phase_margin_no_load` holds 30 deg there. Magic adds about 1.9 pF across the
 Miller array in the extraction (79 fF a unit, which looks like the metal-4 to
-metal-3 overlap that the MIM plate shields). Removing it from the extracted
-netlist of the earlier two-column layout lowered the no-load margins at
+metal-3 overlap that the MIM plate shields). In the design review's loop-bench
+run on the extracted netlist of the earlier two-column layout, removing it
+lowered the no-load margins at
 ss_cold from 40.27 to 39.37 deg and from 10.33 to 10.20 dB, so the extracted
 no-load margins above read about 0.9 deg and 0.1 dB high. The datasheet gives
 the range of load capacitance over which the loop keeps its margins.
@@ -376,7 +377,8 @@ ff_hot), because the model leaves out the pass leaf's replica branch and
 release clamp inverter and the amplifier's junction leakage at 125 C. The
 model's margin is high at every corner, by 0.3 to 0.9 deg at 0.1 mA and 1.2 to
 1.5 deg at 5 mA on the leaf netlists and by 0.6 to 1.0 and 1.1 to 1.2 deg on
-the extraction. At 5 mA the tail boost raises the crossover to about 1.3 MHz,
+the extraction. At 5 mA the tail boost raises the crossover to 1.1 to 1.4 MHz (schematic loop
+bench),
 where the amplifier's mirror pole and the other poles that the model leaves out
 cost more. signoff reports the
 model rows as "on the schematic" because the bench also names the schematic
@@ -415,7 +417,8 @@ The sizes come from gm/ID tables of the kit's g5v0d10v5 devices at tt, ss and
 ff and at -55, 27 and 125 C, which `make gmid` writes (see `gmid/README.md`).
 The operating points below are those device sweeps of `make gmid`, simulated
 on single transistors, except the Miller capacitor's, which comes from the
-schematic-level sweep in its note.
+schematic-level sweep in its note, and those of the boost leaf, which come from
+the model bench's leaf fits in the CI run (see Model).
 
 | Device | Size | Operating point |
 |---|---|---|
@@ -427,8 +430,8 @@ schematic-level sweep in its note.
 | Miller capacitor | 23 cap_mim_m3_1 units of 30 x 30 um | 41.8 pF, from the sweep in `doc/notes/miller_sweep.md` |
 | divider | 27 res_high_po_1p41 units, L = 28.5 um | 180 kohm, 10 uA |
 | slope capacitor | one cap_mim_m3_1 unit of 30 x 30 um | 1/23 of the Miller capacitor, about 2 uA at 1 V/us |
-| feed-forward mirrors | 2 / 2 um units, 1:1 then 1:23 into GATE; PMOS with a far drain at L = 4 um | 0.08 uA of rest a path, 1.9 uA at each output, 46 uA on a 1 V/us edge |
-| tail replica | 5 / 0.5 um (1/200 of the pass device), cascoded, mirrored 1:4 into TAIL | 100 uA of added tail at 5 mA, about 0.5 uA at no load |
+| feed-forward mirrors | 2 / 2 um units, 1:1 then 1:23 into GATE; PMOS with a far drain at L = 4 um | 46.8 pF of feed-forward at tt, 1.12 times the Miller capacitance, and an input time constant of 0.48 us (0.45 to 0.80 us over the corners) |
+| tail replica | 5 / 0.5 um (1/200 of the pass device), cascoded, mirrored 1:4 into TAIL | 83.7 uA of added tail at 5 mA and 0.84 uA at no load at tt (68.6 to 98.1 uA and 0.57 to 1.06 uA over the corners) |
 
 The bias units are separate devices in the leaf `niprail_units`, so that the
 array can place them about the IREF diode. Every ratio in `niprail_boost` is
@@ -553,25 +556,27 @@ Everything not yet met or built is listed in `signoff/pending`, which CI
 prints, and `signoff run signoff/niprail.toml` ends in SIGNOFF OPEN because of
 the two design rows there.
 
-The own row `line_step_fast_peak` is missed. With 1 us supply edges at
-0.1 mA, where the pass device is in weak inversion, VOUT peaks at 1.96 to
-2.06 V over the corners against 1.95 V, because the supply-slope
-feed-forward takes about 0.3 us to carry a fast edge at its 0.08 uA of rest.
+The own row `line_step_fast_peak` is missed. In the CI run above (extracted),
+with 1 us supply edges at 0.1 mA, where the pass device is in weak inversion,
+VOUT peaks at 1.96 to 2.06 V over the corners against 1.95 V, because the supply-slope
+feed-forward's input, at its small rest current, has a time constant of 0.45
+to 0.80 us over the corners (the model bench's fit in the CI run).
 Three attempts are recorded in `doc/attempts/` and summed up in
 `doc/failures.rst`. The stretch rows `line_step_fast_low` and
 `line_step_fast_high` are missed for the same reason (1.57 to 2.06 V at
 0.1 mA, 1.666 to 1.935 V at 5 mA), and stretch rows cannot be listed as
 pending. With 10 us edges VOUT stays within 1.767 to 1.842 V.
 
-The own row `gate_oxide` is missed too. The device-voltage check of the
-`stress` bench reads 5.5005 to 5.503 V on the supervisor's MCLR at tt, ss_cold
+The own row `gate_oxide` is missed too. In the same run the device-voltage
+check of the `stress` bench reads 5.5005 to 5.503 V on the supervisor's MCLR at tt, ss_cold
 and ss_hot, where the deglitch capacitors pull its gate about 50 mV below VSS
 as VCC falls in 1 us, and 6.44 V at ff_hot on a control node where one time
 step spans the EN_H edge. The figures at fast edges depend on the integration
 and are not settled yet.
 
 The brown-out comparators exist as the leaf `niprail_brownout` with its own
-unit bench (`bench/unit/brownout.sp`, see `doc/notes/brownout.md`). The
+unit bench (`bench/unit/brownout.sp`, schematic figures in
+`doc/notes/brownout.md`). The
 regulator does not place them yet, so they have no pins, layout or rows in
 sign-off.
 

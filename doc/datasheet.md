@@ -105,7 +105,7 @@ The output with 1 us supply edges at 0.1 mA misses the 1.71 to 1.89 V window and
 
 ## Typical curves
 
-The first two curves come from the extracted layout at tt, beside the Verilog-A model fitted at tt, drawn by `make curves` (`scripts/curves.tcl`) from the same loop and supply-rejection benches that the table uses: both taps loaded with 0.5 pF and selected, the loop broken at the amplifier's feedback gate. The model's tap pins carry its loop break, so its curves are for both taps deselected and without their 0.5 pF loads, the state in which the model bench compares the model with the transistors. The selected taps and their loads sit next to FB in the divider and cost the transistors about 5 deg at 0.1 mA and 16 deg at 5 mA, where the adaptive tail has raised the crossover to 1.2 MHz. At tt the model reads 73.5 and 83.3 deg (`make plots`), the extracted layout 72.7 and 82.0 deg with the taps deselected (the model bench's own decks) and 67.4 and 66.3 deg with both taps selected (the loop bench).
+The first two curves come from the extracted layout at tt, beside the Verilog-A model fitted at tt, drawn by `make curves` (`scripts/curves.tcl`) from the same loop and supply-rejection benches that the table uses: both taps loaded with 0.5 pF and selected, the loop broken at the amplifier's feedback gate. The model's tap pins carry its loop break, so its curves are for both taps deselected and without their 0.5 pF loads, the state in which the model bench compares the model with the transistors. The selected taps and their loads sit next to FB in the divider and cost the transistors about 5 deg at 0.1 mA and 16 deg at 5 mA, where the adaptive tail has raised the crossover past 1 MHz. At tt the model reads 73.5 and 83.3 deg (`make plots`), the extracted layout 72.7 and 82.0 deg with the taps deselected (the model bench's own decks) and 67.4 and 66.3 deg with both taps selected (the loop bench).
 
 ![Loop gain, extracted and model](plots/loop_gain_extracted.png)
 
@@ -139,13 +139,13 @@ The delivered cell measures 396.9 by 160.8 um (63 808 um2, the `niprail.area_um2
 
 **Enable sequencing.** You can tie EN to VCC. The supervisor keeps the pass device off and VOUT discharged until VCC exceeds about 3.6 V (falling threshold 0.18 to 0.33 V lower) and IREF flows, so every start is the soft start set by the tail current and the Miller capacitor, with no overshoot above the 1.95 V rating of the core's devices. If IREF arrives late, the regulator reaches 95 % about 15 us after it. Driving EN low discharges VOUT before the gate pull-up turns the pass device off, and draws under 0.05 uA. EN and the selects switch near half of VCC (2.1 to 2.7 V over the corners).
 
-**Supply steps.** The gate of the pass device must follow VCC for the pass current to stay put, and the Miller capacitor ties that gate to VOUT, so a supply edge of 1 V/us asks for about 46 uA into the gate. The boost leaf supplies it: a 2 pF MIM unit from VCC drives a class-AB mirror that sources 23 times its current into the gate on a rising edge and sinks it on a falling one. The amplifier then corrects only the mismatch between the two capacitors, which track because both are MIM. The mirror rests near 0.08 uA a path, so its input takes about 0.3 us to carry a fast edge. Supply steps of 1 V inside 4.5 to 5.5 V with 10 us edges keep VOUT within 1.767 to 1.842 V at every corner. With 1 us edges VOUT stays within 1.666 to 1.935 V at 5 mA, but at 0.1 mA, where the pass device is in weak inversion, the feed-forward's delay lets it overshoot to 1.96 to 2.06 V and dip to 1.57 to 1.66 V (without the boost leaf the same edges gave 1.03 to 2.51 V). If your pad supply can step faster than about 0.2 V/us while the core draws little current, filter it in front of VCC. The supply rejection at 5 mA is at least 43.8 dB at 1 kHz and 22.7 dB at 100 kHz over the corners.
+**Supply steps.** The gate of the pass device must follow VCC for the pass current to stay put, and the Miller capacitor ties that gate to VOUT, so a supply edge of 1 V/us asks for about 42 uA into the gate (41.8 pF times 1 V/us). The boost leaf supplies it: a 2 pF MIM unit from VCC drives a class-AB mirror that sources 23 times its current into the gate on a rising edge and sinks it on a falling one. The amplifier then corrects only the mismatch between the two capacitors, which track because both are MIM. The mirror rests at a fraction of a microamp, so its input has a time constant of 0.45 to 0.80 us over the corners (the model bench's fit of the leaf in the same run). Supply steps of 1 V inside 4.5 to 5.5 V with 10 us edges keep VOUT within 1.767 to 1.842 V at every corner. With 1 us edges VOUT stays within 1.666 to 1.935 V at 5 mA, but at 0.1 mA, where the pass device is in weak inversion, the feed-forward's delay lets it overshoot to 1.96 to 2.06 V and dip to 1.57 to 1.66 V (without the boost leaf the same edges gave 1.03 to 2.51 V). If your pad supply can step faster than about 0.2 V/us while the core draws little current, filter it in front of VCC. The supply rejection at 5 mA is at least 43.8 dB at 1 kHz and 22.7 dB at 100 kHz over the corners.
 
-**Full load.** A 1/200 replica of the pass device adds about 1/50 of the load current to the amplifier's tail (about 100 uA at 5 mA), which raises the loop's crossover at full load to near 1.2 MHz and its gain at 100 kHz. The supply current at 5 mA, less the load, is 135 to 162 uA over the corners.
+**Full load.** A 1/200 replica of the pass device adds about 1/50 of the load current to the amplifier's tail (69 to 98 uA at 5 mA over the corners, from the model bench's fit), which raises the loop's crossover at full load to 1.1 to 1.4 MHz (schematic loop bench) and its gain at 100 kHz. The supply current at 5 mA, less the load, is 135 to 162 uA over the corners.
 
 **Monitor taps.** TAP_A reaches 1.2 V when VOUT falls to 1.705 V, and TAP_B when it falls to 1.62 V, so a comparator against VREF on each tap makes a two-level brown-out detector. Load each tap with no more than a comparator input and its wiring (0.5 pF): the taps sit near 35 kohm and their load adds a pole to the loop.
 
-**Light and no load.** The loop is stable down to no load, with 38.8 to 40.8 deg of phase margin there. The 15 uA bleed keeps the pass device conducting. Keep the load capacitance within the limits under Operating conditions, because the no-load margin falls as the capacitance grows. Magic's extraction adds about 1.9 pF across the Miller array (79 fF a unit, where the MIM plate shields the metal-4 to metal-3 overlap that it counts). Removing it from the extracted netlist of the earlier two-column layout lowered the no-load margin at ss_cold from 40.27 to 39.37 deg, so the extracted no-load margins read about 0.9 deg high.
+**Light and no load.** The loop is stable down to no load, with 38.8 to 40.8 deg of phase margin there. The 15 uA bleed keeps the pass device conducting. Keep the load capacitance within the limits under Operating conditions, because the no-load margin falls as the capacitance grows. Magic's extraction adds about 1.9 pF across the Miller array (79 fF a unit, where the MIM plate shields the metal-4 to metal-3 overlap that it counts). In the design review's loop-bench run on the extracted netlist of the earlier two-column layout, removing it lowered the no-load margin at ss_cold from 40.27 to 39.37 deg, so the extracted no-load margins read about 0.9 deg high.
 
 ## Porting note
 
