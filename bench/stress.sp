@@ -32,6 +32,11 @@ Ren_step vcc_step en_step 1k
 xstep_light vcc_step vout_light en_step stress_case load=0.1m
 xstep_full vcc_step vout_full en_step stress_case load=5m
 
+* Gear integration: the trapezoidal rule rings on the floating middle nodes
+* of the NAND stacks at an enable edge, a 6.4 V peak that a 5 ns step limit
+* does not show
+.options method=gear
+
 .control
 set num_threads=1
 

@@ -58,7 +58,6 @@ proc tap_row {y x1 x2 tap half} {
 puts "supervisor: placing the channel rows"
 
 # Place the enable switches and the comparator tail
-transistor MSEN n 1 0.5 6.50 {VSS EN_REF FOOT}
 transistor MDSW n 1 0.5 7.88 {NOBIAS EN_REF DETECT}
 transistor MDOFF p 1 0.5 7.88 {NOBIAS EN_REF VCC}
 transistor MTSW n 1 0.5 9.26 {TAIL EN_REF SINK}
@@ -116,13 +115,12 @@ rect m1 49.08 20.4 49.31 20.8
 rect m1 49.08 20.85 49.31 24.5
 tap_row 23.65 8.5 49.31 mvnsubdiff 0.3
 
-# Tie FOOT to the third pair's bus and take it down to MSEN
-# FOOT lines up with MSEN's drain, so it needs no track.
+# Tie the third pair's bus down to the VSS rail
 rect m1 7.91 24.6 8.14 25.2
 rect m1 7.3 24.45 8.14 24.75
 via12 7.435 24.6
-via12 7.435 [expr {$n_edge - 0.16}]
-wire m2 0.14 7.435 24.6 7.435 [expr {$n_edge - 0.16}]
+via12 7.435 $vss_rail
+wire m2 0.14 7.435 24.6 7.435 $vss_rail
 
 # Tie the VCC ends of the first two pairs
 rect m1 49.08 $vcc_rail 49.31 14.36

@@ -8,7 +8,8 @@ T {niprail supply and bias supervisor} 0 -1220 0 0 0.5 0.5 {}
 T {Supply divider, TAP at VCC/3. Two 20 um halves} 160 -1120 0 0 0.25 0.25 {}
 T {per element keep the stack under 0.2 uA at 5.5 V.} 160 -1095 0 0 0.25 0.25 {}
 T {The lower elements sit in wells on their own} 160 -1070 0 0 0.25 0.25 {}
-T {sources. MSEN drops under 1 mV at the stack current.} 160 -1045 0 0 0.25 0.25 {}
+T {sources. The stack also runs while disabled, because} 160 -1045 0 0 0.25 0.25 {}
+T {a switch at its foot swings the long gates on enable.} 160 -1020 0 0 0.25 0.25 {}
 T {Bias detector: NOBIAS stays high until the IREF copy} 620 -1120 0 0 0.25 0.25 {}
 T {sinks. MPUA and MPUB copy the top element at minimum} 620 -1095 0 0 0.25 0.25 {}
 T {width, at most 0.25 uA. DETECT goes to four IREF diode units} 620 -1070 0 0 0.25 0.25 {}
@@ -48,21 +49,19 @@ N 300 -350 260 -350 {}
 N 300 -270 300 -250 {}
 N 300 -250 300 -230 {}
 N 300 -250 260 -250 {}
-N 300 -170 300 -140 {}
+N 300 -230 300 -140 {}
 N 260 -800 220 -800 {}
 N 260 -700 220 -700 {}
 N 260 -600 220 -600 {}
 N 260 -500 220 -500 {}
 N 260 -400 220 -400 {}
 N 260 -300 220 -300 {}
-N 260 -200 220 -200 {}
 N 300 -800 340 -800 {}
 N 300 -700 340 -700 {}
 N 300 -600 340 -600 {}
 N 300 -500 340 -500 {}
 N 300 -400 340 -400 {}
 N 300 -300 340 -300 {}
-N 300 -200 340 -200 {}
 N 720 -830 720 -860 {}
 N 720 -770 720 -750 {}
 N 720 -750 720 -730 {}
@@ -264,20 +263,6 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -200 0 0 {name=MSEN
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -800 0 0 {name=MPUA
@@ -567,22 +552,20 @@ C {devices/lab_pin.sym} 260 -650 0 0 {name=l3 sig_type=std_logic lab=STACK1}
 C {devices/lab_pin.sym} 260 -550 0 0 {name=l4 sig_type=std_logic lab=MID2}
 C {devices/lab_pin.sym} 260 -450 0 0 {name=l5 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 260 -350 0 0 {name=l6 sig_type=std_logic lab=MID3}
-C {devices/lab_pin.sym} 260 -250 0 0 {name=l7 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 260 -250 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 -140 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -800 0 0 {name=l9 sig_type=std_logic lab=STACK1}
 C {devices/lab_pin.sym} 220 -700 0 0 {name=l10 sig_type=std_logic lab=STACK1}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l11 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 220 -500 0 0 {name=l12 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l13 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l14 sig_type=std_logic lab=FOOT}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l15 sig_type=std_logic lab=EN_REF}
+C {devices/lab_pin.sym} 220 -400 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 -800 0 1 {name=l16 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 340 -700 0 1 {name=l17 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 340 -600 0 1 {name=l18 sig_type=std_logic lab=STACK1}
 C {devices/lab_pin.sym} 340 -500 0 1 {name=l19 sig_type=std_logic lab=STACK1}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=l20 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 340 -300 0 1 {name=l21 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 340 -200 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -860 0 0 {name=l23 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 680 -750 0 0 {name=l24 sig_type=std_logic lab=PULLUP}
 C {devices/lab_pin.sym} 680 -650 0 0 {name=l25 sig_type=std_logic lab=NOBIAS}
