@@ -34,8 +34,9 @@ xstep_full vcc_step vout_full en_step stress_case load=5m
 
 * Gear integration: the trapezoidal rule rings on the floating middle nodes
 * of the NAND stacks at an enable edge, a 6.4 V peak that a 5 ns step limit
-* does not show
-.options method=gear
+* does not show. The tighter tolerance resolves the enable edge, which the
+* default steps over in one 40 ns step.
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
