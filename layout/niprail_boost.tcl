@@ -6,7 +6,8 @@ load niprail_boost
 # The slope capacitor sits at the bottom with nothing below metal 2 under it.
 # Above it, each pair of device rows faces one channel of metal 3 tracks: the
 # falling mirror's two rows, the rising mirror's two rows, then the bias and
-# replica rows. Every PMOS shares the one VCC well.
+# replica rows. The current limit's row stands above the top VSS rail and faces
+# a channel of its own. Every PMOS shares the one VCC well.
 set mim_x 5.6
 set first 5.6
 set pitch 2.88
@@ -19,9 +20,10 @@ set rows {
     rise_high {p 46.5 -1 VCC_e}
     bias      {p 54.9 1 VCC_e}
     core      {n 63.35 -1 VSS_f}
+    limit     {n 74.75 1 VSS_f}
 }
-set channels {fall 35.0 rise 45.05 core 55.6}
-set row_channel {fall_low fall fall_high fall rise_low rise rise_high rise bias core core core}
+set channels {fall 35.0 rise 45.05 core 55.6 limit 75.45}
+set row_channel {fall_low fall fall_high fall rise_low rise rise_high rise bias core core core limit limit}
 
 # Place one transistor and record its channel terminals
 # x is the diffusion's left edge; the row's edge is its channel-side edge.
@@ -115,6 +117,21 @@ for {set index 1} {$index <= 4} {incr index} {
     transistor core MTAIL$index 5 1 [expr {$first + 19.28 + 1.88 * $index}] {VSS REPLICA TAIL}
 }
 
+puts "boost: placing the current limit"
+
+# Place the limit's replica at the east end of the bias row
+# Its drain rises in metal 2 past the core row, which is empty there, to the limit channel.
+transistor bias MLIMIT 0.5 0.5 [expr {$first + 29.4}] {VCC GATE EXCESS}
+set terminals(limit,EXCESS) $terminals(core,EXCESS)
+unset terminals(core,EXCESS)
+
+# Place the threshold units, then the diode beside its output
+for {set index 1} {$index <= 5} {incr index} {
+    transistor limit MLIMITREF$index 5 1 [expr {$first + 1.88 * ($index - 1)}] {VSS NB EXCESS}
+}
+transistor limit MLIMITD 0.5 1 [expr {$first + 1.88 * 5}] {VSS EXCESS EXCESS}
+transistor limit MLIMITOUT 5 1 [expr {$first + 1.88 * 6}] {VSS EXCESS RISE}
+
 puts "boost: placing the slope capacitor"
 
 # Place CSLOPE; the generator puts the bottom plate's lower-left corner at the box
@@ -160,6 +177,9 @@ foreach {net track} {
     draw_net core $net $track
 }
 draw_net core SLOPE 10 $slope_x
+draw_net limit EXCESS 0
+draw_net limit NB 1
+draw_net limit RISE 2
 
 # Join each margin column from end to end
 foreach net [array names column] {
