@@ -32,6 +32,12 @@ Ren_step vcc_step en_step 1k
 xstep_light vcc_step vout_light en_step stress_case load=0.1m
 xstep_full vcc_step vout_full en_step stress_case load=5m
 
+* output short: 1 ohm from VOUT to VSS from 300 to 400 us at 1 mA, 10 ns edges
+Ren_short vcc_ramp en_short 1k
+xshort vcc_ramp vout_short en_short stress_case load=1m
+Vclose close 0 PWL(0 0 300u 0 300.01u 1 400u 1 400.01u 0)
+Bshort vout_short 0 I = v(vout_short) * v(close)
+
 .control
 set num_threads=1
 
