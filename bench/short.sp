@@ -32,6 +32,7 @@ set num_threads=1
 save v(vout) i(vshort)
 tran 0.02u 500u 0 0.05u
 meas tran short_a avg i(vshort) from=380u to=400u
+meas tran short_spike_a max i(vshort) from=300u to=301u
 meas tran short_max_a max i(vshort) from=301u to=400u
 meas tran short_min_a min i(vshort) from=380u to=400u
 meas tran short_top_a max i(vshort) from=380u to=400u
@@ -45,8 +46,9 @@ let last_out = vecmax(time * after * outside)
 let recovery_us = 1e6 * (last_out - 400u)
 
 let short_ma = 1e3 * short_a
+let short_spike_ma = 1e3 * short_spike_a
 let short_peak_ma = 1e3 * short_max_a
 let short_ripple_ma = 1e3 * (short_top_a - short_min_a)
-print short_ma short_peak_ma short_ripple_ma recovery_us release_peak_v settled_v
+print short_ma short_spike_ma short_peak_ma short_ripple_ma recovery_us release_peak_v settled_v
 .endc
 .end

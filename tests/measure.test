@@ -163,9 +163,9 @@ test short {settled current, ripple, later peak, recovery and release peak} -bod
     set figures [measure::run [bench short] [case measure_short]]
     # the spike inside the first microsecond is left out of the later peak
     list [near [measure::figure $figures short_ma] 15.05 0.01] [near [measure::figure $figures short_ripple_ma] 0.2 1e-3] \
-        [near [measure::figure $figures short_peak_ma] 16 1e-3] [near [measure::figure $figures recovery_us] 3.857 0.06] \
-        [near [measure::figure $figures release_peak_v] 1.92 1e-4]
-} -result {1 1 1 1 1}
+        [near [measure::figure $figures short_spike_ma] 90 1e-3] [near [measure::figure $figures short_peak_ma] 16 1e-3] \
+        [near [measure::figure $figures recovery_us] 3.857 0.06] [near [measure::figure $figures release_peak_v] 1.92 1e-4]
+} -result {1 1 1 1 1 1}
 
 test short-held {an output that never returns to the window counts the whole run after the release} -body {
     set figures [measure::run [bench short] [case measure_short_held]]
