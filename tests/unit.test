@@ -40,7 +40,7 @@ test inputs-tt {EN and select thresholds between a third and two thirds of VCC} 
 
 # make netlist covers only the regulator's leaves, so the brown-out
 # comparators are netlisted here, ahead of their bench
-test brownout-tt {falling thresholds, hysteresis, tap pulses, disabled flags, delay and current} -setup {
+test brownout-tt {falling thresholds, hysteresis, tap pulses, disabled flags, delay and currents} -setup {
     schematic::netlist [file join $root xschem niprail_brownout.sch] [file join $root build netlist niprail_brownout.spice]
 } -body {
     set figures [unit brownout.sp tt:27:5.0]
@@ -51,11 +51,16 @@ test brownout-tt {falling thresholds, hysteresis, tap pulses, disabled flags, de
             [expr {$hysteresis >= 0.010 && $hysteresis <= 0.040}] [dict get $figures glitch_${channel}_ok] \
             [expr {[dict get $figures delay_${channel}_us] <= 2}]
     }
-    lappend checks [dict get $figures off_ok] [dict get $figures enable_ok] [expr {[dict get $figures icc_ua] <= 4}]
-} -result {1 1 1 1 1 1 1 1 1 1 1}
+    lappend checks [dict get $figures off_ok] [dict get $figures enable_ok] [expr {[dict get $figures icc_ua] <= 1.6}] \
+        [expr {[dict get $figures icc_flagged_ua] <= 4}]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test unit-bad-point {a malformed corner point fails} -body {
     unit supervisor.sp tt:27
 } -returnCodes error -match glob -result *
+
+test unit-bad-seed {a mismatch seed that is not a whole number fails} -body {
+    unit supervisor.sp tt_mm:27:5.0:first
+} -returnCodes error -match glob -result {*is not PROCESS:TEMP:VDD*}
 
 cleanupTests

@@ -10,16 +10,17 @@ set column 200
 set row 160
 
 # Place a MOS on the grid, its body on its rail
-proc fet {y0 type name width length drain gate source col line} {
+proc fet {y0 type name width length drain gate source col line {fingers 1}} {
     global column row
     sheet::fet $type $name [expr {200 + $col * $column}] [expr {$y0 + $line * $row}] $width $length \
-        $drain $gate $source [expr {$type eq "p" ? "VCC" : "VSS"}]
+        $drain $gate $source [expr {$type eq "p" ? "VCC" : "VSS"}] $fingers
 }
 
 sheet::text 0 -1620 {niprail brown-out comparators} 0.5
 set number 0
 foreach {kind net} {
-    iopin VCC iopin VSS ipin VREF ipin TAPA ipin TAPB ipin NB ipin EN_H opin BO_A opin BO_B
+    iopin VCC iopin VSS ipin VREF ipin TAPA ipin TAPB ipin NB ipin EN_H iopin TAILA iopin TAILB
+    opin BO_A opin BO_B
 } {
     incr number
     sheet::port $kind -200 [expr {-1400 + 40 * $number}] $net $number
@@ -27,15 +28,16 @@ foreach {kind net} {
 
 sheet::notes 140 -1550 {
     {Two alike comparators: A on TAPA flags VOUT below 1.705 V, B on TAPB below 1.62 V. X stands for A or B.}
-    {MXIN and MXREF are one bias unit each (nfet W = 13 um, L = 4 um) at 0.5 uA, gm/ID near 14 at 27 C. The kit's}
-    {8.2 mV um of VT mismatch gives the pair 1.6 mV sigma, and the inputs are gates only.}
-    {MXTAIL (1 uA), MXSINK1 with MXSINK2 (two units in series, near 0.47 uA) and MXSTARVE (1 uA) sit on NB.}
-    {They can move into the bias unit row. The supply current is near 1.5 uA a comparator while the tap is high.}
-    {The mirror is pfet W = 4 um, L = 8 um units (3 diode, 3 output) in strong inversion, which keeps the load's}
-    {mismatch near 1 mV at the input. MXHSW adds MXHYS as a fourth output unit while X_GOOD is low, so the}
-    {falling threshold sits at VREF (mirror 1:1) and the rising one near n UT ln(4/3) above it at the tap.}
-    {MXGAIN is small (W = 2 um, L = 2 um) to keep X_OUT light. Built from mirror units, it let the pair}
-    {slew X_OUT so slowly that a 0.24 mV/us ramp tripped 2 mV low at VOUT.}
+    {MXIN and MXREF are nfet W = 13 um, L = 4 um in two fingers each, drawn ABBA between the end fingers}
+    {MXDUMMY1 and MXDUMMY2 of the same diffusion. The pair tail TAILX is two bias units in series in the unit}
+    {row (near 0.47 uA), so the pair runs in weak inversion. The kit's 8.2 mV um of VT mismatch gives it}
+    {1.6 mV sigma, and the inputs are gates only. MXSINK (W = 2 um, L = 4 um on NB, near 0.14 uA) loads the}
+    {gain stage, so a comparator draws near 0.6 uA while its tap is high and 0.47 uA while it is low.}
+    {The mirror is pfet W = 4 um, L = 8 um units (3 diode, 3 output), which keeps the load's mismatch near}
+    {1.5 mV at the input. MXHSW adds MXHYS as a fourth output unit while X_GOOD is low, so the falling}
+    {threshold sits at VREF (mirror 1:1) and the rising one near n UT ln(4/3) above it at the tap.}
+    {MXGAIN is small (W = 1 um, L = 1 um) to keep X_OUT light and to turn off close below VCC. Built from}
+    {mirror units, it let the pair slew X_OUT so slowly that a 0.24 mV/us ramp tripped 2 mV low at VOUT.}
 }
 
 sheet::notes 3300 -1550 {
@@ -69,7 +71,7 @@ sheet::stub $x [expr {$y + 30}] 0 20 VSS
 # Draw the two comparators alike, with X standing for A or B
 foreach channel {A B} y0 {-900 -200} {
     sheet::text 0 [expr {$y0 - 120}] "comparator $channel on TAP$channel" 0.4
-    foreach {type name width length drain gate source col line} [string map [list X $channel] {
+    foreach device [split [string map [list X $channel] {
         p MXD1 4 8 X_MIR X_MIR VCC 0 0
         p MXD2 4 8 X_MIR X_MIR VCC 1 0
         p MXD3 4 8 X_MIR X_MIR VCC 2 0
@@ -79,12 +81,12 @@ foreach channel {A B} y0 {-900 -200} {
         p MXHYS 4 8 X_HYS X_MIR VCC 6 0
         p MXHSW 1 0.5 X_OUT X_GOOD X_HYS 6 1
         p MXOFF 1 0.5 X_OUT READY VCC 7 0
-        n MXREF 13 4 X_MIR VREF X_TAIL 1 2
-        n MXIN 13 4 X_OUT TAPX X_TAIL 4 2
-        n MXTAIL 13 4 X_TAIL NB VSS 2 3
-        p MXGAIN 2 2 X_GOOD X_OUT VCC 8 0
-        n MXSINK1 13 4 X_GOOD NB X_SINK 8 2
-        n MXSINK2 13 4 X_SINK NB VSS 8 3
+        n MXREF 13 4 X_MIR VREF TAILX 1 2 2
+        n MXIN 13 4 X_OUT TAPX TAILX 4 2 2
+        n MXDUMMY1 6.5 4 X_MIR VSS X_MIR 2 3
+        n MXDUMMY2 6.5 4 X_MIR VSS X_MIR 3 3
+        p MXGAIN 1 1 X_GOOD X_OUT VCC 8 0
+        n MXSINK 2 4 X_GOOD NB VSS 8 2
         n MXGOFF 1 0.5 X_GOOD OFF VSS 9 2
         p MXLP 2 0.5 X_LOW X_GOOD VCC 10 0
         n MXLN 1 0.5 X_LOW X_GOOD VSS 10 2
@@ -100,8 +102,10 @@ foreach channel {A B} y0 {-900 -200} {
         p MXNP2 2 0.5 BO_X EN_H VCC 17 0
         n MXNN1 2 0.5 BO_X X_SURE X_NAND 16 2
         n MXNN2 2 0.5 X_NAND EN_H VSS 16 3
-    }] {
-        fet $y0 $type $name $width $length $drain $gate $source $col $line
+    }] \n] {
+        if {[llength $device]} {
+            fet $y0 {*}$device
+        }
     }
 
     # Deglitch capacitor, top plate on the hold node

@@ -81,12 +81,12 @@ proc sheet::mos {model name x y flip width length fingers} {
 }
 
 # Place a g5v0d10v5 MOS at a point with a named stub on every pin
-proc sheet::fet {type name x y width length drain gate source body} {
+proc sheet::fet {type name x y width length drain gate source body {fingers 1}} {
     if {$type eq "p"} {
-        mos pfet_g5v0d10v5 $name $x $y 0 $width $length 1
+        mos pfet_g5v0d10v5 $name $x $y 0 $width $length $fingers
         lassign [list $source $drain] top bottom
     } else {
-        mos nfet_g5v0d10v5 $name $x $y 0 $width $length 1
+        mos nfet_g5v0d10v5 $name $x $y 0 $width $length $fingers
         lassign [list $drain $source] top bottom
     }
     stub [expr {$x + 20}] [expr {$y - 30}] 0 -20 $top

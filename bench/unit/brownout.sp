@@ -6,6 +6,16 @@ niprail_brownout unit bench
 .param step_a=1.655 step_b=1.57
 .options method=gear noinit
 
+* The leaf with its two pair tails, each two bias units in series on NB, as
+* the unit array draws them
+.subckt brownout VCC VSS VREF TAPA TAPB NB EN_H BO_A BO_B
+Xleaf VCC VSS VREF TAPA TAPB NB EN_H TAILA TAILB BO_A BO_B niprail_brownout
+XMTA1 TAILA NB TAILA_MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMTA2 TAILA_MID NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMTB1 TAILB NB TAILB_MID VSS sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMTB2 TAILB_MID NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=13 L=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+.ends brownout
+
 * reference through 10 kohm, IREF into one bias unit for NB
 Vref vref_src 0 1.2
 Rref vref_src vref 10k
@@ -23,7 +33,7 @@ Ea1 ta1 0 vout1 0 {19/27}
 Eb1 tb1 0 vout1 0 {20/27}
 Ra1 ta1 tapa1 37.5k
 Rb1 tb1 tapb1 34.6k
-X1 vcc1 0 vref tapa1 tapb1 nb high bo_a1 bo_b1 niprail_brownout
+X1 vcc1 0 vref tapa1 tapb1 nb high bo_a1 bo_b1 brownout
 
 * regulating, each tap pulled down by 0.4 V for 30 ns (5 ns edges), TAPA
 * at 50 us and TAPB at 100 us, then TAPA for 250 ns at 150 us
@@ -35,7 +45,7 @@ Vpa2 ta2 pa2 PWL(0 0 50u 0 50.005u 0.4 50.035u 0.4 50.04u 0 150u 0 150.005u 0.4 
 Vpb2 tb2 pb2 PWL(0 0 100u 0 100.005u 0.4 100.035u 0.4 100.04u 0)
 Ra2 pa2 tapa2 37.5k
 Rb2 pb2 tapb2 34.6k
-X2 vcc2 0 vref tapa2 tapb2 nb high bo_a2 bo_b2 niprail_brownout
+X2 vcc2 0 vref tapa2 tapb2 nb high bo_a2 bo_b2 brownout
 
 * disabled with NB shunted to VSS, as the bias mirror leaves it
 Vcc3 vcc3 0 {vdd}
@@ -44,10 +54,10 @@ Ea3 ta3 0 vout3 0 {19/27}
 Eb3 tb3 0 vout3 0 {20/27}
 Ra3 ta3 tapa3 37.5k
 Rb3 tb3 tapb3 34.6k
-X3 vcc3 0 vref tapa3 tapb3 0 0 bo_a3 bo_b3 niprail_brownout
+X3 vcc3 0 vref tapa3 tapb3 0 0 bo_a3 bo_b3 brownout
 
 * held off with NB present
-X4 vcc2 0 vref tapa3 tapb3 nb 0 bo_a4 bo_b4 niprail_brownout
+X4 vcc2 0 vref tapa3 tapb3 nb 0 bo_a4 bo_b4 brownout
 
 * enabled at 50 us with VOUT 20 mV under the lower threshold, NB arriving with EN_H
 Vcc5 vcc5 0 {vdd}
@@ -59,22 +69,22 @@ Ea5 ta5 0 vout5 0 {19/27}
 Eb5 tb5 0 vout5 0 {20/27}
 Ra5 ta5 tapa5 37.5k
 Rb5 tb5 tapb5 34.6k
-X5 vcc5 0 vref tapa5 tapb5 nb5 en5 bo_a5 bo_b5 niprail_brownout
+X5 vcc5 0 vref tapa5 tapb5 nb5 en5 bo_a5 bo_b5 brownout
 
 * VOUT stepping from 1.8 V to 50 mV below each falling threshold at 20 us
 Vcc6 vcc6 0 {vdd}
 Vout6 vout6 0 PWL(0 1.8 20u 1.8 20.01u {step_a})
 Ea6 ta6 0 vout6 0 {19/27}
 Ra6 ta6 tapa6 37.5k
-X6 vcc6 0 vref tapa6 tapb3 nb high bo_a6 bo_b6 niprail_brownout
+X6 vcc6 0 vref tapa6 tapb3 nb high bo_a6 bo_b6 brownout
 Vout7 vout7 0 PWL(0 1.8 20u 1.8 20.01u {step_b})
 Eb7 tb7 0 vout7 0 {20/27}
 Rb7 tb7 tapb7 34.6k
-X7 vcc6 0 vref tapa3 tapb7 nb high bo_a7 bo_b7 niprail_brownout
+X7 vcc6 0 vref tapa3 tapb7 nb high bo_a7 bo_b7 brownout
 
 .control
 set num_threads=1
-save v(vout1) v(bo_a1) v(bo_b1) i(vcc1) v(bo_a2) v(bo_b2) v(x2.a_hold)
+save v(vout1) v(bo_a1) v(bo_b1) i(vcc1) v(bo_a2) v(bo_b2) v(x2.xleaf.a_hold)
 + v(bo_a3) v(bo_b3) i(vcc3) v(bo_a4) v(bo_b4) v(bo_a5) v(bo_b5) v(bo_a6) v(bo_b7)
 echo "running brown-out ramp"
 tran 0.2u 2.05m 0 1u
@@ -98,7 +108,7 @@ meas tran icc_off avg i(vcc3) from=20u to=50u
 meas tran glitch_a max v(bo_a2) from=45u to=95u
 meas tran glitch_b max v(bo_b2) from=95u to=145u
 meas tran dip_a max v(bo_a2) from=145u to=195u
-meas tran dip_hold_a min v(x2.a_hold) from=145u to=195u
+meas tran dip_hold_a min v(x2.xleaf.a_hold) from=145u to=195u
 let glitch_a_ok = glitch_a lt 0.1*vdd
 let glitch_b_ok = glitch_b lt 0.1*vdd
 let dip_a_ok = dip_a lt 0.1*vdd
