@@ -9,13 +9,11 @@ ifneq ($(PDK),sky130A)
 $(error PDK is $(PDK), but niprail is drawn and signed off on sky130A only)
 endif
 
-LEAVES := niprail_bias niprail_units niprail_amp niprail_pass niprail_divider niprail_miller niprail_supervisor niprail_control niprail_boost
+LEAVES := niprail_bias niprail_units niprail_amp niprail_pass niprail_divider niprail_miller niprail_supervisor niprail_control niprail_boost niprail_brownout
 CELLS := $(LEAVES) niprail_open niprail
 BENCH ?= regulator
 CORNER ?= tt
-# leaves with a schematic and a unit bench that the regulator does not place yet
-UNPLACED := niprail_brownout
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(UNPLACED:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 OSDI := build/model/niprail.osdi
 
 .PHONY: all netlist gmid layout lef symbol picture capm sim regulator test signoff unit crossings clean

@@ -6,7 +6,7 @@ load niprail_open
 select top cell
 set corner [lmap value [lrange [box values] 0 1] {expr {$value * 0.005}}]
 set pins {}
-foreach port {VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B FB FBG} {
+foreach port {VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A BO_B FB FBG} {
     dict set pins $port [label_box $port]
 }
 
@@ -22,7 +22,7 @@ rect m2 [expr {min($fx1, $gx1)}] $fy1 [expr {max($fx2, $gx2)}] $fy2
 
 # Label the delivered pins on the same shapes, with their direction and use
 set classes {VCC inout VSS inout VOUT output VREF input IREF input EN input
-    SEL_A input SEL_B input TAP_A output TAP_B output}
+    SEL_A input SEL_B input TAP_A output TAP_B output BO_A output BO_B output}
 set uses {VCC power VSS ground VOUT power}
 dict for {port rect} $pins {
     if {$port in {FB FBG}} {

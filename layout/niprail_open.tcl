@@ -5,8 +5,10 @@ source [file join [file dirname [info script]] common.tcl]
 # The Miller array stands on the west. East of it, a column two leaves wide
 # faces a channel of metal-2 lanes. The west half is turned over so that its
 # pins face the channel, and the east half keeps its pins on its west edge.
-# Both halves are listed bottom to top.
+# Both halves are listed bottom to top. The brown-out leaf fills the corner
+# west of the control leaf and the supervisor, against the Miller array.
 set west {niprail_control niprail_supervisor niprail_units}
+set corner niprail_brownout
 set east {niprail_amp niprail_divider niprail_pass}
 set gap 2.0
 set miller_gap 2.0
@@ -80,7 +82,7 @@ set connections [instances_of [file join $root spice niprail.spice] niprail_open
 # Size of each leaf and the rectangles of its pins, in um
 set scale 0.005
 set leaves {}
-foreach cell [concat niprail_miller $west $east [dict keys $beside]] {
+foreach cell [concat niprail_miller $west $east [dict keys $beside] $corner] {
     load $cell
     select top cell
     set bounds [lmap value [box values] {expr {$value * $scale}}]
@@ -99,9 +101,21 @@ proc height {cell} {
     expr {$y2 - $y1}
 }
 
+# Measure the brown-out leaf's upper part, above the control leaf's height,
+# which must clear the supervisor
+load $corner
+lassign [dict get $leaves $corner bounds] x1 y1 x2 y2
+box ${x1}um [expr {$y1 + [height niprail_control]}]um ${x2}um ${y2}um
+select area
+set corner_upper [expr {[lindex [select bbox] 2] * $scale - $x1}]
+select clear
+
 # Place the lanes. VCC goes under the supply strap's west finger, which stands
 # one strap and a spacing east of the output strap, centred on the VOUT lane.
-set channel_west [expr {[width niprail_miller] + $miller_gap + [tcl::mathfunc::max {*}[lmap cell $west {width $cell}]]}]
+set column_width [tcl::mathfunc::max {*}[lmap cell $west {width $cell}] \
+    [expr {[width $corner] + $gap + [width niprail_control]}] \
+    [expr {$corner_upper + $gap + [width niprail_supervisor]}]]
+set channel_west [expr {[width niprail_miller] + $miller_gap + $column_width}]
 set x [expr {$channel_west + $channel_margin}]
 set lane_x {}
 foreach {net size} $lanes {
@@ -152,6 +166,10 @@ dict for {cell spot} $beside {
     dict set places $cell [list [expr {$nx + [width $neighbour] + $dx}] [expr {$ny + $dy}] 0]
 }
 dict set places niprail_miller [list 0.0 0.0 0]
+dict set places $corner [list [expr {[width niprail_miller] + $miller_gap}] 0.0 0]
+if {[height $corner] > [lindex [dict get $places [lindex $west end]] 1] - $gap} {
+    error "the brown-out leaf reaches the unit row"
+}
 puts "niprail_open: channel from $channel_west to $channel_east um, top at $top um"
 
 load niprail_open
@@ -171,6 +189,8 @@ dict for {cell spot} $places {
         set side over
     } elseif {$cell eq "niprail_miller"} {
         set side miller
+    } elseif {$cell eq $corner} {
+        set side corner
     }
     set nets [dict get $connections $cell]
     foreach port [ports_of [file join $root build netlist $cell.spice] $cell] net $nets {
@@ -254,9 +274,8 @@ foreach {net entries} $pins {
     dict set pins $net $kept
 }
 
-# Run the Miller array's pins east in metal 3 to the west half's bottom leaf,
-# then in metal 4 over that leaf to the westmost lanes
-lassign [dict get $places [lindex $west 0]] bottom_west
+# Run the Miller array's pins into metal 4 in the gap beside the array, then
+# east over the brown-out leaf's floor and the control leaf to the westmost lanes
 foreach net {GATE VOUT} {
     foreach entry [dict get $pins $net] {
         lassign $entry side rect
@@ -265,7 +284,7 @@ foreach net {GATE VOUT} {
         }
         lassign $rect x1 y1 x2 y2
         lassign [lane $net] tx size
-        set turn [expr {$bottom_west - 1.5}]
+        set turn [expr {[width niprail_miller] + 1.4}]
         rect m3 $x1 $y1 $turn $y2
         vias m3 m4 [expr {$turn - 1.2}] [expr {$y1 + 0.3}] [expr {$turn - 0.2}] [expr {$y2 - 0.3}]
         rect m4 [expr {$turn - 1.4}] $y1 [expr {$tx + $size / 2.0}] $y2
@@ -319,6 +338,9 @@ foreach {net entries} $pins {
     }
     foreach entry $entries {
         lassign $entry side rect
+        if {$side eq "corner"} {
+            continue
+        }
         lassign $rect x1 y1 x2 y2
         set low [expr {min($low, $y1)}]
         set high [expr {max($high, $y2)}]
@@ -350,6 +372,77 @@ foreach {net entries} $pins {
         box [expr {$tx - $size / 2.0}]um [expr {$high - 1}]um [expr {$tx + $size / 2.0}]um ${high}um
         label $net c m2
     }
+}
+
+# Return the rectangle of a leaf's pin in the assembly's coordinates
+proc pin_of {net cell} {
+    foreach entry [dict get $::pins $net] {
+        if {[lindex $entry 2] eq $cell} {
+            return [lindex $entry 1]
+        }
+    }
+    error "$cell has no pin on $net"
+}
+
+# Run the brown-out leaf's east pins in metal 4 over the control leaf: onto
+# the control leaf's own pins where it has the net, else onto the net's lane
+# or its metal-3 stub there, below the output strap. Each leaf pin lies level
+# with its target.
+foreach net {VSS VREF NB TAPA VCC EN_H TAPB} {
+    lassign [pin_of $net $corner] x1 y1 x2 y2
+    set low [expr {$y1 + 0.1}]
+    set high [expr {$y2 - 0.1}]
+    if {$net in {TAPA VCC EN_H TAPB}} {
+        lassign [pin_of $net niprail_control] cx1 cy1 cx2 cy2
+        if {$cy1 > $low || $cy2 < $high} {
+            error "the brown-out pin $net at $y1 to $y2 um is not level with the control leaf's pin"
+        }
+        set target [expr {($cx1 + $cx2) / 2.0}]
+        set bottom m3
+    } else {
+        set target [lindex [lane $net] 0]
+        set bottom [expr {$net eq "VSS" ? "m2" : "m3"}]
+    }
+    rect m4 [expr {$x2 - 1.0}] [um $low] [um [expr {$target + 0.4}]] [um $high]
+    via m3 m4 [expr {$x2 - 0.9}] [um [expr {$low + 0.1}]] [expr {$x2 - 0.1}] [um [expr {$high - 0.1}]]
+    if {$bottom eq "m2"} {
+        via m2 m3 [um [expr {$target - 0.3}]] [um [expr {$low + 0.1}]] [um [expr {$target + 0.3}]] [um [expr {$high - 0.1}]]
+    }
+    via m3 m4 [um [expr {$target - 0.3}]] [um [expr {$low + 0.1}]] [um [expr {$target + 0.3}]] [um [expr {$high - 0.1}]]
+}
+
+# Join the brown-out tails to the unit row across the gap: metal 4 up from
+# each leaf pin, a metal-3 step to the unit row's pin where the two are not
+# level, and metal 4 up to it. The step of the pin farther in the direction of
+# the shift lies lower, so the two never cross.
+set shifts {}
+foreach net {BO_TAILA BO_TAILB} {
+    lassign [pin_of $net niprail_units] ux1 uy1 ux2 uy2
+    lassign [pin_of $net $corner] lx1 ly1 lx2 ly2
+    dict set shifts $net [list [expr {($lx1 + $lx2) / 2.0}] [expr {($ux1 + $ux2) / 2.0}] $ly2 $uy1]
+}
+set order [lsort -real -index 0 -decreasing [lmap {net spot} $shifts {list [expr {[lindex $spot 0] * ([lindex $spot 1] >= [lindex $spot 0] ? 1 : -1)}] $net}]]
+foreach item $order step {0.5 1.5} {
+    lassign [dict get $shifts [lindex $item 1]] from to low high
+    if {abs($to - $from) < 0.005} {
+        rect m4 [um [expr {$from - 0.3}]] [um $low] [um [expr {$from + 0.3}]] [um $high]
+        continue
+    }
+    set y [expr {$low + $step}]
+    rect m4 [um [expr {$from - 0.3}]] [um $low] [um [expr {$from + 0.3}]] [um [expr {$y + 0.3}]]
+    rect m4 [um [expr {$to - 0.3}]] [um [expr {$y - 0.3}]] [um [expr {$to + 0.3}]] [um $high]
+    rect m3 [um [expr {min($from, $to) - 0.3}]] [um [expr {$y - 0.3}]] [um [expr {max($from, $to) + 0.3}]] [um [expr {$y + 0.3}]]
+    foreach x [list $from $to] {
+        via m3 m4 [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    }
+}
+
+# Label the brown-out flags as pins on the leaf's own shapes at the bottom edge
+foreach net {BO_A BO_B} {
+    lassign [pin_of $net $corner] x1 y1 x2 y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c m2
+    port make
 }
 
 # Probed nets that no lane carries

@@ -10,9 +10,9 @@ Rvout VOUT_PASS VOUT sky130_fd_pr__res_generic_m4 w=10 l=200
 
 * Loop-break view: the amplifier's feedback gate is the pin FBG, and the
 * divider's feedback tap is the pin FB. The regulator closes them.
-.subckt niprail_open VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B FB FBG
+.subckt niprail_open VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A BO_B FB FBG
 xbias IREF NBIAS NB EN_REF EN_H EN_B VSS niprail_bias
-xunits NBIAS NB TAIL VOUT DETECT VSS niprail_units
+xunits NBIAS NB TAIL VOUT DETECT BO_TAILA BO_TAILB VSS niprail_units
 xamp VCC_PASS VSS FBG VREF GATE TAIL niprail_amp
 xpass VCC_PASS VSS GATE VOUT_PASS NB EN_H EN_B CLAMP niprail_pass
 xdiv VOUT FB TAPA TAPB VSS EN_H niprail_divider
@@ -21,8 +21,9 @@ xsup VCC VSS VREF NBIAS EN_REF OK DETECT niprail_supervisor
 xctl VCC VSS EN OK SEL_A SEL_B TAPA TAPB TAP_A TAP_B EN_REF EN_H EN_B niprail_control
 xstraps VCC VCC_PASS VOUT VOUT_PASS niprail_straps
 xboost VCC_PASS VSS GATE TAIL NB niprail_boost
+xbrownout VCC VSS VREF TAPA TAPB NB EN_H BO_TAILA BO_TAILB BO_A BO_B niprail_brownout
 .ends niprail_open
 
-.subckt niprail VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B
-xcore VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B FB FB niprail_open
+.subckt niprail VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A BO_B
+xcore VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A BO_B FB FB niprail_open
 .ends niprail

@@ -4,7 +4,6 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root xschem netlist.tcl]
 
 # Run a unit bench through the sweep script and return its figures
 proc unit {deck point} {
@@ -38,11 +37,7 @@ test inputs-tt {EN and select thresholds between a third and two thirds of VCC} 
         [expr {[dict get $figures sel_threshold_v] > 5.0 / 3 && [dict get $figures sel_threshold_v] < 10.0 / 3}]
 } -result {1 1}
 
-# make netlist covers only the regulator's leaves, so the brown-out
-# comparators are netlisted here, ahead of their bench
-test brownout-tt {falling thresholds, hysteresis, tap pulses, disabled flags, delay and currents} -setup {
-    schematic::netlist [file join $root xschem niprail_brownout.sch] [file join $root build netlist niprail_brownout.spice]
-} -body {
+test brownout-tt {falling thresholds, hysteresis, tap pulses, disabled flags, delay and currents} -body {
     set figures [unit brownout.sp tt:27:5.0]
     set checks {}
     foreach channel {a b} threshold {1.705 1.62} {
