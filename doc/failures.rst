@@ -293,3 +293,38 @@ After the AC benches gained ``wrdata`` of their curves, ``make test`` left
 ``loop_curve.txt`` and ``rejection_curve.txt`` in the checkout's root, because
 the bench-measure tests ran ngspice from there. Each test's deck now runs in
 its own folder under ``build/tests``.
+
+Brown-out flag slowed by the lower tail
+---------------------------------------
+
+With the pair tails cut from 1 uA to two units in series (near 0.47 uA) and
+the gain stage's sink to 0.14 uA, the unit bench's step delay at ff, 125 C and
+5.5 V rose from 1.21 to 1.63 us. X_OUT slews at about half the tail current,
+and the 2 / 2 um gain device held X_GOOD high until X_OUT came within a few
+hundred millivolts of VCC. A 1 / 1 um gain device loads X_OUT less and turns
+off sooner, and the delay is 1.38 us there and at most 1.28 us over 30
+mismatch samples at tt.
+
+First DRC and LVS of the brown-out leaf
+---------------------------------------
+
+LVS of the leaf alone first found VSS and TAPB shorted, because the via stack
+that dropped the VSS lane to the pairs' tap landed on pair B's TAPB gate bus.
+The tap now joins the tier's VSS rail by a metal-1 strip west of the pairs. The
+leaf's DRC then failed on four rules. Lone via stacks were under the metal-3
+minimum area (m3.6, 18 KLayout edges), so each stack now lands on a 0.5 um
+square. The mirror array's middle rows lay more than 15 um from an n-tap
+(LU.3, 12 places), so a third tap runs between the two mirrors. CA and CB stood
+0.5 um apart, and each bottom plate came within 1.34 um of the other's MIM
+(capm.11, 94 edges in Magic), so their bottom plates now abut, as the
+supervisor's do.
+
+A leaf pin joined through a via under the minimum cut
+-----------------------------------------------------
+
+In the assembly, the metal-4 tracks from the brown-out leaf's east pins first
+landed on the pins through via-3 areas 0.3 um wide. Magic's own view showed
+them joined, but Magic writes no via-3 cut into an area under 0.32 um, and
+signoff extracts the GDS. LVS of ``niprail_open`` found 109 nets against 103,
+with the leaf's VCC, VREF, NB, TAPA, TAPB and EN_H open. The via areas are now
+0.8 um wide and ``niprail_open`` matches.

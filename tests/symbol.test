@@ -124,11 +124,11 @@ set symbol [generate niprail]
 # Placing the symbol
 test symbol-1 {the instance line follows the .subckt line} -body {
     check $symbol placed
-} -result {VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B}
+} -result {VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A BO_B}
 
 test symbol-2 {a symbol with a missing pin fails} -body {
-    check [edit $symbol missing {drop TAP_B}] missing
-} -returnCodes error -match glob -result {x1 connects {VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A}, but*}
+    check [edit $symbol missing {drop BO_B}] missing
+} -returnCodes error -match glob -result {x1 connects {VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A}, but*}
 
 test symbol-3 {a symbol with two pins swapped fails} -body {
     check [edit $symbol swapped {string map {name=VCC name=VSS name=VSS name=VCC}}] swapped
@@ -153,7 +153,7 @@ test symbol-4 {each pin sits on its side with the README's direction} -body {
         }
     }
     list [llength [pins $symbol]] $wrong
-} -result {10 {}}
+} -result {12 {}}
 
 # The generator
 test symbol-5 {a .subckt pin with no direction stops the generator} -body {

@@ -7,7 +7,7 @@ namespace eval symbol {
     # Pin directions as the README's Pins table gives them
     variable directions {
         VCC supply VSS ground VOUT output VREF input IREF input EN input
-        SEL_A input SEL_B input TAP_A output TAP_B output
+        SEL_A input SEL_B input TAP_A output TAP_B output BO_A output BO_B output
     }
 
     # Side and xschem direction of each kind of pin
