@@ -302,8 +302,8 @@ the gain stage's sink to 0.14 uA, the unit bench's step delay at ff, 125 C and
 5.5 V rose from 1.21 to 1.63 us. X_OUT slews at about half the tail current,
 and the 2 / 2 um gain device held X_GOOD high until X_OUT came within a few
 hundred millivolts of VCC. A 1 / 1 um gain device loads X_OUT less and turns
-off sooner, and the delay is 1.38 us there and at most 1.28 us over 30
-mismatch samples at tt.
+off sooner, and the delay came back to 1.38 us there. The extracted leaf was
+slower still, as a later section describes.
 
 First DRC and LVS of the brown-out leaf
 ---------------------------------------
@@ -328,3 +328,17 @@ them joined, but Magic writes no via-3 cut into an area under 0.32 um, and
 signoff extracts the GDS. LVS of ``niprail_open`` found 109 nets against 103,
 with the leaf's VCC, VREF, NB, TAPA, TAPB and EN_H open. The via areas are now
 0.8 um wide and ``niprail_open`` matches.
+
+Brown-out flag too slow on the extracted leaf
+---------------------------------------------
+
+The unit bench run on the drawn leaf's extraction, with the testbench's include
+pointed at that netlist, gave step delays of 2.1 to 3.3 us over the five
+points, against 1.0 to 1.4 us on the schematic and a budget of 2 us. X_OUT
+carried 41 fF of wiring, 18 fF of it to X_MIR along neighbouring lanes and
+buses, and it slews on about half the 0.47 uA tail over most of VCC. Its lane
+now keeps its distance from X_MIR, its buses and the pair's X_OUT line reach
+only as far as they must (25 fF), MXCLAMP holds X_OUT within 1 to 2 V of
+MXGAIN's trip while the tap is high, and MXSINK grew from 2 to 3 um to pull
+X_GOOD down faster. The extracted delays are 1.32 to 1.71 us, and the
+schematic's thresholds moved by less than 0.3 mV.

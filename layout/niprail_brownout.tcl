@@ -10,14 +10,17 @@ load niprail_brownout
 # COFF above it. Metal 4 lanes west of x = 16 join the parts. The Miller
 # array's pins cross the lower 10.3 um in metal 4, so metal 4 stays above that.
 # Each east pin lies level with what it joins across the control leaf: that
-# leaf's own pin, or a free row of the channel below the output strap.
+# leaf's own pin, or a free row of the channel below the output strap. X_OUT
+# slews on half the pair's tail current, so its wiring is kept short and away
+# from X_MIR: its lane has no neighbour within 1.5 um on the A side, and its
+# buses reach only from the lane to the units that they join.
 set east 48.5
 set top 105.35
 set floor 10.3
 set pin_x [expr {$east - 2.0}]
 set lanes {
-    A_MIR 2.9 A_OUT 3.9 A_HYS 5.9 VCC 8.9 VSS 9.9 TAILB 10.9 TAILA 11.9
-    OFF 12.9 B_MIR 13.9 B_OUT 14.9 B_HYS 15.9
+    A_MIR 2.9 A_HYS 3.9 A_OUT 5.9 VCC 8.9 VSS 9.9 TAILB 10.9 TAILA 11.9
+    OFF 12.9 B_MIR 13.9 B_HYS 14.9 B_OUT 15.9
 }
 proc lane {net} {
     dict get $::lanes $net
@@ -98,8 +101,13 @@ dict for {channel spec} $pairs {
     set line(OUT) [expr {$cy - $side * 2.2}]
     set first [expr {$cx - 3 * $pair_pitch}]
     set last [expr {$cx + 3 * $pair_pitch}]
+    set out_lane [lane ${channel}_OUT]
+    set extent(MIR) [list $first $last]
+    set extent(TAIL) [list [expr {$cx - $pair_pitch}] [expr {$cx + $pair_pitch}]]
+    set extent(OUT) [list [expr {min($cx, $out_lane)}] [expr {max($cx, $out_lane)}]]
     foreach net {MIR TAIL OUT} {
-        bar m2 1.2 [um [expr {$first - 0.3}]] [um [expr {$last + 0.3}]] [um $line($net)]
+        lassign $extent($net) from to
+        bar m2 1.2 [um [expr {$from - 0.3}]] [um [expr {$to + 0.3}]] [um $line($net)]
         dict set pair_line $channel $net $line($net)
     }
     for {set k 0} {$k <= 6} {incr k} {
@@ -176,7 +184,7 @@ proc comparator_logic {channel x} {
     foreach {p n l} [string map [list X $channel] {
         {MXOFF 1 0.5 {VCC READY X_OUT}} {MXGOFF 1 0.5 {X_GOOD OFF VSS}} 0.5
         {MXHSW 1 0.5 {X_OUT X_GOOD X_HYS}} {MXHOFF 1 0.5 {X_HOLD OFF VSS}} 0.5
-        {MXGAIN 1 1 {VCC X_OUT X_GOOD}} {MXSINK 2 4 {VSS NB X_GOOD}} 4
+        {MXGAIN 1 1 {VCC X_OUT X_GOOD}} {MXSINK 3 4 {VSS NB X_GOOD}} 4
         {MXLP 2 0.5 {VCC X_GOOD X_LOW}} {MXLN 1 0.5 {VSS X_GOOD X_LOW}} 0.5
         {MXDP 2 0.5 {VCC X_LOW X_HOLD}} {MXDN 1 0.5 {X_HOLD X_LOW X_STARVE}} 0.5
         {MXFP 2 1 {VCC X_HOLD X_LATE}} {MXFN 1 1 {VSS X_HOLD X_LATE}} 1
@@ -274,6 +282,36 @@ foreach net {A_HOLD B_HOLD} x {17.5 30.5} {
 rect m3 [expr {[lane VSS] - 0.3}] 43.0 16.8 44.0
 via34 [lane VSS] 43.5
 
+puts "brownout: placing the clamps"
+
+# Place MACLAMP and MBCLAMP between CA's top and the mirror well, over a tap of
+# their own, and join them to the lanes that pass: gate to X_MIR, source to
+# X_OUT and drain to VCC. They stand 3 um above CA, because CA's MIM must keep
+# 1.34 um from unrelated metal 3.
+set clamp_tap 50.4
+set clamp_y 51.5
+set rows_y {source 51.75 drain 52.25 gate 53.6}
+foreach {channel x} {A 6.2 B 13.8} {
+    row_device M${channel}CLAMP n 1 1 $x $clamp_y 1
+    set left [expr {$x + 0.145}]
+    set right [expr {$x + 1.435}]
+    set gate [expr {$x + 0.79}]
+    lassign [expr {$channel eq "A" ? [list $left $right] : [list $right $left]}] source drain
+    foreach {terminal strip net} [list source $source ${channel}_OUT drain $drain VCC] {
+        set y [dict get $rows_y $terminal]
+        via12 $strip $y
+        wire m2 0.3 $strip $y [lane $net] $y
+        stack m2 m4 [lane $net] $y
+    }
+    set y [dict get $rows_y gate]
+    rect m1 [expr {$gate - 0.2}] [expr {$clamp_y + 1.16}] [expr {$gate + 0.2}] [expr {$y + 0.2}]
+    via12 $gate $y
+    wire m2 0.3 $gate $y [lane ${channel}_MIR] $y
+    stack m2 m4 [lane ${channel}_MIR] $y
+}
+tap_strip mvpsubdiff 5.6 15.8 $clamp_tap
+stack m1 m4 [lane VSS] $clamp_tap
+
 puts "brownout: placing the mirror array"
 
 # Mirror units, pfet 4 / 8 um, in one well: mirror A in the lower three rows
@@ -288,7 +326,7 @@ set row_pitch 5.0
 set array_x 1.0
 set array_y 56.6
 set unit_drain_net {D MIR M OUT H HYS}
-set slots {VCC -1.6 HYS -0.7 OUT 0.3 MIR 1.3}
+set slots {VCC -1.9 OUT -1.15 HYS -0.2 MIR 1.3}
 set split 1.6
 set row_index 0
 foreach order $rows {
@@ -307,33 +345,38 @@ foreach order $rows {
         set source [um [expr {$cx - 4.145}]]
         set drain [um [expr {$cx + 4.145}]]
         set gate [um [expr {$cx + 2.0}]]
-        via12 $source [expr {$cy - 1.6}]
+        via12 $source [expr {$cy - 1.9}]
         rect m1 [expr {$gate - 0.13}] [um [expr {$cy + 1.98}]] [expr {$gate + 0.13}] [um [expr {$cy + 2.3}]]
         via12 $gate [expr {$cy + 2.14}]
         if {$kind eq "X"} {
-            via12 $drain [expr {$cy - 1.6}]
-            wire m2 0.26 $gate [expr {$cy + 2.14}] $gate [expr {$cy - 1.6}]
+            via12 $drain [expr {$cy - 1.9}]
+            wire m2 0.26 $gate [expr {$cy + 2.14}] $gate [expr {$cy - 1.9}]
             continue
         }
         wire m2 0.26 $gate [expr {$cy + 2.14}] $gate [expr {$cy + 1.3}]
         via23 $gate [expr {$cy + 1.3}]
-        dict set used MIR 1
+        dict lappend used MIR $gate
 
         # Drop the drain onto its bus
         set net [dict get $unit_drain_net $kind]
         set y [expr {$cy + [dict get $slots $net]}]
         via12 $drain $y
         via23 $drain $y
-        dict set used $net 1
+        dict lappend used $net $drain
     }
 
-    # Draw the row's buses, each joined to its lane
-    bar m2 0.4 0.6 28.2 [um [expr {$cy - 1.6}]]
-    stack m2 m4 [lane VCC] [expr {$cy - 1.6}]
-    foreach net [dict keys $used] {
+    # Draw the row's buses, each from its lane to the units that it joins
+    bar m2 0.4 0.6 28.2 [um [expr {$cy - 1.9}]]
+    stack m2 m4 [lane VCC] [expr {$cy - 1.9}]
+    dict for {net xs} $used {
         set y [expr {$cy + [dict get $slots $net]}]
-        bar m3 0.5 0.6 28.2 [um $y]
-        via34 [lane ${channel}_$net] $y
+        set lane_x [lane ${channel}_$net]
+        set width [expr {$net eq "MIR" ? 0.5 : 0.3}]
+        if {$net eq "MIR"} {
+            set xs {0.9 27.9}
+        }
+        bar m3 $width [um [expr {min($lane_x, [tcl::mathfunc::min {*}$xs]) - 0.3}]] [um [expr {max($lane_x, [tcl::mathfunc::max {*}$xs]) + 0.3}]] [um $y]
+        via34 $lane_x $y
     }
     incr row_index
 }
@@ -381,16 +424,16 @@ foreach {net channel kind} {A_MIR A MIR A_OUT A OUT TAILA A TAIL B_MIR B MIR B_O
 # Draw the lanes from their lowest to their highest joint
 set reach [dict create \
     A_MIR [list $drop [expr {$array_y + 2.49 + 1.3 + 2 * $row_pitch}]] \
-    A_OUT [list $drop [expr {$array_y + 2.49 + 0.3 + 2 * $row_pitch}]] \
-    A_HYS [list [dict get $track_y A_HYS] [expr {$array_y + 2.49 - 0.7 + $row_pitch}]] \
+    A_OUT [list $drop [expr {$array_y + 2.49 - 1.15 + 2 * $row_pitch}]] \
+    A_HYS [list [dict get $track_y A_HYS] [expr {$array_y + 2.49 - 0.2 + $row_pitch}]] \
     VCC [list $vcc_rail [expr {$array_top + 0.9}]] \
     VSS [list $vss_rail [expr {$coff_y + 1.5}]] \
     TAILB [list [dict get $pair_line B TAIL] $top] \
     TAILA [list $drop $top] \
     OFF [list [dict get $track_y OFF] [expr {$coff_y + 7.0}]] \
     B_MIR [list [dict get $pair_line B MIR] [expr {$array_y + $split + 2.49 + 1.3 + 5 * $row_pitch}]] \
-    B_OUT [list [dict get $pair_line B OUT] [expr {$array_y + $split + 2.49 + 0.3 + 5 * $row_pitch}]] \
-    B_HYS [list [dict get $track_y B_HYS] [expr {$array_y + $split + 2.49 - 0.7 + 4 * $row_pitch}]] \
+    B_OUT [list [dict get $pair_line B OUT] [expr {$array_y + $split + 2.49 - 1.15 + 5 * $row_pitch}]] \
+    B_HYS [list [dict get $track_y B_HYS] [expr {$array_y + $split + 2.49 - 0.2 + 4 * $row_pitch}]] \
 ]
 dict for {net span} $reach {
     lassign $span low high

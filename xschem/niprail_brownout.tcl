@@ -31,13 +31,16 @@ sheet::notes 140 -1550 {
     {MXIN and MXREF are nfet W = 13 um, L = 4 um in two fingers each, drawn ABBA between the end fingers}
     {MXDUMMY1 and MXDUMMY2 of the same diffusion. The pair tail TAILX is two bias units in series in the unit}
     {row (near 0.47 uA), so the pair runs in weak inversion. The kit's 8.2 mV um of VT mismatch gives it}
-    {1.6 mV sigma, and the inputs are gates only. MXSINK (W = 2 um, L = 4 um on NB, near 0.14 uA) loads the}
-    {gain stage, so a comparator draws near 0.6 uA while its tap is high and 0.47 uA while it is low.}
+    {1.6 mV sigma, and the inputs are gates only. MXSINK (W = 3 um, L = 4 um on NB, near 0.2 uA) loads the}
+    {gain stage, so a comparator draws near 0.67 uA while its tap is high and 0.47 uA while it is low.}
     {The mirror is pfet W = 4 um, L = 8 um units (3 diode, 3 output), which keeps the load's mismatch near}
     {1.5 mV at the input. MXHSW adds MXHYS as a fourth output unit while X_GOOD is low, so the falling}
     {threshold sits at VREF (mirror 1:1) and the rising one near n UT ln(4/3) above it at the tap.}
-    {MXGAIN is small (W = 1 um, L = 1 um) to keep X_OUT light and to turn off close below VCC. Built from}
-    {mirror units, it let the pair slew X_OUT so slowly that a 0.24 mV/us ramp tripped 2 mV low at VOUT.}
+    {MXGAIN is small (W = 1 um, L = 1 um) to keep X_OUT light. Built from mirror units, it let the pair}
+    {slew X_OUT so slowly that a 0.24 mV/us ramp tripped 2 mV low at VOUT. MXCLAMP, a follower from VCC}
+    {with its gate on X_MIR, holds X_OUT a threshold or more below X_MIR while the tap is high, so X_OUT}
+    {swings only about 1 to 2 V to trip MXGAIN. It is off near the trip point, where both pair drains sit}
+    {near X_MIR, so it moves neither threshold.}
 }
 
 sheet::notes 3300 -1550 {
@@ -86,7 +89,8 @@ foreach channel {A B} y0 {-900 -200} {
         n MXDUMMY1 6.5 4 X_MIR VSS X_MIR 2 3
         n MXDUMMY2 6.5 4 X_MIR VSS X_MIR 3 3
         p MXGAIN 1 1 X_GOOD X_OUT VCC 8 0
-        n MXSINK 2 4 X_GOOD NB VSS 8 2
+        n MXCLAMP 1 1 VCC X_MIR X_OUT 7 3
+        n MXSINK 3 4 X_GOOD NB VSS 8 2
         n MXGOFF 1 0.5 X_GOOD OFF VSS 9 2
         p MXLP 2 0.5 X_LOW X_GOOD VCC 10 0
         n MXLN 1 0.5 X_LOW X_GOOD VSS 10 2
