@@ -10,7 +10,7 @@ The mirror is built from pfet_g5v0d10v5 units (W = 4 um, L = 8 um), three on the
 
 MXGAIN (W = 1 um, L = 1 um) pulls X_GOOD up against MXSINK, an nfet of W = 3 um and L = 4 um on NB that sinks near 0.2 uA. X_OUT slews on about half the tail current, so it must swing little. MXCLAMP, an nfet follower from VCC with its gate on X_MIR, holds X_OUT a threshold or more below X_MIR while the tap is high (near 2.5 V at tt, 1.8 V at ss and -55 C), so X_OUT rises only 1 to 2 V before MXGAIN turns off. Near the trip point the clamp is off and both pair drains sit near X_MIR, so it moves neither threshold. The supply current is near 0.7 uA a comparator while its tap is high and 0.47 uA while it is low, tail included.
 
-The assertion of a flag is deglitched. When X_GOOD falls, MXDN discharges CX (a 10 x 10 um MIM unit, near 0.2 pF) through MXSTARVE, one bias unit at 1 uA, and X_HOLD takes about 0.5 us to reach the trip of the next inverter. A flag clears as soon as the comparator releases, because MXDP charges X_HOLD in a few nanoseconds. This filters the tap dips that finding B4 of the design review describes (several hundred millivolts for tens of nanoseconds when a tap switch closes).
+The assertion of a flag is deglitched. When X_GOOD falls, MXDN discharges CX (a 10 x 10 um MIM unit, near 0.2 pF) through MXSTARVE, one bias unit at 1 uA, and X_HOLD takes about 0.5 us to reach the trip of the next inverter. A flag clears as soon as the comparator releases, because MXDP charges X_HOLD in a few nanoseconds. This filters the dips that a tap switch causes on TAPA and TAPB when it closes, several hundred millivolts for tens of nanoseconds, as the design review found.
 
 While EN_H is low, the bias mirror shunts NB to VSS and no comparator current flows. The NAND on each output then holds BO_X high. OFF and READY keep X_OUT at VCC and X_GOOD and X_HOLD at VSS, so the comparator waits in its low state. At enable, OFF falls through one bias unit into COFF (14 x 14 um) and keeps that state for about 1 us, until the mirror has turned on. Without this delay the pair pulled X_OUT down before the mirror conducted, and at ff and 125 C BO_B cleared for 0.3 us with TAPB 89 mV below VREF.
 
@@ -96,4 +96,4 @@ The drawn leaf was checked with the same testbench on its extraction with capaci
 
 ## Open items
 
-The regulator's benches do not yet connect BO_A and BO_B, so sign-off has no brown-out rows. The regulator bench needs the no-flag row with the tap selects toggled (finding B4), and the load-step bench the rows for BO_A and BO_B (finding B2).
+The regulator's benches do not yet connect BO_A and BO_B, so sign-off has no brown-out rows. The regulator bench needs a row that no flag rises while the tap selects toggle, and the load-step bench needs rows for BO_A and BO_B: no BO_B flag on the specification's load step, while BO_A reports any excursion below its threshold.
