@@ -24,7 +24,7 @@ Bload vout 0 i = v(load_set) * tanh(v(vout) / 0.1)
 Cload vout 0 200p
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
-N1 vcc 0 vout vref iref1 vcc vcc vcc tap_a tap_b niprail_model
+N1 vcc 0 vout vref iref1 vcc vcc vcc tap_a tap_b bo_a bo_b niprail_model
 
 * Loop broken between TAP_A and TAP_B at 0.1 mA and 5 mA. L and C are kept
 * moderate, because with the loop bench's 1 MH and 1 F the AC solution turned
@@ -34,14 +34,14 @@ Iload_low 0 load_low 0.1m
 Rload_low load_low 0 1
 Bload_low vout_low 0 i = v(load_low) * tanh(v(vout_low) / 0.1)
 Cload_low vout_low 0 200p
-N2 vcc_break 0 vout_low vref iref2 vcc_break vcc_break vcc_break tap_a_low tap_b_low niprail_break
+N2 vcc_break 0 vout_low vref iref2 vcc_break vcc_break vcc_break tap_a_low tap_b_low bo_a_low bo_b_low niprail_break
 Lbreak_low tap_a_low tap_b_low 1k
 Cinject_low tap_b_low inject 1u
 Iload_high 0 load_high 5m
 Rload_high load_high 0 1
 Bload_high vout_high 0 i = v(load_high) * tanh(v(vout_high) / 0.1)
 Cload_high vout_high 0 200p
-N3 vcc_break 0 vout_high vref iref3 vcc_break vcc_break vcc_break tap_a_high tap_b_high niprail_break
+N3 vcc_break 0 vout_high vref iref3 vcc_break vcc_break vcc_break tap_a_high tap_b_high bo_a_high bo_b_high niprail_break
 Lbreak_high tap_a_high tap_b_high 1k
 Cinject_high tap_b_high inject 1u
 Vinject inject 0 dc 0 ac 1
@@ -52,12 +52,12 @@ Iload_start_low 0 load_start_low 0.1m
 Rload_start_low load_start_low 0 1
 Bload_start_low vout_start_low 0 i = v(load_start_low) * tanh(v(vout_start_low) / 0.1)
 Cload_start_low vout_start_low 0 200p
-N4 vcc_ramp 0 vout_start_low vref iref4 vcc_ramp 0 0 tap_a_start_low tap_b_start_low niprail_model
+N4 vcc_ramp 0 vout_start_low vref iref4 vcc_ramp 0 0 tap_a_start_low tap_b_start_low bo_a_start_low bo_b_start_low niprail_model
 Iload_start_high 0 load_start_high 5m
 Rload_start_high load_start_high 0 1
 Bload_start_high vout_start_high 0 i = v(load_start_high) * tanh(v(vout_start_high) / 0.1)
 Cload_start_high vout_start_high 0 200p
-N5 vcc_ramp 0 vout_start_high vref iref5 vcc_ramp 0 0 tap_a_start_high tap_b_start_high niprail_model
+N5 vcc_ramp 0 vout_start_high vref iref5 vcc_ramp 0 0 tap_a_start_high tap_b_start_high bo_a_start_high bo_b_start_high niprail_model
 
 .control
 pre_osdi ../build/model/niprail.osdi

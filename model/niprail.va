@@ -7,11 +7,12 @@
 `define boost_reference 5e-3
 `define current_scale 1e-6
 `define reference_current 1e-6
+`define state_capacitance 1e-12
 
-module niprail(VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B);
-inout VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B;
-electrical VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B;
-electrical GATE, SLOPE, FEED, FB;
+module niprail(VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B, BO_A, BO_B);
+inout VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B, BO_A, BO_B;
+electrical VCC, VSS, VOUT, VREF, IREF, EN, SEL_A, SEL_B, TAP_A, TAP_B, BO_A, BO_B;
+electrical GATE, SLOPE, FEED, FB, STATE_A, STATE_B;
 
 // divider
 parameter real rdiv = 180e3 from (0:inf);
@@ -79,10 +80,23 @@ parameter real vsup_width = 0.1 from (0:inf);
 parameter real ron_tap = 700 from (0:inf);
 parameter real loopbreak = 0;
 
+// brown-out comparators, thresholds and hysteresis at the taps
+parameter real vos_bo_a = 0;
+parameter real vos_bo_b = 0;
+parameter real hys_bo_a = 15e-3 from [0:inf);
+parameter real hys_bo_b = 15e-3 from [0:inf);
+parameter real tbo_set = 1.4e-6 from (0:inf);
+parameter real tbo_clear = 0.1e-6 from (0:inf);
+parameter real wbo = 1e-3 from (0:inf);
+parameter real nbo_good = 1.5;
+parameter real nbo_low = 1.0;
+parameter real rbo = 5e3 from (0:inf);
+
 real ut, rfb, iin, en, itail, vfb, iamp, vsg, vsd, ipass;
 real select_a, select_b, vtap_a, broken;
 real ibias, iunits, iboost, ipositive, ipeak, ratio, fgm;
 real irest, vslope, islope, ifeed, isource, isink;
+real state_a, state_b, low_a, low_b, target_a, target_b, rate_a, rate_b, flag_a, flag_b;
 
 // ln(1 + exp(x)) without overflow
 analog function real softplus;
@@ -193,6 +207,30 @@ analog begin
 
   // TAP_B turns into the feedback input when the loop is broken
   I(TAP_B, VSS) <+ (1 - broken) * (V(TAP_B, VSS) - select_b * ktb * V(VOUT, VSS)) / ron_tap;
+
+  // Brown-out comparators. Each state runs from 0 (VOUT good) to 1 (VOUT
+  // low). It sets slowly, which is the deglitch delay, and clears fast. Once
+  // past its midpoint it raises the threshold by the hysteresis; feeding the
+  // state back before that would let the decision's width move the trip.
+  state_a = V(STATE_A);
+  state_b = V(STATE_B);
+  low_a = step(state_a - 0.5, 0.05);
+  low_b = step(state_b - 0.5, 0.05);
+  target_a = 1 - en * step(kta * V(VOUT, VSS) - V(VREF, VSS) - vos_bo_a - hys_bo_a * low_a, wbo);
+  target_b = 1 - en * step(ktb * V(VOUT, VSS) - V(VREF, VSS) - vos_bo_b - hys_bo_b * low_b, wbo);
+  rate_a = 1 / tbo_clear + (1 / tbo_set - 1 / tbo_clear) * en * step(target_a - state_a, 0.01);
+  rate_b = 1 / tbo_clear + (1 / tbo_set - 1 / tbo_clear) * en * step(target_b - state_b, 0.01);
+  I(STATE_A) <+ `state_capacitance * (ddt(V(STATE_A)) + rate_a * (state_a - target_a));
+  I(STATE_B) <+ `state_capacitance * (ddt(V(STATE_B)) + rate_b * (state_b - target_b));
+
+  // flags, high while the state is set or the regulator is off
+  flag_a = 1 - en * (1 - low_a);
+  flag_b = 1 - en * (1 - low_b);
+  I(BO_A, VSS) <+ (V(BO_A, VSS) - flag_a * V(VCC, VSS)) / rbo;
+  I(BO_B, VSS) <+ (V(BO_B, VSS) - flag_b * V(VCC, VSS)) / rbo;
+
+  // comparator supply, less while a tap is low
+  I(VCC, VSS) <+ ibias * (nbo_good * (2 - state_a - state_b) + nbo_low * (state_a + state_b));
 end
 
 endmodule

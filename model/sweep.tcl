@@ -81,7 +81,7 @@ proc regulator_lines {supply load} {
         "Cload vout 0 200p" \
         "Ctapa tap_a 0 0.5p" \
         "Ctapb tap_b 0 0.5p" \
-        "N1 vcc 0 vout vref iref vcc vcc vcc tap_a tap_b regulator"] \n]
+        "N1 vcc 0 vout vref iref vcc vcc vcc tap_a tap_b bo_a bo_b regulator"] \n]
 }
 
 # Start a control block

@@ -72,7 +72,7 @@ foreach {name load} {loop_0p1ma 0.1m loop_5ma 5m} {
         "Vcc vcc 0 $supply" "Vref vref_src 0 1.2" "Rref vref_src vref 10k" "Iref 0 iref 1u" \
         "Iload 0 load_set $load" "Rload_set load_set 0 1" \
         "Bload vout 0 i = v(load_set) * tanh(max(v(vout), 0) / 0.1)" "Cload vout 0 200p" \
-        "N1 vcc 0 vout vref iref vcc vcc vcc tap_a tap_b regulator" \
+        "N1 vcc 0 vout vref iref vcc vcc vcc tap_a tap_b bo_a bo_b regulator" \
         "Lbreak tap_a tap_b 1k" "Cinject tap_b inject 1u" "Vinject inject 0 dc 0 ac 1" \
         "* Pivot harder, because with the default the gain above 10 MHz turned to noise." \
         ".option pivrel=0.1" {*}[control_lines] "ac dec 50 10 100meg" "let gain = -v(tap_a) / v(tap_b)" \
