@@ -48,6 +48,27 @@ proc run {decks} {
     return $figures
 }
 
+# Read the cells under test, whose ports the leaf decks wire by name
+set cells [spice_cells $::env(SIGNOFF_NETLIST)]
+foreach cell {niprail_open niprail_units niprail_brownout} {
+    if {![dict exists $cells $cell]} {
+        puts stderr "fit: $::env(SIGNOFF_NETLIST) defines no $cell"
+        exit 2
+    }
+}
+set ports [dict get $cells niprail_open ports]
+if {$ports ne {vcc vss vout vref iref en sel_a sel_b tap_a tap_b bo_a bo_b fb fbg}} {
+    puts stderr "fit: niprail_open has the ports '[string toupper $ports]', not those that the decks wire"
+    exit 2
+}
+
+# Return an instance of a leaf with its ports wired by name, so that a port
+# of the same name on the bias units and the comparators joins them without a
+# change to the decks
+proc leaf {cell instance {nets {}}} {
+    wired $::cells $cell $instance [dict merge {vss 0} $nets]
+}
+
 puts "fit: leaf simulations at $corner"
 set decks {}
 
@@ -56,7 +77,7 @@ dict set decks bias "[prologue {bias units}]
 Vcc vcc 0 {vdd}
 Iref 0 iref $reference
 xbias iref nbias nb vcc vcc 0 0 niprail_bias
-xunits nbias nb tail vout detect 0 niprail_units
+[leaf niprail_units units]
 Vtail tail 0 0.3
 Vvout vout 0 1.8
 Vdetect detect 0 {vdd/2}
@@ -79,7 +100,7 @@ dict set decks detector "[prologue {bias detector}]
 Vcc vcc 0 {vdd}
 Iref 0 iref $reference
 xbias iref nbias nb vcc vcc 0 0 niprail_bias
-xunits nbias nb tail vout detect_units 0 niprail_units
+[leaf niprail_units units {detect detect_units}]
 Vtail tail 0 0.3
 Vvout vout 0 1.8
 Vunits detect_units 0 {vdd/2}
@@ -124,11 +145,20 @@ print rpull rdis
 .endc
 .end"
 
-# Divider ratio, resistance and delay at the tap; Miller capacitance
+# Divider ratio, resistance and delay at the tap, with the comparators'
+# inputs on the taps; Miller capacitance
 dict set decks passives "[prologue passives]
 Vvout vout 0 dc 1.8 ac 1
 xdiv vout fb tapa tapb 0 en niprail_divider
 Ven en 0 {vdd}
+Iref 0 iref $reference
+xbias iref nbias nb en en 0 0 niprail_bias
+[leaf niprail_units units {vout bleed}]
+Vbleed bleed 0 1.8
+Vtail tail 0 0.3
+Vdetect detect 0 {vdd/2}
+Vref vref 0 1.2
+[leaf niprail_brownout comparators {vcc en en_h en}]
 Vtop top 0 dc 0 ac 1
 xmiller top 0 niprail_miller
 .control
@@ -153,7 +183,7 @@ dict set decks supervisor "[prologue supervisor]
 Vcc vcc 0 PWL(0 0 100u 2.5 4.1m $vdd)
 Iref 0 iref 1u
 xbias iref nbias nb vcc vcc 0 0 niprail_bias
-xunits nbias nb tail vout detect 0 niprail_units
+[leaf niprail_units units]
 Vtail tail 0 0.3
 Vvout vout 0 1.8
 xsup vcc 0 vref nbias vcc ok detect niprail_supervisor
@@ -177,7 +207,7 @@ dict set decks slope "[prologue {supply-slope feed-forward}]
 Vcc vcc 0 {vdd}
 Iref 0 iref $reference
 xbias iref nbias nb vcc vcc 0 0 niprail_bias
-xunits nbias nb tail vout detect 0 niprail_units
+[leaf niprail_units units]
 Vtail tail 0 0.3
 Vvout vout 0 1.8
 Vdetect detect 0 {vdd/2}
@@ -209,7 +239,7 @@ dict set decks boost "[prologue {load-adaptive tail}]
 Vcc vcc 0 {vdd}
 Iref 0 iref $reference
 xbias iref nbias nb vcc vcc 0 0 niprail_bias
-xunits nbias nb tail vout detect 0 niprail_units
+[leaf niprail_units units]
 Vvout vout 0 1.8
 Vdetect detect 0 {vdd/2}
 Vref ref 0 1.2
@@ -244,6 +274,66 @@ set num_threads=1
 op
 let ron_tap = (v(tapa) - v(tap_a) + v(tapb) - v(tap_b))/2/10u
 print ron_tap
+.endc
+.end"
+
+# Brown-out comparators: both taps ramped slowly down through VREF and back
+dict set decks brownout "[prologue {brown-out thresholds}]
+Vcc vcc 0 {vdd}
+Vleaf vcc vcc_leaf 0
+Iref 0 iref $reference
+xbias iref nbias nb vcc vcc 0 0 niprail_bias
+[leaf niprail_units units]
+Vtail tail 0 0.3
+Vvout vout 0 1.8
+Vdetect detect 0 {vdd/2}
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Vtap tap 0 PWL(0 1.24 20u 1.24 620u 1.18 1220u 1.24)
+[leaf niprail_brownout comparators {vcc vcc_leaf tapa tap tapb tap en_h vcc}]
+.control
+set num_threads=1
+save v(tap) v(bo_a) v(bo_b) i(vleaf)
+tran 0.2u 1220u 0 1u
+meas tran bo_fall_a find v(tap) when v(bo_a)=[expr {$vdd / 2.0}] rise=1 td=10u
+meas tran bo_fall_b find v(tap) when v(bo_b)=[expr {$vdd / 2.0}] rise=1 td=10u
+meas tran bo_rise_a find v(tap) when v(bo_a)=[expr {$vdd / 2.0}] fall=1 td=620u
+meas tran bo_rise_b find v(tap) when v(bo_b)=[expr {$vdd / 2.0}] fall=1 td=620u
+meas tran good avg i(vleaf) from=10u to=20u
+meas tran low avg i(vleaf) from=600u to=640u
+let bo_icc_good = good
+let bo_icc_low = low
+print bo_fall_a bo_fall_b bo_rise_a bo_rise_b bo_icc_good bo_icc_low
+.endc
+.end"
+
+# Comparator delays: both taps stepped 35 mV below VREF, then back above the
+# rising threshold, with 10 ns edges
+dict set decks brownout_step "[prologue {brown-out delays}]
+Vcc vcc 0 {vdd}
+Iref 0 iref $reference
+xbias iref nbias nb vcc vcc 0 0 niprail_bias
+[leaf niprail_units units]
+Vtail tail 0 0.3
+Vvout vout 0 1.8
+Vdetect detect 0 {vdd/2}
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Vtap tap 0 PWL(0 1.24 20u 1.24 20.01u 1.165 40u 1.165 40.01u 1.24)
+[leaf niprail_brownout comparators {tapa tap tapb tap en_h vcc}]
+.control
+set num_threads=1
+save v(bo_a) v(bo_b)
+tran 10n 60u 0 20n
+meas tran set_a when v(bo_a)=[expr {$vdd / 2.0}] rise=1 td=10u
+meas tran set_b when v(bo_b)=[expr {$vdd / 2.0}] rise=1 td=10u
+meas tran clear_a when v(bo_a)=[expr {$vdd / 2.0}] fall=1 td=30u
+meas tran clear_b when v(bo_b)=[expr {$vdd / 2.0}] fall=1 td=30u
+let bo_set_a = set_a - 20.005u
+let bo_set_b = set_b - 20.005u
+let bo_clear_a = clear_a - 40.005u
+let bo_clear_b = clear_b - 40.005u
+print bo_set_a bo_set_b bo_clear_a bo_clear_b
 .endc
 .end"
 
@@ -403,7 +493,6 @@ set cfb [expr {$tfb / $rfb}]
 
 # Read the capacitors of the netlist under test and of the schematic, whose
 # leaves the fits above already cover, on the nets that set the loop's poles
-set cells [spice_cells $::env(SIGNOFF_NETLIST)]
 set schematic [dict merge $cells [spice_cells [file join $root spice niprail.spice]]]
 set outputs {vout vout_pass}
 set supplies {vcc vcc_pass}
@@ -436,7 +525,7 @@ foreach name {cc cgate cgate_amp cfb} {
         error "the model's $name comes out negative, [set $name] F"
     }
 }
-puts "fit: divider delay [format %.3g $tfb] s on the leaf, [format %.3g [expr {$rfb * $cfb}]] s with the wiring"
+puts "fit: divider delay [format %.3g $tfb] s on the leaves, [format %.3g [expr {$rfb * $cfb}]] s with the wiring"
 
 # Find the IREF at which the detector units outrun the supervisor's pull-up
 set ipull [figure $figures ipull]
@@ -444,6 +533,15 @@ if {$ipull <= 0} {
     error "the supervisor's pull-up sources no current into DETECT"
 }
 set iref_on [expr {$ipull / [figure $figures ndetect]}]
+
+# Brown-out comparators: trips against VREF at the taps, delays and current
+set comparators [comparator_fit $figures 1.2 $reference]
+foreach channel {a b} ratio {kta ktb} {
+    set fall [expr {(1.2 + [dict get $comparators vos_bo_$channel]) / [figure $figures $ratio]}]
+    set hysteresis [expr {[dict get $comparators hys_bo_$channel] / [figure $figures $ratio]}]
+    puts "fit: brown-out [string toupper $channel] falls at VOUT [format %.4f $fall] V with [format %.1f [expr {1e3 * $hysteresis}]] mV of hysteresis"
+}
+puts "fit: brown-out delays [format %.3g [expr {[dict get $comparators tbo_set] * log(2)}]] s to set, [format %.3g [expr {[dict get $comparators tbo_clear] * log(2)}]] s to clear"
 
 # Collect the corner's parameters
 set parameters [dict create \
@@ -458,6 +556,7 @@ set parameters [dict create \
     cff [figure $figures cff] tff $tff tff_lag $tff_lag nff $nff nff_supply $nff_supply \
     nff_offset $nff_offset nff_vsg $nff_vsg nff_vcc $nff_vcc \
     kboost $kboost kboost_slope $kboost_slope kreplica $kreplica ron_tap [figure $figures ron_tap]]
+set parameters [dict merge $parameters $comparators]
 
 # Parameters left at the model's defaults, with the reason for each
 set unfitted {
@@ -468,6 +567,8 @@ set unfitted {
     vsup_on    "where the supervisor's current appears on a rising VCC, below vcc_on; that current is under 1 % of the quiescent current and moves no compared figure"
     vsup_width "the width of that step, for the same reason as vsup_on"
     loopbreak  "a bench switch that breaks the loop at the taps, not a circuit value"
+    wbo        "the width of the comparators' decision at the taps; the hysteresis acts only once a state is past its midpoint, so a trip lies where the decision is half made, which 1 mV does not move"
+    rbo        "the flags' output resistance, near that of the output gates; the flags drive no load in any compared figure"
 }
 
 # Check that every parameter of the model is fitted or listed above
@@ -499,13 +600,13 @@ dict for {key value} $parameters {
 set card ".model niprail_fit niprail [join [lmap {key value} $parameters {format %s=%.6g $key $value}]]"
 
 # Return a device under test: the extracted transistors or the model
-proc dut {kind name vcc vout iref en tap_a tap_b {broken 0}} {
+proc dut {kind name vcc vout iref en tap_a tap_b bo_a bo_b {broken 0}} {
     if {$kind eq "transistor"} {
         set fb [expr {$broken ? "${name}_fb ${name}_fbg" : "${name}_fb ${name}_fb"}]
-        return "x$name $vcc 0 $vout vref $iref $en 0 0 $tap_a $tap_b $fb niprail_open"
+        return "x$name $vcc 0 $vout vref $iref $en 0 0 $tap_a $tap_b $bo_a $bo_b $fb niprail_open"
     }
     set card [expr {$broken ? "niprail_open_loop" : "niprail_fit"}]
-    return "N$name $vcc 0 $vout vref $iref $en 0 0 $tap_a $tap_b $card"
+    return "N$name $vcc 0 $vout vref $iref $en 0 0 $tap_a $tap_b $bo_a $bo_b $card"
 }
 
 # Return the lines that load the model, for its decks only
@@ -538,7 +639,7 @@ foreach kind {transistor model} {
     dict set decks dc_$kind "[prologue "$kind output at 5 mA"]
 $models
 [sources 5m]
-[dut $kind dc vcc vout iref en tap_a tap_b]
+[dut $kind dc vcc vout iref en tap_a tap_b bo_a bo_b]
 $steer
 .control
 [loader $kind]
@@ -565,7 +666,7 @@ $models
 [sources $load]
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
-[dut $kind loop vcc vout iref en tap_a tap_b 1]
+[dut $kind loop vcc vout iref en tap_a tap_b bo_a bo_b 1]
 $break
 Vinject inject 0 dc 0 ac 1
 $steer
@@ -599,13 +700,13 @@ xiref vcc iref set bench_iref
 Iload vcc load 0.1m
 xload vout load 0 bench_load
 Cload vout 0 200p
-[dut $kind st vcc vout iref en tap_a tap_b]
+[dut $kind st vcc vout iref en tap_a tap_b bo_a bo_b]
 Vmeter vcc vcc_idle 0
 Iset_idle set_idle 0 PWL(0 0 1u 1u)
 xiref_idle vcc iref_idle set_idle bench_iref
 Vmeter_ref iref_idle iref_pin 0
 Cload_idle vout_idle 0 200p
-[dut $kind idle vcc_idle vout_idle iref_pin en tap_ai tap_bi]
+[dut $kind idle vcc_idle vout_idle iref_pin en tap_ai tap_bi bo_ai bo_bi]
 .control
 [loader $kind]
 set num_threads=1
@@ -618,6 +719,41 @@ meas tran reference avg i(vmeter_ref) from=300u to=400u
 let startup_$kind = 1e6*reach
 let iq_$kind = 1e6*(supply + reference)
 print startup_$kind iq_$kind
+.endc
+.end"
+}
+
+# Brown-out thresholds at VOUT. With the loop broken, FBG is steered to a
+# multiple of FB, so that the running regulator moves VOUT down through both
+# falling thresholds and back up through the rising ones. VOUT moves at
+# 0.1 mV/us through 30 mV about each falling threshold and 0.2 mV/us about
+# each rising one, because a faster ramp reads the comparators' own lag at
+# small overdrive, 1 to 2 mV at 1 mV/us.
+set ramp {0 1.8 20u 1.8 40u 1.72 340u 1.69 360u 1.635 660u 1.605 680u 1.625 880u 1.665 900u 1.71 1100u 1.75}
+foreach kind {transistor model} {
+    set models [expr {$kind eq "model" ? "[string map {niprail_fit niprail_open_loop} $card] loopbreak=1" : ""}]
+    if {$kind eq "transistor"} {
+        set steer "Bsteer bo_fbg 0 v = v(bo_fb) * 1.8 / v(target)
+.nodeset v(vout)=1.8 v(xbo.nbias)=0.9 v(xbo.nb)=0.9 v(xbo.clamp)=0"
+    } else {
+        set steer "Bsteer tap_b 0 v = v(tap_a) * 1.8 / v(target)"
+    }
+    dict set decks brownout_$kind "[prologue "$kind brown-out thresholds"]
+$models
+[sources 1m]
+[dut $kind bo vcc vout iref en tap_a tap_b bo_a bo_b 1]
+Vtarget target 0 PWL($ramp)
+$steer
+.control
+[loader $kind]
+set num_threads=1
+save v(vout) v(bo_a) v(bo_b)
+tran 0.1u 1100u
+meas tran bo_fall_a_$kind find v(vout) when v(bo_a)=[expr {$vdd / 2.0}] rise=1 td=10u
+meas tran bo_fall_b_$kind find v(vout) when v(bo_b)=[expr {$vdd / 2.0}] rise=1 td=10u
+meas tran bo_rise_a_$kind find v(vout) when v(bo_a)=[expr {$vdd / 2.0}] fall=1 td=660u
+meas tran bo_rise_b_$kind find v(vout) when v(bo_b)=[expr {$vdd / 2.0}] fall=1 td=660u
+print bo_fall_a_$kind bo_fall_b_$kind bo_rise_a_$kind bo_rise_b_$kind
 .endc
 .end"
 }
@@ -636,6 +772,11 @@ dict set results iq_error_pct [expr {100.0 * abs([dict get $results iq_model] / 
 dict set results pm_light_error_deg [expr {abs([dict get $results pm_light_model] - [dict get $results pm_light_transistor])}]
 dict set results pm_full_error_deg [expr {abs([dict get $results pm_full_model] - [dict get $results pm_full_transistor])}]
 dict set results startup_error_pct [expr {100.0 * abs([dict get $results startup_model] / [dict get $results startup_transistor] - 1.0)}]
+foreach name {bo_fall_a bo_fall_b bo_rise_a bo_rise_b} {
+    dict set results ${name}_model [figure $figures ${name}_model]
+    dict set results ${name}_transistor [figure $figures ${name}_transistor]
+}
+dict set results brownout_error_mv [threshold_error $results]
 dict for {key value} $results {
     puts "$key = [format %.6g $value]"
 }

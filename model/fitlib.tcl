@@ -574,3 +574,86 @@ proc tap_capacitance {elements positions tap outputs} {
     }
     expr {$sum / ($at * $at * (1.0 - $at))}
 }
+
+# Return an instance of a subcircuit read by spice_cells, each port wired to
+# the net that nets gives for it or else to a net of the port's own name.
+# A net given for a port that the subcircuit lacks fails.
+proc wired {cells cell instance {nets {}}} {
+    set cell [string tolower $cell]
+    if {![dict exists $cells $cell]} {
+        error "the netlist defines no subcircuit $cell"
+    }
+    set ports [dict get $cells $cell ports]
+    dict for {port net} $nets {
+        if {[string tolower $port] ni $ports} {
+            error "$cell has no port $port"
+        }
+    }
+    set line [list x$instance]
+    foreach port $ports {
+        set net $port
+        dict for {name given} $nets {
+            if {[string tolower $name] eq $port} {
+                set net $given
+            }
+        }
+        lappend line $net
+    }
+    lappend line $cell
+    join $line
+}
+
+# Return the brown-out comparators' parameters from the leaf's figures: the
+# falling trip and hysteresis of each at its tap against the reference, the
+# time constants of a state that crosses its midpoint after the measured set
+# and clear delays (tau ln 2), and each comparator's supply current in units
+# of the reference current, with its tap high and low
+proc comparator_fit {figures vref reference} {
+    set result {}
+    foreach channel {a b} {
+        set fall [figure $figures bo_fall_$channel]
+        set rise [figure $figures bo_rise_$channel]
+        if {abs($fall - $vref) > 0.05} {
+            error "comparator [string toupper $channel] falls at $fall V, not near the reference $vref V"
+        }
+        if {$rise <= $fall} {
+            error "comparator [string toupper $channel] rises at $rise V, not above its fall at $fall V"
+        }
+        dict set result vos_bo_$channel [expr {$fall - $vref}]
+        dict set result hys_bo_$channel [expr {$rise - $fall}]
+    }
+    foreach edge {set clear} {
+        set sum 0.0
+        foreach channel {a b} {
+            set delay [figure $figures bo_${edge}_$channel]
+            if {$delay <= 0} {
+                error "comparator [string toupper $channel] has a $edge delay of $delay s"
+            }
+            set sum [expr {$sum + $delay}]
+        }
+        dict set result tbo_$edge [expr {$sum / 2 / log(2)}]
+    }
+    foreach state {good low} {
+        set current [figure $figures bo_icc_$state]
+        if {$current <= 0} {
+            error "the comparators draw $current A with the taps $state"
+        }
+        dict set result nbo_$state [expr {$current / 2 / $reference}]
+    }
+    return $result
+}
+
+# Return the largest difference between the model's falling thresholds and
+# the transistors', over both comparators, in mV
+proc threshold_error {figures} {
+    set worst ""
+    foreach channel {a b} {
+        set model [figure $figures bo_fall_${channel}_model]
+        set transistor [figure $figures bo_fall_${channel}_transistor]
+        set difference [expr {1000.0 * abs($model - $transistor)}]
+        if {$worst eq "" || $difference > $worst} {
+            set worst $difference
+        }
+    }
+    return $worst
+}

@@ -285,4 +285,59 @@ test divider-5 {a tap off the divider fails} -body {
     tap_capacitance $flat [chain $flat sky130_fd_pr__res_high_po_1p41 vout] en {vout}
 } -returnCodes error -result {net en is not on the divider}
 
+test ports-1 {ports are wired to nets of their own names unless a net is given} -body {
+    wired [spice_cells [case fit_wiring.spice]] TOP dut {vss 0 GATE drive}
+} -result {xdut drive vout 0 top}
+
+test ports-2 {a net for a port that the cell lacks fails} -body {
+    wired [spice_cells [case fit_wiring.spice]] top dut {vss 0 taila tail}
+} -returnCodes error -result {top has no port taila}
+
+test ports-3 {a cell that the netlist does not define fails} -body {
+    wired [spice_cells [case fit_wiring.spice]] niprail_brownout dut
+} -returnCodes error -result {the netlist defines no subcircuit niprail_brownout}
+
+test comparators-1 {trips, hysteresis, delays and currents are read from the brown-out logs} -body {
+    set fit [comparator_fit [printed [case fit_brownout.txt]] 1.2 1e-6]
+    set expected [dict create vos_bo_a -0.5e-3 vos_bo_b 1.0e-3 hys_bo_a 15.5e-3 hys_bo_b 17.0e-3 \
+        tbo_set [expr {1.1e-6 / log(2)}] tbo_clear [expr {0.25e-6 / log(2)}] nbo_good 1.5 nbo_low 1.0]
+    lmap key [lsort [dict keys $expected]] {
+        expr {abs([dict get $fit $key] - [dict get $expected $key]) <= 1e-9 * abs([dict get $expected $key])}
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+test comparators-2 {the offsets are taken against the reference given} -body {
+    set fit [comparator_fit [printed [case fit_brownout.txt]] 1.19 1e-6]
+    expr {abs([dict get $fit vos_bo_a] - 9.5e-3) < 1e-12}
+} -result 1
+
+test comparators-3 {a garbled trip fails} -body {
+    comparator_fit [printed [case fit_brownout_garbled.txt]] 1.2 1e-6
+} -returnCodes error -match glob -result {*fit_brownout_garbled.txt: bad figure 'bo_rise_b = nan'}
+
+test comparators-4 {a delay whose measure failed fails} -body {
+    comparator_fit [printed [case fit_brownout_missing.txt]] 1.2 1e-6
+} -returnCodes error -result {no figure bo_set_b was printed}
+
+test comparators-5 {a rising trip below the falling one fails} -body {
+    set figures [dict replace [printed [case fit_brownout.txt]] bo_rise_b 1.19]
+    comparator_fit $figures 1.2 1e-6
+} -returnCodes error -result {comparator B rises at 1.19 V, not above its fall at 1.201000e+00 V}
+
+test comparators-6 {a trip far from the reference fails} -body {
+    comparator_fit [printed [case fit_brownout.txt]] 1.8 1e-6
+} -returnCodes error -match glob -result {comparator A falls at *, not near the reference 1.8 V}
+
+test thresholds-1 {the larger difference is taken when comparator A differs more} -body {
+    expr {abs([threshold_error {bo_fall_a_model 1.7050 bo_fall_a_transistor 1.7020 bo_fall_b_model 1.6200 bo_fall_b_transistor 1.6210}] - 3.0) < 1e-9}
+} -result 1
+
+test thresholds-2 {the larger difference is taken when comparator B differs more} -body {
+    expr {abs([threshold_error {bo_fall_a_model 1.7050 bo_fall_a_transistor 1.7045 bo_fall_b_model 1.6200 bo_fall_b_transistor 1.6240}] - 4.0) < 1e-9}
+} -result 1
+
+test thresholds-3 {a missing transistor threshold fails} -body {
+    threshold_error {bo_fall_a_model 1.7050 bo_fall_a_transistor 1.7045 bo_fall_b_model 1.6200}
+} -returnCodes error -result {no figure bo_fall_b_transistor was printed}
+
 cleanupTests
