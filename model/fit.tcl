@@ -374,6 +374,15 @@ foreach name {idle full} {
     set supply_$name [value_at $sweep $supplies $at]
     set gate_$name [value_at $sweep $gates $at]
 }
+# Current limit: the boost leaf's pull-up into GATE against the pass current
+# at VSD = 2.7 V, fitted where it is 0.1 to 1 mA, clear of its knee and of the
+# mirror's saturation
+set pulls [lmap gate [lrange $gates $first end] {expr {-$gate}}]
+lassign [limit_law $high $pulls 1e-4 1e-3] klimit ilimit
+set nlimit [expr {$ilimit / $reference}]
+set vsd_limit 2.7
+puts "fit: current limit from [format %.4g $ilimit] A of pass current at VSD 2.7 V, pulling GATE up by [format %.4g $klimit] times the excess"
+
 puts "fit: tail boost [format %.3g $boost_idle] A at no load (VSG [format %.3f $vsg_idle] V), [format %.3g $boost_full] A at 5 mA (VSG [format %.3f $vsg_full] V)"
 
 # Amplifier: transfer at a held output, output resistance and capacitance at balance.
@@ -555,7 +564,8 @@ set parameters [dict create \
     rpull [figure $figures rpull] rdis [figure $figures rdis] \
     cff [figure $figures cff] tff $tff tff_lag $tff_lag nff $nff nff_supply $nff_supply \
     nff_offset $nff_offset nff_vsg $nff_vsg nff_vcc $nff_vcc \
-    kboost $kboost kboost_slope $kboost_slope kreplica $kreplica ron_tap [figure $figures ron_tap]]
+    kboost $kboost kboost_slope $kboost_slope kreplica $kreplica ron_tap [figure $figures ron_tap] \
+    klimit $klimit nlimit $nlimit vsd_limit $vsd_limit]
 set parameters [dict merge $parameters $comparators]
 
 # Parameters left at the model's defaults, with the reason for each
@@ -569,6 +579,7 @@ set unfitted {
     loopbreak  "a bench switch that breaks the loop at the taps, not a circuit value"
     wbo        "the width of the comparators' decision at the taps; the hysteresis acts only once a state is past its midpoint, so a trip lies where the decision is half made, which 1 mV does not move"
     rbo        "the flags' output resistance, near that of the output gates; the flags drive no load in any compared figure"
+    wlimit     "the width of the current limit's knee in pass current; the leaf's pull-up meets its straight line within about 0.5 mA of its threshold"
 }
 
 # Check that every parameter of the model is fitted or listed above

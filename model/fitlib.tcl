@@ -657,3 +657,40 @@ proc threshold_error {figures} {
     }
     return $worst
 }
+
+# Return the current limit's gain and threshold, pull = gain (pass - threshold),
+# by least squares over the points whose pull-up into GATE lies between low
+# and high, from pass currents and pull-up currents taken at the same VSG
+proc limit_law {passes pulls low high} {
+    if {[llength $passes] != [llength $pulls]} {
+        error "the pass and pull-up sweeps differ in length"
+    }
+    set xs {}
+    set ys {}
+    foreach pass $passes pull $pulls {
+        if {$pull >= $low && $pull <= $high} {
+            lappend xs $pass
+            lappend ys $pull
+        }
+    }
+    set count [llength $xs]
+    if {$count < 5} {
+        error "only $count points of the sweep pull GATE up by $low to $high A, so the leaf shows no current limit"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    if {$slope <= 0} {
+        error "the pull-up into GATE does not grow with the pass current"
+    }
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    list $slope [expr {-$intercept / $slope}]
+}

@@ -64,6 +64,12 @@ parameter real kboost = 0.0153;
 parameter real kboost_slope = -0.006;
 parameter real kreplica = 0.43;
 
+// current limit, its threshold in units of IREF at the drain voltage vsd_limit
+parameter real klimit = 0.1 from [0:inf);
+parameter real nlimit = 11e3 from (0:inf);
+parameter real vsd_limit = 2.7 from (0:inf);
+parameter real wlimit = 0.3e-3 from (0:inf);
+
 // enable and supervisor
 parameter real en_width = 0.1 from (0:inf);
 parameter real vcc_on = 3.6;
@@ -95,7 +101,7 @@ parameter real rbo = 5e3 from (0:inf);
 real ut, rfb, iin, en, itail, vfb, iamp, vsg, vsd, ipass;
 real select_a, select_b, vtap_a, broken;
 real ibias, iunits, iboost, ipositive, ipeak, ratio, fgm;
-real irest, vslope, islope, ifeed, isource, isink;
+real irest, vslope, islope, ifeed, isource, isink, isense;
 real state_a, state_b, low_a, low_b, target_a, target_b, rate_a, rate_b, flag_a, flag_b;
 
 // ln(1 + exp(x)) without overflow
@@ -138,6 +144,12 @@ analog begin
          - pow(softplus((vsg - vt_pass - n_pass * vsd) / (2 * n_pass * ut)), 2));
   I(VCC, VOUT) <+ ipass;
   I(GATE, VCC) <+ ddt(cgate * V(GATE, VCC));
+
+  // Current limit. The replica senses VSG at a drain voltage of its own, so
+  // the threshold is compared with the pass current at vsd_limit, and the
+  // excess pulls GATE up.
+  isense = is_pass * (1 + lambda_pass * vsd_limit) * pow(softplus((vsg - vt_pass) / (2 * n_pass * ut)), 2);
+  I(VCC, GATE) <+ klimit * wlimit * softplus((isense - nlimit * ibias) / wlimit);
 
   // Load-adaptive tail: a ratio to the pass current that falls with the log
   // of that current. Hold the current below the peak of ratio times current,

@@ -340,4 +340,34 @@ test thresholds-3 {a missing transistor threshold fails} -body {
     threshold_error {bo_fall_a_model 1.7050 bo_fall_a_transistor 1.7045 bo_fall_b_model 1.6200}
 } -returnCodes error -result {no figure bo_fall_b_transistor was printed}
 
+test limit-1 {the limit's gain and threshold are found again, its flat top left out} -body {
+    set table [columns [case fit_limit.dat]]
+    lassign [limit_law [dict get $table 0] [dict get $table 1] 1e-4 1e-3] gain threshold
+    list [expr {abs($gain / 0.1 - 1) < 1e-6}] [expr {abs($threshold / 11e-3 - 1) < 1e-6}]
+} -result {1 1}
+
+test limit-2 {pass currents twice too large double the threshold} -body {
+    set table [columns [case fit_limit.dat]]
+    set doubled [lmap pass [dict get $table 0] {expr {2 * $pass}}]
+    lassign [limit_law $doubled [dict get $table 1] 1e-4 1e-3] gain threshold
+    list [expr {abs($gain / 0.05 - 1) < 1e-6}] [expr {abs($threshold / 22e-3 - 1) < 1e-6}]
+} -result {1 1}
+
+test limit-3 {a leaf with no pull-up into GATE fails} -body {
+    set table [columns [case fit_limit.dat]]
+    limit_law [dict get $table 0] [lmap pass [dict get $table 0] {expr {0.0}}] 1e-4 1e-3
+} -returnCodes error -result {only 0 points of the sweep pull GATE up by 1e-4 to 1e-3 A, so the leaf shows no current limit}
+
+test limit-4 {a garbled pull-up sweep fails} -body {
+    columns [case fit_limit_garbled.dat]
+} -returnCodes error -match glob -result {*bad number 'nan'}
+
+test limit-5 {sweeps of different length fail} -body {
+    limit_law {1 2 3} {1 2} 0 5
+} -returnCodes error -result {the pass and pull-up sweeps differ in length}
+
+test limit-6 {a pull-up that falls as the pass current grows fails} -body {
+    limit_law {1e-3 2e-3 3e-3 4e-3 5e-3} {5e-4 4e-4 3e-4 2e-4 1e-4} 1e-4 1e-3
+} -returnCodes error -result {the pull-up into GATE does not grow with the pass current}
+
 cleanupTests

@@ -1,8 +1,8 @@
-# Brown-out comparators in the model
+# Brown-out comparators and current limit in the model
 
-The Verilog-A model `niprail` carries the two brown-out flags as the pins BO_A and BO_B, after TAP_B. Its pin order is `VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A BO_B`, the order of the regulator. The transistor-level comparators are described in `doc/notes/brownout.md`.
+The Verilog-A model `niprail` carries the two brown-out flags as the pins BO_A and BO_B, after TAP_B, and the current limit of the boost leaf as a pull-up into GATE. Its pin order is `VCC VSS VOUT VREF IREF EN SEL_A SEL_B TAP_A TAP_B BO_A BO_B`, the order of the regulator. The transistor-level comparators are described in `doc/notes/brownout.md`.
 
-## Operation
+## Brown-out comparators
 
 Each comparator is one internal node, STATE_A or STATE_B, with a fixed capacitance. The state runs from 0 (VOUT good) to 1 (VOUT low). It relaxes towards a target, which is a tanh decision between the divider tap (`kta` or `ktb` times VOUT) and VREF plus the comparator's offset. While the regulator is disabled or held off, the target is 1.
 
@@ -21,7 +21,7 @@ A flag is VCC while its state is past the midpoint or the regulator is off, and 
 
 The falling threshold at VOUT is (VREF + `vos_bo_a`) / `kta` for BO_A and the same with `ktb` for BO_B.
 
-## Fit
+### Fit
 
 The model bench fits the comparators from the leaf `niprail_brownout` at each corner. NB comes from the bias leaf and the unit row at the reference current, EN_H is tied to VCC and VREF comes through 10 kohm. Two decks drive both taps from one source:
 
@@ -39,7 +39,7 @@ The fitted values below come from `tclsh model/fit.tcl`, with the signoff variab
 | ss_hot | 1.7045 | 1.6194 | 29.2, 27.7 | 1.03 | 0.41 | 1.490 | 0.996 |
 | ff_hot | 1.7045 | 1.6193 | 28.0, 26.6 | 1.12 | 0.34 | 1.563 | 1.044 |
 
-## Agreement
+### Agreement
 
 The figure `brownout_error_mv` of the model bench is the larger difference between the model's and the transistors' falling thresholds at VOUT, over BO_A and BO_B. The own row `model_brownout_agreement` holds it to 5 mV at every corner.
 
@@ -56,9 +56,25 @@ The leaf was not placed in the regulator's SPICE level when the runs below were 
 
 The model's falling thresholds lie 0.29 to 0.43 mV above the transistors' at every corner. In the same runs the other model rows stayed met, with at most 1.57 mV at 5 mA, 2.34 % of quiescent current, 1.45 deg of phase margin and 9.6 % of start-up time.
 
-## Limits of the model
+### Limits
 
 - The taps are ideal fractions of VOUT, so selecting a tap does not dip them as it dips the transistors' taps.
 - At enable the transistors hold both flags for about 1 us until their mirrors conduct. The model releases a flag `tbo_clear` ln 2 after EN_H rises, which makes no difference while VOUT is still ramping up.
 - The model's comparators decide as soon as a tap crosses its threshold, whereas the transistors lag by 1 to 2 mV at VOUT on a 1 mV/us ramp.
-- The model has no current limit.
+
+## Current limit
+
+In the boost leaf a replica of the pass device (MLIMIT) carries about 1/2000 of the pass current against five threshold units on NB, and the surplus is mirrored into GATE through the feed-forward's sourcing mirror. The replica's drain sits near VCC less a diode voltage, so it senses VSG rather than the pass current at the pass device's own VSD. The model therefore evaluates its pass-device law at the fixed drain voltage `vsd_limit` and pulls GATE up from VCC by `klimit` times the excess of that current over `nlimit` units of the reference current, with a softplus knee of width `wlimit`. The threshold scales with the bias current, so while the regulator is off the limit only adds to the pull-up on GATE.
+
+The fit reads the pull-up out of GATE from the boost deck's VSG sweep and the pass current at VSD = 2.7 V from the pass deck, at the same VSG points, and fits a straight line where the pull-up is 0.1 to 1 mA. Below that lies the knee, and above it the mirror saturates. `vsd_limit` is 2.7 V, the drain voltage of that sweep, and `wlimit` (0.3 mA) is not fitted.
+
+The runs below use the boost leaf with its limit, netlisted from its schematic, in the copy of the leaf netlists described above. The short is that of the short bench, 1 ohm for 100 us at 1 mA, run on 2026-12-25 by a copy of its deck with either the model or the leaf netlists as the regulator.
+
+| Corner | Threshold at 2.7 V (mA) | `klimit` | Short current, model (mA) | Short current, leaf netlists (mA) | Recovery, model and leaf netlists (us) |
+|---|---|---|---|---|---|
+| tt | 10.84 | 0.1035 | 18.2 | 15.1 | 1.3, 1.4 |
+| ss_cold | 9.59 | 0.1065 | 14.6 | 12.7 | 1.8, 1.9 |
+| ss_hot | 9.85 | 0.1001 | 15.3 | 13.0 | 1.7, 1.7 |
+| ff_hot | 10.51 | 0.0953 | 20.1 | 16.3 | 1.0, 1.1 |
+
+The model's short current is 15 to 24 % above the transistors'. The limit itself is fitted within the pass deck's range, but in a short the pass device runs at a VSD near 5 V, where the model's linear channel-length modulation (fitted between 1.2 and 2.7 V) gives 1.38 times its current at 2.7 V against 1.25 times for the leaf at tt. The tail boost, which the limit must overcome, is also extrapolated beyond 8 mA (about 250 uA of tail at 18 mA in the model, against 171 uA for the leaf at 16 mA). After the short is removed, both return to the window within 2 us and peak below 1.81 V.
