@@ -28,7 +28,7 @@ The model bench fits the comparators from the leaf `niprail_brownout` at each co
 - A ramp from VREF + 40 mV down to VREF - 20 mV and back at 0.1 mV/us, which gives both trips and the supply current with the taps high and low.
 - Steps with 10 ns edges from VREF + 40 mV to VREF - 35 mV (50 mV below the threshold at VOUT) and back, which give the delays to VCC/2 on each flag.
 
-The bench wires the unit row and the comparators by port name, so a port that both leaves share joins them in every deck. The divider's delay at FB is measured with the comparators' inputs on its taps. Their gate capacitance raises that delay on the leaf netlists from 2.1 to 14.3 ns at tt (13.0 to 17.7 ns over the four corners), which lowers the transistors' phase margin at 5 mA. In the model bench's 5 mA loop deck at tt, the margin on the leaf netlists falls from 84.0 to 79.0 deg once the leaf is placed, and the model follows it within 0.6 deg.
+The bench wires the unit row and the comparators by port name, so a port that both leaves share joins them in every deck. The divider's delay at FB is measured with the comparators' inputs on its taps. Their gate capacitance raises that delay on the leaf netlists from 2.1 to 14.3 ns at tt (13.0 to 17.7 ns over the four corners), which lowers the transistors' phase margin at 5 mA. In the model bench's 5 mA loop deck at tt, the margin on the leaf netlists falls from 84.0 to 79.0 deg once the leaf is placed (with the boost leaf before its current limit), and the model follows it within 0.6 deg.
 
 The fitted values below come from `tclsh model/fit.tcl`, with the signoff variables of each corner set, on 2026-12-25. They are from the leaf netlists and are the same for both netlists under test in the next section. Values at the tap are divided by `kta` or `ktb` (0.7038 and 0.7409) to give them at VOUT.
 
@@ -45,16 +45,16 @@ The figure `brownout_error_mv` of the model bench is the larger difference betwe
 
 Both sides run the regulator at 1 mA with its loop broken at FB. FBG (or TAP_B of the model) is driven to FB times 1.8 V over a target voltage, so the regulator holds VOUT at that target while the target falls through 30 mV about each falling threshold at 0.1 mV/us and rises through each rising threshold at 0.2 mV/us. A threshold is VOUT when its flag crosses VCC/2. A faster ramp reads the transistors' lag at small overdrive, which the model does not carry: at 1 mV/us the transistors' falling thresholds read 1.8 mV lower at tt.
 
-The leaf was not placed in the regulator's SPICE level when the runs below were made. They come from `tclsh model/fit.tcl` with `SIGNOFF_NETLIST` set to two copies of the netlist that signoff passes, each with the leaf added inside `niprail_open` on VCC, VSS, VREF, TAPA, TAPB, NB and EN_H and its flags on the new pins. One copy holds the leaf netlists (schematic). The other holds the extracted `niprail_open` of the layout without the leaf, with the leaf's schematic added inside it, so its comparators carry no wiring. All figures are the model against those transistors.
+The leaf was not placed in the regulator's SPICE level when the runs below were made, on 2026-12-25. They come from `tclsh model/fit.tcl` with `SIGNOFF_NETLIST` set to two copies of the netlist that signoff passes, each with the leaf added inside `niprail_open` on VCC, VSS, VREF, TAPA, TAPB, NB and EN_H and its flags on the new pins, and with the boost leaf netlisted from its schematic with the current limit. One copy holds the leaf netlists (schematic). The other holds the extracted `niprail_open` of the layout without the leaf, with the leaf's schematic added inside it, so its comparators carry no wiring and its boost leaf has no current limit. All figures are the model against those transistors.
 
 | Corner | Largest difference, extracted with the leaf (mV) | Largest difference, leaf netlists (mV) | Rising thresholds, model against transistors (mV) |
 |---|---|---|---|
-| tt | 0.355 | 0.403 | -0.54 to -0.57 |
-| ss_cold | 0.348 | 0.341 | -0.41 to -0.47 |
-| ss_hot | 0.356 | 0.409 | -0.47 to -0.52 |
-| ff_hot | 0.367 | 0.426 | -0.63 to -0.72 |
+| tt | 0.355 | 0.408 | -0.54 to -0.57 |
+| ss_cold | 0.348 | 0.375 | -0.41 to -0.48 |
+| ss_hot | 0.356 | 0.383 | -0.47 to -0.53 |
+| ff_hot | 0.367 | 0.418 | -0.63 to -0.76 |
 
-The model's falling thresholds lie 0.29 to 0.43 mV above the transistors' at every corner. In the same runs the other model rows stayed met, with at most 1.57 mV at 5 mA, 2.34 % of quiescent current, 1.45 deg of phase margin and 9.6 % of start-up time.
+The model's falling thresholds lie 0.29 to 0.42 mV above the transistors' at every corner. In the same runs the other model rows stayed met, with at most 1.61 mV at 5 mA, 2.22 % of quiescent current, 1.22 deg of phase margin and 9.6 % of start-up time.
 
 ### Limits
 
