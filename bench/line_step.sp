@@ -17,7 +17,7 @@ xload vout load_set 0 bench_load
 Cload vout 0 200p
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
-xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
+xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b bo_a bo_b niprail
 .ends line_case
 
 * 1 us edges, where the supervisor must hold, and 10 us edges, the load's own edge

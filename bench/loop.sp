@@ -24,7 +24,7 @@ Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
 
 * loop broken at the amplifier's feedback gate, closed at DC
-xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b fb fbg niprail_open
+xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b bo_a bo_b fb fbg niprail_open
 Lbreak fb fbg 1e6
 Cinject fbg inject 1
 Vinject inject 0 dc 0 ac 1

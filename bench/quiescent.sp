@@ -17,7 +17,7 @@ Cload vout 0 200p
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
 
-xdut vcc_pin 0 vout vref iref_pin en sel_a sel_b tap_a tap_b niprail
+xdut vcc_pin 0 vout vref iref_pin en sel_a sel_b tap_a tap_b bo_a bo_b niprail
 
 * shutdown: a second regulator with EN held low, its pins metered alike
 Vmeter_off vcc vcc_off 0
@@ -28,7 +28,7 @@ Ren_off en_off 0 1k
 Cload_off vout_off 0 200p
 Ctapa_off tap_a_off 0 0.5p
 Ctapb_off tap_b_off 0 0.5p
-xdut_off vcc_off 0 vout_off vref iref_pin_off en_off sel_a sel_b tap_a_off tap_b_off niprail
+xdut_off vcc_off 0 vout_off vref iref_pin_off en_off sel_a sel_b tap_a_off tap_b_off bo_a_off bo_b_off niprail
 
 * full load: a third regulator at 5 mA, its pins and its load metered
 Vmeter_full vcc vcc_full 0
@@ -41,7 +41,7 @@ xload_full load_full load_set_full 0 bench_load
 Cload_full vout_full 0 200p
 Ctapa_full tap_a_full 0 0.5p
 Ctapb_full tap_b_full 0 0.5p
-xdut_full vcc_full 0 vout_full vref iref_pin_full en sel_a sel_b tap_a_full tap_b_full niprail
+xdut_full vcc_full 0 vout_full vref iref_pin_full en sel_a sel_b tap_a_full tap_b_full bo_a_full bo_b_full niprail
 
 .tran 0.1u 400u
 .meas tran supply_a avg i(vmeter) from=300u to=400u

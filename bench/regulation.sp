@@ -19,7 +19,7 @@ xload vout load_set 0 bench_load
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
 
-xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
+xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b bo_a bo_b niprail
 
 * The supervisor's hysteresis and the release clamp allow a DC solution with
 * the regulator held off, and a swept .dc stepped into it at one mismatch

@@ -22,8 +22,10 @@ xload vout load_set 0 bench_load
 Cload vout 0 200p
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
+Cboa bo_a 0 0.5p
+Cbob bo_b 0 0.5p
 
-xdut vcc 0 vout vref iref_pin en sel_a sel_b tap_a tap_b niprail
+xdut vcc 0 vout vref iref_pin en sel_a sel_b tap_a tap_b bo_a bo_b niprail
 
 .tran 0.1u 1000u
 .meas tran v_start avg v(vout) from=250u to=280u
@@ -41,4 +43,14 @@ xdut vcc 0 vout vref iref_pin en sel_a sel_b tap_a tap_b niprail
 .meas tran peak_v max v(vout) from=0 to=1000u
 .meas tran error_mv param='1000*max(max(max(abs(v_start-1.8),abs(v_select-1.8)),max(abs(v_full-1.8),abs(v_release-1.8))),abs(v_restart-1.8))'
 .meas tran iref_ua param='iref_a*1e6'
+* brown-out flags while the taps are selected and deselected, as a
+* fraction of VCC, and through the short disable
+.meas tran bo_a_select max v(bo_a) from=290u to=398u
+.meas tran bo_b_select max v(bo_b) from=290u to=398u
+.meas tran bo_a_deselect max v(bo_a) from=690u to=748u
+.meas tran bo_b_deselect max v(bo_b) from=690u to=748u
+.meas tran select_flag param='max(max(bo_a_select,bo_b_select),max(bo_a_deselect,bo_b_deselect))/vdd'
+.meas tran bo_a_disabled min v(bo_a) from=750.3u to=750.5u
+.meas tran bo_b_disabled min v(bo_b) from=750.3u to=750.5u
+.meas tran disabled_flag param='min(bo_a_disabled,bo_b_disabled)/vdd'
 .end

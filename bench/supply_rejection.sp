@@ -19,7 +19,7 @@ Cload vout 0 200p
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
 
-xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
+xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b bo_a bo_b niprail
 
 * steer the operating point to the enabled state, which enabled checks
 .nodeset v(vout)=1.8 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.nb)=0.9 v(xdut.xcore.clamp)=0
