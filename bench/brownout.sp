@@ -34,6 +34,7 @@ Bsink vout 0 I = 5*(v(vout) - v(force) + sqrt((v(vout) - v(force))^2 + 1e-8))
 
 .control
 set num_threads=1
+save v(vout) v(bo_a) v(bo_b) v(vcc)
 tran 0.5u 850u
 set wr_singlescale
 set wr_vecnames

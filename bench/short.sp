@@ -25,12 +25,15 @@ Vclose close 0 PWL(0 0 300u 0 300.01u 1 400u 1 400.01u 0)
 Vshort vout short 0
 Bshort short 0 I = v(short) * v(close)
 
-xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b niprail
+xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b bo_a bo_b niprail
 
 .control
 set num_threads=1
 save v(vout) i(vshort)
 tran 0.02u 500u 0 0.05u
+set wr_singlescale
+set wr_vecnames
+wrdata short_curve.txt i(vshort) v(vout)
 meas tran short_a avg i(vshort) from=380u to=400u
 meas tran short_spike_a max i(vshort) from=300u to=301u
 meas tran short_max_a max i(vshort) from=301u to=400u
