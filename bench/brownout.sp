@@ -30,7 +30,11 @@ Vforce force 0 PWL(0 1.9 220u 1.9 230u 1.73 370u 1.66 375u 1.64 505u 1.575
 + 510u 1.55 520u 1.55 525u 1.58 715u 1.77 720u 1.9
 + 760u 1.9 760.01u 1.655 772u 1.655 772.01u 1.9
 + 800u 1.9 800.01u 1.57 812u 1.57 812.01u 1.9 850u 1.9)
-Bsink vout 0 I = 5*(v(vout) - v(force) + sqrt((v(vout) - v(force))^2 + 1e-8))
+Bsink vout 0 I = 5*(v(vout) - v(force) + sqrt((v(vout) - v(force))*(v(vout) - v(force)) + 1e-8))
+
+* Gear integration: the trapezoidal rule rings on the flags once the
+* current limit holds VOUT, and the run then crawls
+.options method=gear
 
 .control
 set num_threads=1

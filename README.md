@@ -530,6 +530,8 @@ machine carries and no package registry serves them in those versions.
 | EN | input | VCC logic | metal 2 | bottom | high enables; low opens every branch and discharges VOUT |
 | SEL_A, SEL_B | input | VCC logic | metal 2 | bottom | connect TAP_A and TAP_B to their pins while the regulator is enabled |
 | TAP_A, TAP_B | output | below 1.35 V | metal 2 | bottom | VOUT times 19/27 and 20/27, pulled to VSS when deselected |
+| BO_A | output | VCC logic | metal 2 | bottom | high while VOUT is below 1.705 V (falling threshold), while disabled and while the supervisor holds the regulator off |
+| BO_B | output | VCC logic | metal 2 | bottom | the same at 1.62 V |
 
 Layers and sides are read from the LEF abstract that `make lef` writes, and the datasheet gives the pins' places.
 
