@@ -106,6 +106,7 @@ test: netlist
 signoff: netlist layout lef $(OSDI)
 	signoff run signoff/niprail.toml
 	signoff run signoff/niprail_layout.toml
+	signoff run signoff/niprail_brownout.toml
 
 # the behavioural model, compiled for ngspice's OSDI loader
 .PHONY: model

@@ -2,7 +2,7 @@
 .include ../spice/niprail.spice
 .include sources.spice
 
-* One regulator with its own reference, bias, load and taps
+* One regulator with its own reference, bias, load, taps and flags
 .subckt stress_case vcc vout en load=0.1m
 Vref vref_src 0 1.2
 Rref vref_src vref 10k
@@ -15,6 +15,8 @@ xload vout load_set 0 bench_load
 Cload vout 0 200p
 Ctapa tap_a 0 0.5p
 Ctapb tap_b 0 0.5p
+Cboa bo_a 0 0.5p
+Cbob bo_b 0 0.5p
 xdut vcc 0 vout vref iref en sel_a sel_b tap_a tap_b bo_a bo_b niprail
 .ends stress_case
 

@@ -9,9 +9,10 @@ that shows it. Rows are those of ``signoff/niprail.toml`` and the locked limits.
 The failing cases of R1 to R11 and S1 are the reviewers' hand figures. The
 second review (L1 to L5, S2 and S3) read the layout plan against the sign-off
 command and simulated the first cut under supply steps; the repairs (F1 to F4)
-came from a review of the first cut. The third review (D1 to D11, S4, B1, B3
-and B5) read the drawn regulator and ran it from a fresh clone, and tried the
-plan for supply robustness by hand. Figures in the Fix column
+came from a review of the first cut. The third review (D1 to D11, S4, S5 and
+B1 to B5) read the drawn regulator and ran it from a fresh clone, and tried the
+plans for supply robustness and for the brown-out comparators and protection by
+hand. Figures in the Fix column
 come from schematic-level runs: the supervisor's from its unit bench sweep in
 ``doc/notes/supervisor_control.md``, the others from the sign-off run in the
 README.
@@ -324,6 +325,18 @@ README.
      - Own row ``line_step_fast_peak`` and stretch rows
        ``line_step_fast_low`` and ``line_step_fast_high``; the 0.1 mA case is
        open with three attempts
+   * - S5
+     - A 1 ohm short on VOUT drew 273 to 331 mA, and VOUT rose to 3.7 to
+       5.1 V when it was removed, because the amplifier had driven GATE to
+       VSS.
+     - Protection
+     - A 1/2000 replica of the pass device against five bias units in
+       ``niprail_boost`` pulls GATE up by about 0.13 times the pass current
+       above 11 to 15 mA. The short settles at 12.5 to 16.0 mA, and VOUT is
+       back in the window within 2 us, at 1.806 V at most (extracted).
+     - Own rows ``short_current``, ``short_settling``, ``short_recovery`` and
+       ``short_release_peak`` on the ``short`` bench; planted fault
+       ``limit_replica``
    * - B1
      - A larger tail alone cannot hold a 1 us edge, since the pair delivers the
        Miller current only from an input error.
@@ -333,6 +346,17 @@ README.
        outside the pair. Both capacitors are MIM units and track.
      - Stretch row ``supply_rejection_stretch`` (met), own rows on the
        line-step bench
+   * - B2
+     - BO_A sits at the window's lower edge, so a sample whose VOUT settles
+       low would flag on the specification's load step.
+     - Function
+     - The no-flag row holds BO_B only. BO_A reports every excursion below its
+       threshold. On the load step the lowest VOUT is 1.745 V (ss_hot), 36 mV
+       above BO_A's highest falling threshold with mismatch (1.709 V), and the
+       datasheet gives both.
+     - Own rows ``brownout_load_step`` (BO_B), ``brownout_threshold``,
+       ``brownout_threshold_mismatch`` and ``brownout_response`` (BO_A and
+       BO_B)
    * - B3
      - A faster loop runs into the divider's feedback pole near 4.5 MHz at
        ss and -55 C.
@@ -340,7 +364,17 @@ README.
      - The adaptive tail adds I_pass/50 (about 100 uA at 5 mA), which puts
        the crossover at 5 mA near 1.1 to 1.4 MHz (schematic loop bench), well
        under the pole, so no capacitor from VOUT to FB was needed.
-     - Locked ``phase_margin`` at 5 mA (63.4 deg at ss_cold, extracted)
+     - Locked ``phase_margin`` at 5 mA (60.7 deg at ss_cold, extracted, with
+       the brown-out comparators on the taps)
+   * - B4
+     - Selecting a tap pulls both taps down by several hundred millivolts for
+       tens of nanoseconds, past both comparators' thresholds.
+     - Function
+     - Each flag rises only after its comparator's decision has lasted about
+       0.5 us (one bias unit discharging a 10 x 10 um MIM unit), inside the 2 us
+       response.
+     - Own row ``brownout_select`` on the regulator bench (highest flag
+       3.6e-5 VCC while both selects are raised and dropped)
    * - B5
      - Circuits under the Miller array break capm.10.
      - Layout

@@ -342,3 +342,42 @@ only as far as they must (25 fF), MXCLAMP holds X_OUT within 1 to 2 V of
 MXGAIN's trip while the tap is high, and MXSINK grew from 2 to 3 um to pull
 X_GOOD down faster. The extracted delays are 1.32 to 1.71 us, and the
 schematic's thresholds moved by less than 0.3 mV.
+
+Current limit below its floor
+-----------------------------
+
+The first current limit set the replica MLIMIT against two 5 / 1 um units on
+NB. Each unit carries only 1.2 to 1.8 uA over the corners, so the short
+current settled at 4.0 to 5.1 mA on the schematic, under the 7.5 mA floor.
+Five units set it at 12.5 to 16.0 mA on the extraction.
+
+Limit threshold spread by short reference units
+-----------------------------------------------
+
+Three reference units at L = 0.5 um gave 18.0 to 36.9 mA, over 25 mA at ff and
+125 C. At that length the units no longer track the 13 / 4 um bias unit, and
+their current spread 2.3 times over the corners. At L = 1 um the spread is 1.4
+times. A replica at L = 1 um was also tried to cut its mismatch, but it no
+longer tracked the pass device at L = 0.5 um (1.35 to 1.58 times the corner
+spread), so MLIMIT keeps the pass device's length.
+
+Supply stack driven below VSS at enable
+---------------------------------------
+
+With an accurate integration, the device-voltage check read 6.7 V across the
+supervisor's lowest stack pair at the late enable. MSEN closed the stack's
+foot in 20 ns, which swung the gates of the 20 um long devices by 3 V, and the
+kit's quasi-static models drew their channel charge from the middle node, which
+fell several volts below VSS. MSEN is gone and the stack runs while disabled
+(0.2 uA). See ``doc/attempts/gate_oxide_stack.md``.
+
+A brown-out bench that crawled
+------------------------------
+
+The brown-out bench on the extracted regulator, with the current limit in
+place, ran for more than 20 minutes where the schematic took 8 s. Two causes
+added up. The trapezoidal rule rang on the flags once the current limit held
+VOUT, and the pull-down's expression squared its argument with ``^``, which
+ngspice's HSPICE compatibility mode evaluates differently for a negative base.
+The bench now integrates with Gear and multiplies the argument by itself. It
+runs in about 13 s at a corner.

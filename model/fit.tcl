@@ -749,7 +749,7 @@ foreach kind {transistor model} {
     } else {
         set steer "Bsteer tap_b 0 v = v(tap_a) * 1.8 / v(target)"
     }
-    dict set decks brownout_$kind "[prologue "$kind brown-out thresholds"]
+    dict set brownout_decks brownout_$kind "[prologue "$kind brown-out thresholds"]
 $models
 [sources 1m]
 [dut $kind bo vcc vout iref en tap_a tap_b bo_a bo_b 1]
@@ -783,9 +783,22 @@ dict set results iq_error_pct [expr {100.0 * abs([dict get $results iq_model] / 
 dict set results pm_light_error_deg [expr {abs([dict get $results pm_light_model] - [dict get $results pm_light_transistor])}]
 dict set results pm_full_error_deg [expr {abs([dict get $results pm_full_model] - [dict get $results pm_full_transistor])}]
 dict set results startup_error_pct [expr {100.0 * abs([dict get $results startup_model] / [dict get $results startup_transistor] - 1.0)}]
+dict for {key value} $results {
+    puts "$key = [format %.6g $value]"
+}
+
+# Compare the brown-out thresholds apart, so that a divider whose ratio has
+# moved VOUT out of the ramps still leaves the figures above. Without this
+# figure its row fails for want of a value.
+puts "fit: brown-out simulations at $corner"
+if {[catch {run $brownout_decks} message]} {
+    puts "fit: no brown-out comparison at $corner, so brownout_error_mv is not printed: $message"
+    exit 0
+}
+set results {}
 foreach name {bo_fall_a bo_fall_b bo_rise_a bo_rise_b} {
-    dict set results ${name}_model [figure $figures ${name}_model]
-    dict set results ${name}_transistor [figure $figures ${name}_transistor]
+    dict set results ${name}_model [figure $message ${name}_model]
+    dict set results ${name}_transistor [figure $message ${name}_transistor]
 }
 dict set results brownout_error_mv [threshold_error $results]
 dict for {key value} $results {

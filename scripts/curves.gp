@@ -38,3 +38,30 @@ set xlabel "Frequency (Hz)"
 set ylabel "Rejection (dB)"
 plot extracted."/supply_rejection.dat" using 1:2 with lines title "extracted", \
      model."/supply_rejection.dat" using 1:2 with lines dashtype 2 title "model"
+
+# brown-out flags against VOUT on the slow ramps
+set output pictures."/brownout_flags_extracted.png"
+unset logscale x
+set format x "%.2f"
+set key top right
+set title "Brown-out flags against VOUT, tt (5.0 V, 27 C), extracted layout"
+set xrange [1.55:1.78]
+set xlabel "VOUT (V)"
+set ylabel "Flag (V)"
+set yrange [-0.5:5.5]
+plot extracted."/brownout.dat" using 1:2 with lines title "BO_A", \
+     extracted."/brownout.dat" using 1:3 with lines dashtype 2 title "BO_B"
+
+# short current and VOUT against time
+set output pictures."/short_current_extracted.png"
+set format x "%g"
+set title "1 ohm short at 300 us, removed at 400 us, 1 mA load, tt (5.0 V, 27 C), extracted layout"
+set xrange [290:420]
+set xlabel "Time (us)"
+set ylabel "Short current (mA)"
+set yrange [0:25]
+set y2label "VOUT (V)"
+set y2range [0:2]
+set y2tics
+plot extracted."/short.dat" using 1:2 with lines title "short current", \
+     extracted."/short.dat" using 1:3 axes x1y2 with lines dashtype 2 title "VOUT"

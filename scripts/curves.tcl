@@ -32,8 +32,8 @@ foreach name {loop_0p1ma.dat loop_5ma.dat supply_rejection.dat} {
         fail "[file join $model $name] is missing, run make plots"
     }
 }
-say "running the loop and supply-rejection benches at tt on the extraction"
-if {[catch {exec signoff sim -j $jobs --out $runs [file join $root signoff niprail.toml] loop supply_rejection --corner tt 2>@1} message]} {
+say "running the loop, supply-rejection, brown-out and short benches at tt on the extraction"
+if {[catch {exec signoff sim -j $jobs --out $runs [file join $root signoff niprail.toml] loop supply_rejection brownout short --corner tt 2>@1} message]} {
     fail "signoff sim failed: $message"
 }
 file mkdir $data
@@ -46,6 +46,26 @@ if {[catch {
     }
     lassign [spice::read_vectors [file join $runs spec supply_rejection tt rejection_curve.txt] 1 1e7] frequencies rejections
     write_rows supply_rejection [lmap f $frequencies r $rejections {list $f $r}]
+
+    # Keep the flags over the slow ramps of VOUT, 230 to 715 us
+    lassign [spice::read_vectors [file join $runs spec brownout tt brownout_curve.txt] 3 850e-6] times outputs flags_a flags_b
+    set rows {}
+    foreach t $times v $outputs a $flags_a b $flags_b {
+        if {$t >= 230e-6 && $t <= 715e-6} {
+            lappend rows [list $v $a $b]
+        }
+    }
+    write_rows brownout $rows
+
+    # Keep the short, 290 to 420 us, in us and mA
+    lassign [spice::read_vectors [file join $runs spec short tt short_curve.txt] 2 500e-6] times currents outputs
+    set rows {}
+    foreach t $times i $currents v $outputs {
+        if {$t >= 290e-6 && $t <= 420e-6} {
+            lappend rows [list [expr {1e6 * $t}] [expr {1e3 * $i}] $v]
+        }
+    }
+    write_rows short $rows
 } message]} {
     fail $message
 }
@@ -55,7 +75,7 @@ say "drawing into $pictures"
 if {[catch {exec gnuplot -c [file join $root scripts curves.gp] $data $model $pictures 2>@1} message]} {
     fail "gnuplot failed: $message"
 }
-foreach name {loop_gain_extracted supply_rejection_extracted} {
+foreach name {loop_gain_extracted supply_rejection_extracted brownout_flags_extracted short_current_extracted} {
     set path [file join $pictures $name.png]
     if {![file exists $path] || [file size $path] > 100000} {
         fail "$path was not drawn or is over 100 kB"

@@ -66,6 +66,13 @@ test regulator-full {worst error taken from the full-load window, below the setp
         [near [measure::figure $figures iref_ua] 0.98 1e-4]
 } -result {1 1 1}
 
+test regulator-flags {select glitches and the disable read as fractions of VCC} -body {
+    set start [measure::run [bench regulator] [case measure_regulator_start]]
+    set full [measure::run [bench regulator] [case measure_regulator_full]]
+    list [near [measure::figure $start select_flag] 0.04 1e-5] [near [measure::figure $start disabled_flag] 1 1e-5] \
+        [near [measure::figure $full select_flag] 0 1e-5] [near [measure::figure $full disabled_flag] 0.8 1e-5]
+} -result {1 1 1 1}
+
 test regulator-no-output {a missing output node fails} -body {
     measure::run [bench regulator] [case measure_regulator_no_output]
 } -returnCodes error -match glob -result *
@@ -104,6 +111,25 @@ test startup-late-enable {settle time counted from the late EN edge} -body {
     list [near [measure::figure $figures settle_us] 190 0.2] [near [measure::figure $figures peak_v] 1.9 1e-3] \
         [near [measure::figure $figures no_bias_v] 0.05 1e-4]
 } -result {1 1 1}
+
+test startup-flags {flags held until 1.6 V, cleared after the window, and a late blip} -body {
+    set figures [measure::run [bench startup] [case measure_startup]]
+    # the late-EN flags fall 1.11 us after VOUT passes 1.71 V; BO_B's blip is 0.5 V at VCC 5 V
+    list [near [measure::figure $figures bo_held_min] 0.9995 1e-4] [near [measure::figure $figures bo_clear_us] 1.11 0.05] \
+        [near [measure::figure $figures bo_settled_max] 0.1 1e-3]
+} -result {1 1 1}
+
+test load-step-flags {BO_A follows the dip, BO_B stays low} -body {
+    set figures [measure::run [bench load_step] [case measure_load_step]]
+    list [near [measure::figure $figures bo_a_flag] 1 1e-5] [near [measure::figure $figures bo_b_flag] 0 1e-5]
+} -result {1 1}
+
+test brownout {thresholds and hysteresis read at VOUT, and the slower step response} -body {
+    set figures [measure::run [bench brownout] [case measure_brownout]]
+    list [near [measure::figure $figures fall_a_v] 1.708 2e-4] [near [measure::figure $figures threshold_error_mv] 3 0.2] \
+        [near [measure::figure $figures hysteresis_min_mv] 25 0.2] [near [measure::figure $figures hysteresis_max_mv] 27 0.2] \
+        [near [measure::figure $figures response_us] 1.5 0.05]
+} -result {1 1 1 1 1}
 
 test startup-late-bias {settle time counted from the ramp start when IREF is late} -body {
     set figures [measure::run [bench startup] [case measure_startup_bias]]

@@ -9,10 +9,9 @@ g5v0d10v5 thick-oxide devices. Every block is transistor level.
 An NMOS-input five-transistor amplifier compares 2/3 of VOUT with the 1.2 V
 bandgap reference and drives the gate of a 1000 um PMOS pass device. A Miller
 capacitor from the amplifier output to VOUT splits the two loop poles. A bias
-mirror scales the 1 uA reference current into the amplifier tail and a 15 uA
+mirror scales the 1 uA reference current into the amplifier tail and a 13 uA
 bleed. A supervisor holds the regulator off until VCC and the reference current
-are present, and the divider brings out two monitor taps for later brown-out
-comparators.
+are present, and the divider brings out two monitor taps.
 
 Two currents around the amplifier let the rail hold through a noisy supply. A
 supply-slope feed-forward turns dVCC/dt into a current through one MIM unit
@@ -20,7 +19,18 @@ supply-slope feed-forward turns dVCC/dt into a current through one MIM unit
 gate follows VCC without the pair having to supply the Miller current. A
 load-adaptive tail adds about 1/50 of the pass current to the amplifier's
 16 uA tail, which raises the loop gain at 5 mA and leaves the light-load
-margins alone. Both sit in the leaf `niprail_boost`.
+margins alone. Both sit in the leaf `niprail_boost`, beside a current limit:
+a 1/2000 replica of the pass device, against five bias units, pulls the gate up
+once the pass current passes 11 to 15 mA, so a shorted VOUT draws 12.5 to 16 mA
+and the rail comes back without overshoot when the short is removed.
+
+Two comparators on the divider taps, in the leaf `niprail_brownout`, report a
+low rail to the core's controller. BO_A rises when VOUT falls below 1.705 V,
+the window's lower edge, and BO_B below 1.62 V, where the core's logic still
+holds its state. Both have about 20 to 35 mV of hysteresis and a deglitch of
+about 0.5 us, which the tap switches' short dips do not pass, and both stay
+high while the regulator is disabled or held off. They draw 1.3 to 1.5 uA
+together.
 
 The whole regulator is drawn in Magic from short Tcl scripts and signed off on
 its extraction. There is no clocked logic: enable and the tap selects are pins,
@@ -30,7 +40,7 @@ logic bench or logic flow.
 ```
  VCC ──────┬──────────────────┬────────────────────────┐
            │  [boost] slope ──┤ feed-forward into GATE │
-           │     replica ─► tail boost                 │
+           │     replica ─► tail boost, current limit  │
  IREF ─►[bias]──tail──►┌──────┴───┐   gate  ┌──────────┴───┐
            │     VREF ►│(−) amp (+)├───┬───►│ pass PMOS,    │
  EN ──►[supervisor]    └─────▲────┘   │     │ release clamp │
@@ -39,7 +49,8 @@ logic bench or logic flow.
            │                 │  ┌───────────────────┤
  TAP_A ◄───┴── tap switches ◄┼──┤ divider, 27 units │
  TAP_B ◄─────────────────────┼──┤ TAP 19/27, 20/27  │
-                             └──┤ FB 18/27, bleed   │
+ BO_A,B ◄─[brown-out]◄─TAPA,B│  │ (TAPA, TAPB)      │
+            VREF ─┘          └──┤ FB 18/27, bleed   │
                                 └────── VSS ────────┘
 ```
 
@@ -132,22 +143,20 @@ the range of load capacitance over which the loop keeps its margins.
 signoff does not check the voltage across devices, so the own row
 `gate_oxide` holds the largest |VGS| and |VGD| of every g5v0d10v5 device of
 the regulator to 5.5 V. The bench `stress` runs the start-up cases (EN tied to
-the ramp at 0.1 mA, EN raised late at 5 mA) and the 1 us supply steps at 0.1
-and 5 mA, and `scripts/stress.tcl` reads the devices from the run's netlist and
-prints the worst device beside `gate_oxide_v` and `drain_source_v`. In
-`signoff sim -j 2 signoff/niprail.toml stress --corner tt,ff_hot` on the
-extracted layout on 2026-12-25 the row is missed at both corners. At tt it
-reads 5.5007 V from gate to drain of the supervisor's MCLR, because the
-deglitch capacitors pull its gate NOBIAS as far as 48 mV below VSS when VCC
-falls in 1 us, while its drain ABOVE still sits at 5.5 V. At ff_hot it reads
-6.4356 V on the control leaf's node B_REQ_MID in the late-enable case, where
-one trapezoidal time step spans the EN_H edge. In ngspice runs of that case
-alone at ff_hot, with gear integration, a 5 ns step limit or `trtol=1`, the
-node peaks at 4.63 to 4.67 V instead. The largest |VDS| is 5.5008 V at tt and
-6.4356 V at ff_hot. Note that the figures at fast edges depend on the
-integration. With `trtol=1` in the whole bench (the same command), node MID3
-of the supervisor's long PMOS stack swings to -10.5 V at tt on the 100 ns EN
-edge, and the row reads 10.491 V at tt and 11.612 V at ff_hot.
+the ramp at 0.1 mA, EN raised late at 5 mA), the 1 us supply steps at 0.1 and
+5 mA and a 1 ohm output short at 1 mA, with Gear integration and a relative
+tolerance of 1e-4, and `scripts/stress.tcl` reads the devices from the run's
+netlist and prints the worst device beside `gate_oxide_v` and
+`drain_source_v`. The row is missed at every corner by 2 to 105 mV (see the
+table and Open items). At VCC = 5.5 V any node that an edge moves beyond a rail
+puts more than 5.5 V across some oxide: at ff_hot the late enable moves the
+bias detector's DETECT about 0.1 V below VSS while EN_REF sits at VCC, and at
+tt the supervisor's ABOVE rises 0.7 mV above VCC at the end of a 1 us supply
+edge. Three attempts are recorded in `doc/attempts/`. The first two, Gear
+integration and a supervisor supply stack that is never switched, removed
+figures of 6.4 V and more that came from the integration and from the kit's
+quasi-static models. The third, a slow bias switch, moved the worst node to
+the next enable switch and was not kept.
 
 ## Layout
 
@@ -165,8 +174,11 @@ array are turned over on the channel's west side, so that their pins face it.
 The amplifier, the divider and the pass device sit on its east side. The bias
 switches and the feed-forward leaf `niprail_boost` stand east of the amplifier
 and the divider, and their pins reach the channel in metal 4 over those two
-leaves, which have no metal 4 of their own. The Miller array's GATE and VOUT
-pins run east in metal 3 and then in metal 4 over the control leaf to the two
+leaves, which have no metal 4 of their own. The brown-out leaf fills the corner
+between the Miller array and the control leaf and supervisor, as an L whose
+upper part is 30 um wide, and its pins reach the channel level with the control
+leaf's own pins. The Miller array's GATE and VOUT pins turn to metal 4 in the
+gap beside the array and cross the brown-out leaf's lowest 10.3 um to the two
 westmost lanes, so no wiring passes under the array. `layout/niprail.tcl` adds
 the one metal-2 bridge from FB to FBG that closes the loop in the delivered
 cell.
@@ -185,12 +197,15 @@ that pin, so the output strap is inside the loop.
 | input pair | 16 fingers of 8.75 / 2 um in the order ABBA ABBA, between two dummy fingers of the same diffusion with both strips on TAIL and the gate on VSS |
 | mirror load | fingers AA BB BB AA between two tied-off dummy fingers |
 | divider | 31 units in one row, the 18 lower and 9 upper units interleaved about the centre, two dummies at each end |
-| bias units | 36 units and 3 dummies in three rows of 13, all in one orientation. Tail and bleed fill a checkerboard that is point symmetric about the IREF diode, so the tail's centroid is the diode's and the bleed's lies 0.65 um east of it. The detector units sit at the corners |
+| bias units | 38 units and 7 dummies in three rows of 15, all in one orientation, a dummy at each end of every row. Tail and bleed fill a checkerboard that is point symmetric about the IREF diode, so the tail's centroid is the diode's and the bleed's lies 0.75 um east of it. Each brown-out tail is two units in series on a diagonal through the diode. The detector units sit at the corners |
 | Miller capacitor | 23 units of 30 x 30 um in a 5 x 5 grid, two dummies with shorted plates, top plates on GATE |
 | feed-forward outputs | MRISE1 to MRISE23 and the diode MRISED in two rows of 12 that face one channel, the diode sixth in the upper row. MFALL1 to MFALL23 and MFALLN are drawn the same way |
 | feed-forward bias | MBIASP beside MBIASQ and MFALLD beside MFALLM in one row. Facing them, MSTACKU beside MFOLLOW, then MSTACKL, MSENSE and MRISEIN side by side |
 | load-adaptive tail | MREPLICA across the channel from its diode MREPLICAD and the tail units MTAIL1 to MTAIL3, which sit side by side |
 | slope capacitor | one cap_mim_m3_1 unit of 30 x 30 um below the feed-forward rows, top plate on SLOPE |
+| current limit | MLIMIT beside the bias row's east end; its reference units MLIMITREF1 to MLIMITREF5 side by side in a row of their own above the top VSS rail |
+| brown-out input pairs | each pair on one diffusion in the order dummy, REF, IN, IN, REF, dummy (two fingers a device, ABBA), the dummies' gates on VSS; pair B turned over below pair A, sharing its tap |
+| brown-out mirrors | each comparator's three diode units, three output units and hysteresis unit in a 3 x 3 common-centroid block with two dummies, the blocks side by side |
 
 Every PMOS of `niprail_boost` lies in one well on VCC_PASS. Nothing below
 metal 2 may lie under a MIM plate (rule capm.10), so the supervisor's deglitch
@@ -203,20 +218,22 @@ inverter is drawn on its side to keep the pass leaf's width.
 |---|---|
 | `niprail_miller` | 163.9 by 159.2 |
 | `niprail_pass` | 105.8 by 61.0 |
-| `niprail_units` | 74.7 by 53.4 |
+| `niprail_units` | 84.5 by 53.4 |
 | `niprail_divider` | 68.5 by 62.0 |
 | `niprail_supervisor` | 58.0 by 48.8 |
 | `niprail_control` | 39.4 by 54.6 |
 | `niprail_amp` | 48.2 by 31.4 |
-| `niprail_boost` | 41.3 by 70.1 |
+| `niprail_boost` | 41.3 by 77.0 |
+| `niprail_brownout` | 48.3 by 105.4 (an L) |
 | `niprail_bias` | 11.8 by 28.8 |
-| `niprail` | 396.9 by 160.8 |
+| `niprail` | 411.9 by 160.8 |
 
-The cell takes 63 808 um2 (`niprail.area_um2` = 63808 in `signoff run -j 2
-signoff/niprail_layout.toml` on 2026-12-25, which ended in SIGNOFF PASS),
+The cell takes 66 254 um2 (`niprail.area_um2` = 66254 in the CI run's
+`signoff run signoff/niprail_layout.toml`, which ended in SIGNOFF PASS),
 within the own row of 67 500 um2, the area of the 0.35 um block. The goal of
-0.05 mm2 is missed. The leaves alone take 50 511 um2 before any wiring, and
-the Miller capacitor is half of that at the MIM's 2 fF/um2, so the goal needs
+0.05 mm2 is missed. The leaves' bounding boxes alone take 56 413 um2 before any
+wiring (the brown-out leaf counted whole, although it is an L), and the Miller
+capacitor is almost half of that at the MIM's 2 fF/um2, so the goal needs
 smaller leaves. The channel is 45 um wide because the two straps stand side by
 side over it.
 
@@ -306,9 +323,27 @@ and 2.057 V, because the extra gain offsets part of the input's delay, so the
 
 In the model, FB follows `kfb` times VOUT through the divider's Thevenin
 resistance, `rdiv kfb (1 - kfb)`, into the capacitance `cfb`, which is set so
-that FB lags VOUT by the divider leaf's delay (1.55 to 3.03 ns over the four
-corners, from the poly resistors' own capacitance). In the loop-break view
-TAP_A carries FB.
+that FB lags VOUT by the divider leaf's delay with the brown-out comparators'
+inputs on its taps (5.6 to 8.3 ns on the leaves and 11.6 to 16.2 ns with the
+extracted wiring over the four corners, in the CI run's model bench). In the
+loop-break view TAP_A carries FB.
+
+The model's flags BO_A and BO_B are continuous-time comparators. Each has an
+internal state node that sets slowly, with the leaf's deglitch delay, and
+clears fast, and past its midpoint the state raises the threshold by the
+hysteresis. The falling thresholds, hysteresis and delays are fitted from the
+brown-out leaf with its bias units (a tap ramp at 0.1 mV/us and tap steps), and
+the flags are forced high while the model is disabled or held off. The current
+limit pulls GATE up from VCC by `klimit` times the pass current at
+VSD = 2.7 V above `nlimit` times IREF, fitted from a sweep of the boost leaf.
+The own row `model_brownout_agreement` compares the falling thresholds at VOUT
+of the model and of the extracted transistors, with the loop broken at FB and
+FBG driven so that the running regulator moves VOUT through each threshold at
+0.1 mV/us. In the CI run they agree within 0.23 to 0.45 mV over the corners.
+The model's short current reads 15 to 24 % above the transistors' (a design run
+on the leaf netlists), because its pass-device law is extrapolated to VSD near
+5 V; the short is not one of the model's compared figures. `doc/notes/protection_model.md`
+describes the fit.
 
 The leaves are simulated from their schematics, so their fits see no wiring.
 The bench therefore reads the capacitors of `niprail_open` from the netlist
@@ -488,13 +523,13 @@ Other targets:
 | `make gmid` | writes the gm/ID tables, the pass-device sweep and the sizing report to `build/gmid/` |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner, after building what it loads |
 | `make test` | runs the project's own tests |
-| `make signoff` | runs `signoff run` on both configurations |
+| `make signoff` | runs `signoff run` on the three configurations |
 | `make crossings` | runs the short benches at the crossing corners of `bench/crossings.toml`, outside CI (see `doc/notes/crossings.md`) |
 | `make model` | compiles the Verilog-A model to `build/model/niprail.osdi` |
 | `make fit` | runs the model bench at every corner, which writes the fitted parameters |
 | `make sweep-regulation`, `make sweep-load-step` | the model's sweeps, outside CI, into `doc/sweeps/` |
 | `make plots` | installs gnuplot from Debian if missing and draws the datasheet's model curves into `doc/plots/` |
-| `make curves` | runs the loop and supply-rejection benches at tt on the extraction and draws them beside the model's curves from `make plots` |
+| `make curves` | runs the loop, supply-rejection, brown-out and short benches at tt on the extraction and draws them, the first two beside the model's curves from `make plots` |
 
 ## Tools
 
@@ -545,7 +580,7 @@ Layers and sides are read from the LEF abstract that `make lef` writes, and the 
 | `bench/` | the ngspice benches that signoff runs, the bench sources and the crossing corners |
 | `bench/unit/` | short benches of single leaves |
 | `gmid/` | gm/ID characterisation and sizing |
-| `signoff/` | both configurations, the copied locked limits and the pending list |
+| `signoff/` | the three configurations (the regulator, the delivered cell and the brown-out leaf), the copied locked limits and the pending list |
 | `scripts/` | the results table, the crossing run, the capm.10 check, the layout picture and the datasheet's plots and extracted curves |
 | `doc/` | the datasheet, design review, design failures, design notes, the model's sweep tables and the plots |
 | `doc/attempts/` | the recorded attempts behind a row that stays missed |
@@ -560,27 +595,24 @@ the two design rows there.
 
 The own row `line_step_fast_peak` is missed. In the CI run above (extracted),
 with 1 us supply edges at 0.1 mA, where the pass device is in weak inversion,
-VOUT peaks at 1.96 to 2.06 V over the corners against 1.95 V, because the supply-slope
+VOUT peaks at 1.97 to 2.07 V over the corners against 1.95 V, because the supply-slope
 feed-forward's input, at its small rest current, has a time constant of 0.45
-to 0.80 us over the corners (the model bench's fit in the CI run).
+to 0.80 us over the corners (the model bench's fit).
 Three attempts are recorded in `doc/attempts/` and summed up in
 `doc/failures.rst`. The stretch rows `line_step_fast_low` and
-`line_step_fast_high` are missed for the same reason (1.57 to 2.06 V at
-0.1 mA, 1.666 to 1.935 V at 5 mA), and stretch rows cannot be listed as
+`line_step_fast_high` are missed for the same reason (1.570 to 2.065 V at
+0.1 mA, 1.662 to 1.939 V at 5 mA), and stretch rows cannot be listed as
 pending. With 10 us edges VOUT stays within 1.767 to 1.842 V.
 
-The own row `gate_oxide` is missed too. In the same run the device-voltage
-check of the `stress` bench reads 5.5005 to 5.503 V on the supervisor's MCLR at tt, ss_cold
-and ss_hot, where the deglitch capacitors pull its gate about 50 mV below VSS
-as VCC falls in 1 us, and 6.44 V at ff_hot on a control node where one time
-step spans the EN_H edge. The figures at fast edges depend on the integration
-and are not settled yet.
+The own row `gate_oxide` is missed too, by 2 to 105 mV over the corners in the
+same run, for the reasons given under Results. Its three attempts are recorded
+in `doc/attempts/` (`gate_oxide_gear.md`, `gate_oxide_stack.md` and
+`gate_oxide_bias_switch.md`).
 
-The brown-out comparators exist as the leaf `niprail_brownout` with its own
-unit bench (`bench/unit/brownout.sp`, schematic figures in
-`doc/notes/brownout.md`). The
-regulator does not place them yet, so they have no pins, layout or rows in
-sign-off.
+The current limit's spread under mismatch is wider than over the corners. A
+30-sample run of the short bench on the extracted layout, made while the limit
+was designed, gave 9.8 to 17.7 mA at ss_cold, so the 7.5 mA floor lies about
+three sigma below the mean there. The rows on the short hold the corners only.
 
 The next row in the pending list, `capm10`, is a gap in the sign-off command: its DRC
 decks do not check rule capm.10, so `make capm` runs the kit's own capm.10

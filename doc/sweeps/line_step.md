@@ -15,11 +15,11 @@ The figures are in `build/sweeps/line_step.txt` and the waveforms in
 
 | Fit | Load (mA) | Level (V) | Lowest (V) | Highest (V) | Level, no feed-forward (V) | Lowest, no feed-forward (V) | Highest, no feed-forward (V) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt (27 C) | 0.1 | 1.8025 | 1.5913 | 1.9979 | 1.8025 | 1.1416 | 2.4038 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| tt (27 C) | 5 | 1.8014 | 1.7109 | 1.8935 | 1.8014 | 1.6696 | 1.9357 | missed, above 1.89 V |
-| ss_cold (-55 C) | 0.1 | 1.8018 | 1.6132 | 1.9802 | 1.8018 | 1.1169 | 2.4415 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| ss_cold (-55 C) | 5 | 1.8009 | 1.7145 | 1.8872 | 1.8009 | 1.6686 | 1.9357 | met |
-| ss_hot (125 C) | 0.1 | 1.8028 | 1.5078 | 2.0875 | 1.8028 | 1.1086 | 2.4740 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| ss_hot (125 C) | 5 | 1.8013 | 1.6683 | 1.9356 | 1.8013 | 1.6015 | 2.0048 | missed, below 1.71 V, above 1.89 V |
-| ff_hot (125 C) | 0.1 | 1.8032 | 1.5595 | 2.0109 | 1.8032 | 1.1690 | 2.3733 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
-| ff_hot (125 C) | 5 | 1.8028 | 1.7094 | 1.8986 | 1.8028 | 1.6701 | 1.9389 | missed, below 1.71 V, above 1.89 V |
+| tt (27 C) | 0.1 | 1.8025 | 1.5873 | 1.9997 | 1.8025 | 1.1411 | 2.4066 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| tt (27 C) | 5 | 1.8014 | 1.7087 | 1.8953 | 1.8014 | 1.6695 | 1.9358 | missed, below 1.71 V, above 1.89 V |
+| ss_cold (-55 C) | 0.1 | 1.8018 | 1.6084 | 1.9820 | 1.8018 | 1.1168 | 2.4441 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| ss_cold (-55 C) | 5 | 1.8009 | 1.7122 | 1.8896 | 1.8009 | 1.6685 | 1.9358 | met |
+| ss_hot (125 C) | 0.1 | 1.8028 | 1.5063 | 2.0897 | 1.8028 | 1.1091 | 2.4766 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| ss_hot (125 C) | 5 | 1.8013 | 1.6661 | 1.9378 | 1.8013 | 1.6011 | 2.0053 | missed, below 1.71 V, above 1.89 V |
+| ff_hot (125 C) | 0.1 | 1.8031 | 1.5561 | 2.0126 | 1.8031 | 1.1685 | 2.3761 | missed, below 1.71 V, above 1.89 V, above 1.95 V |
+| ff_hot (125 C) | 5 | 1.8028 | 1.7079 | 1.9003 | 1.8028 | 1.6700 | 1.9389 | missed, below 1.71 V, above 1.89 V |
