@@ -247,3 +247,19 @@ proc row_device {name type w l x bottom topc} {
     box [um $corner_x]um [um $corner_y]um [um $corner_x]um [um $corner_y]um
     magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 $name {*}$p
 }
+
+# Place a channel-row transistor, NMOS below the channel and PMOS above it,
+# tie its rail terminals and record the others for the channel. The leaf sets
+# n_edge, p_edge, vss_rail and vcc_rail.
+proc channel_transistor {name type w l x nets} {
+    global n_edge p_edge vcc_rail vss_rail
+    if {$type eq "n"} {
+        lassign [list 1 $n_edge $vss_rail 0.275] toward edge rail gate_gap
+        set bottom [expr {$edge - $w}]
+    } else {
+        lassign [list -1 $p_edge $vcc_rail 0.32] toward edge rail gate_gap
+        set bottom $edge
+    }
+    row_device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
+    row_terminals $x $l $w $bottom $edge $toward $rail $gate_gap $nets ""
+}

@@ -165,20 +165,6 @@ set first_track 25.6
 set p_edge 34.1
 set vcc_rail 36.8
 
-# Place a tier transistor and record its channel terminals
-proc transistor {name type w l x nets} {
-    global n_edge p_edge vcc_rail vss_rail
-    if {$type eq "n"} {
-        lassign [list 1 $n_edge $vss_rail 0.275] toward edge rail gate_gap
-        set bottom [expr {$edge - $w}]
-    } else {
-        lassign [list -1 $p_edge $vcc_rail 0.32] toward edge rail gate_gap
-        set bottom $edge
-    }
-    row_device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
-    row_terminals $x $l $w $bottom $edge $toward $rail $gate_gap $nets ""
-}
-
 # Place one comparator's logic from x, X standing for A or B
 proc comparator_logic {channel x} {
     foreach {p n l} [string map [list X $channel] {
@@ -193,19 +179,19 @@ proc comparator_logic {channel x} {
         {MXNP2 2 0.5 {BO_X EN_H VCC}} {MXNN2 2 0.5 {X_NAND EN_H VSS}} 0.5
     }] {
         lassign $p name w length nets
-        transistor $name p $w $length $x $nets
+        channel_transistor $name p $w $length $x $nets
         lassign $n name w length nets
-        transistor $name n $w $length $x $nets
+        channel_transistor $name n $w $length $x $nets
         set x [expr {$x + $l + 0.88}]
     }
     return $x
 }
 set x [comparator_logic A 2.5]
-transistor MOFFP p 2 0.5 $x {VCC EN_H OFF}
-transistor MOFFN n 1 0.5 $x {OFF EN_H OFF_STARVE}
+channel_transistor MOFFP p 2 0.5 $x {VCC EN_H OFF}
+channel_transistor MOFFN n 1 0.5 $x {OFF EN_H OFF_STARVE}
 set x [expr {$x + 1.38}]
-transistor MREADYP p 2 1 $x {VCC OFF READY}
-transistor MREADYN n 1 1 $x {VSS OFF READY}
+channel_transistor MREADYP p 2 1 $x {VCC OFF READY}
+channel_transistor MREADYN n 1 1 $x {VSS OFF READY}
 comparator_logic B [expr {$x + 1.88}]
 
 puts "brownout: routing the tier"

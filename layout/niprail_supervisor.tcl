@@ -18,28 +18,6 @@ set mim_y 25.8
 set mim_x 5.7
 set east 57.98
 
-# Place a channel-row transistor and record its channel terminals
-proc transistor {name type w l x nets} {
-    global n_edge p_edge vcc_rail vss_rail
-    if {$type eq "n"} {
-        set toward 1
-        set edge $n_edge
-        set rail $vss_rail
-        set bottom [expr {$edge - $w}]
-        set gate_gap 0.275
-    } else {
-        set toward -1
-        set edge $p_edge
-        set rail $vcc_rail
-        set bottom $edge
-        set gate_gap 0.32
-    }
-    row_device $name $type $w $l $x $bottom [expr {$toward > 0 ? 1 : 0}]
-
-    # Tie rail terminals, keep the others for the channel
-    row_terminals $x $l $w $bottom $edge $toward $rail $gate_gap $nets ""
-}
-
 # Draw one net's track, its stubs and its margin column
 proc draw_net {net track {straps {}}} {
     global first_track track_step terminals
@@ -58,28 +36,28 @@ proc tap_row {y x1 x2 tap half} {
 puts "supervisor: placing the channel rows"
 
 # Place the enable switches and the comparator tail
-transistor MDSW n 1 0.5 7.88 {NOBIAS EN_REF DETECT}
-transistor MDOFF p 1 0.5 7.88 {NOBIAS EN_REF VCC}
-transistor MTSW n 1 0.5 9.26 {TAIL EN_REF SINK}
-transistor MT n 1 8 10.64 {SINK NBIAS VSS}
+channel_transistor MDSW n 1 0.5 7.88 {NOBIAS EN_REF DETECT}
+channel_transistor MDOFF p 1 0.5 7.88 {NOBIAS EN_REF VCC}
+channel_transistor MTSW n 1 0.5 9.26 {TAIL EN_REF SINK}
+channel_transistor MT n 1 8 10.64 {SINK NBIAS VSS}
 
 # Place the comparator with its mirror and hysteresis
-transistor M3 p 2 4 11.10 {MIRROR MIRROR MIRRORTOP}
-transistor M4 p 2 4 15.98 {MIRRORTOP MIRROR ABOVE}
-transistor M1 n 1 4 19.52 {TAIL TAP MIRROR}
-transistor MHSW n 1 0.5 24.40 {MIRROR OK HYST}
-transistor M1H n 3 4 25.78 {HYST TAP TAIL}
-transistor M2 n 1 4 30.66 {TAIL VREF ABOVE}
-transistor MMS p 1 0.5 35.54 {VCC NOBIAS MIRRORTOP}
-transistor MCLR n 1 0.5 35.54 {ABOVE NOBIAS VSS}
+channel_transistor M3 p 2 4 11.10 {MIRROR MIRROR MIRRORTOP}
+channel_transistor M4 p 2 4 15.98 {MIRRORTOP MIRROR ABOVE}
+channel_transistor M1 n 1 4 19.52 {TAIL TAP MIRROR}
+channel_transistor MHSW n 1 0.5 24.40 {MIRROR OK HYST}
+channel_transistor M1H n 3 4 25.78 {HYST TAP TAIL}
+channel_transistor M2 n 1 4 30.66 {TAIL VREF ABOVE}
+channel_transistor MMS p 1 0.5 35.54 {VCC NOBIAS MIRRORTOP}
+channel_transistor MCLR n 1 0.5 35.54 {ABOVE NOBIAS VSS}
 
 # Place the output stages
-transistor MIP p 1 8 36.92 {VCC ABOVE BELOW}
-transistor MIN n 1 8 36.92 {VSS ABOVE BELOW}
-transistor MOP1 p 2 0.5 45.80 {OUTMID BELOW VCC}
-transistor MON1 n 1 0.5 45.80 {VSS BELOW OK}
-transistor MOP2 p 2 0.5 47.18 {OK NOBIAS OUTMID}
-transistor MON2 n 1 0.5 47.18 {OK NOBIAS VSS}
+channel_transistor MIP p 1 8 36.92 {VCC ABOVE BELOW}
+channel_transistor MIN n 1 8 36.92 {VSS ABOVE BELOW}
+channel_transistor MOP1 p 2 0.5 45.80 {OUTMID BELOW VCC}
+channel_transistor MON1 n 1 0.5 45.80 {VSS BELOW OK}
+channel_transistor MOP2 p 2 0.5 47.18 {OK NOBIAS OUTMID}
+channel_transistor MON2 n 1 0.5 47.18 {OK NOBIAS VSS}
 
 puts "supervisor: placing the stack"
 

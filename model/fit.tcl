@@ -277,18 +277,22 @@ print ron_tap
 .endc
 .end"
 
-# Brown-out comparators: both taps ramped slowly down through VREF and back
-dict set decks brownout "[prologue {brown-out thresholds}]
-Vcc vcc 0 {vdd}
-Vleaf vcc vcc_leaf 0
-Iref 0 iref $reference
+# Bias for the brown-out decks: the unit row on the bias leaf, and VREF
+# through 10 kohm
+set brownout_bias "Iref 0 iref $reference
 xbias iref nbias nb vcc vcc 0 0 niprail_bias
 [leaf niprail_units units]
 Vtail tail 0 0.3
 Vvout vout 0 1.8
 Vdetect detect 0 {vdd/2}
 Vref vref_src 0 1.2
-Rref vref_src vref 10k
+Rref vref_src vref 10k"
+
+# Brown-out comparators: both taps ramped slowly down through VREF and back
+dict set decks brownout "[prologue {brown-out thresholds}]
+Vcc vcc 0 {vdd}
+Vleaf vcc vcc_leaf 0
+$brownout_bias
 Vtap tap 0 PWL(0 1.24 20u 1.24 620u 1.18 1220u 1.24)
 [leaf niprail_brownout comparators {vcc vcc_leaf tapa tap tapb tap en_h vcc}]
 .control
@@ -311,14 +315,7 @@ print bo_fall_a bo_fall_b bo_rise_a bo_rise_b bo_icc_good bo_icc_low
 # rising threshold, with 10 ns edges
 dict set decks brownout_step "[prologue {brown-out delays}]
 Vcc vcc 0 {vdd}
-Iref 0 iref $reference
-xbias iref nbias nb vcc vcc 0 0 niprail_bias
-[leaf niprail_units units]
-Vtail tail 0 0.3
-Vvout vout 0 1.8
-Vdetect detect 0 {vdd/2}
-Vref vref_src 0 1.2
-Rref vref_src vref 10k
+$brownout_bias
 Vtap tap 0 PWL(0 1.24 20u 1.24 20.01u 1.165 40u 1.165 40.01u 1.24)
 [leaf niprail_brownout comparators {tapa tap tapb tap en_h vcc}]
 .control

@@ -220,6 +220,23 @@ proc output_law {voltages currents} {
     list [expr {1.0 / abs($slope)}] [expr {[lindex $voltages $middle] - [lindex $currents $middle] / $slope}]
 }
 
+# Return the slope and intercept of the least-squares line through x and y
+proc line_fit {xs ys} {
+    set count [llength $xs]
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    list $slope [expr {($sy - $slope * $sx) / $count}]
+}
+
 # Return the ratio of tail boost to pass current at 5 mA and its change per
 # e-fold of pass current, by least squares over pass currents from low to high.
 # The tail and pass currents are taken at the same VSG points, and the boost is
@@ -240,18 +257,7 @@ proc boost_law {tails passes base low high} {
     if {$count < 5} {
         error "only $count points of the pass sweep lie between $low and $high A"
     }
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
-    set ratio [expr {($sy - $slope * $sx) / $count}]
+    lassign [line_fit $xs $ys] slope ratio
     if {$ratio <= 0} {
         error "the tail boost at 5 mA is $ratio times the pass current, not positive"
     }
@@ -677,20 +683,9 @@ proc limit_law {passes pulls low high} {
     if {$count < 5} {
         error "only $count points of the sweep pull GATE up by $low to $high A, so the leaf shows no current limit"
     }
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    lassign [line_fit $xs $ys] slope intercept
     if {$slope <= 0} {
         error "the pull-up into GATE does not grow with the pass current"
     }
-    set intercept [expr {($sy - $slope * $sx) / $count}]
     list $slope [expr {-$intercept / $slope}]
 }
