@@ -65,72 +65,94 @@ build/signoff/niprail/spec/table.md signoff/niprail.limits.toml
 signoff/niprail.toml`. Worst is the value nearest its limit over the four
 corners (tt, ss_cold, ss_hot, ff_hot), and over 30 fixed-seed mismatch samples
 at each corner for the mismatch rows. The run ended in SIGNOFF OPEN: every row
-is met except `line_step_fast_peak`, which stands in `signoff/pending` with its
-three recorded attempts, `gate_oxide`, which stands there as not yet fixed (see
-Open items), and the two stretch rows on the same 1 us supply edges. The model
+is met except `line_step_fast_peak` and `gate_oxide`, which stand in
+`signoff/pending` with their three recorded attempts each (see Open items), and
+the two stretch rows on the same 1 us supply edges. The model
 rows compare the Verilog-A model with the extracted transistors (see Model).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| `function_typical` | at most 90 | 3.4263 | mV | tt | met, extracted |
-| `function` | at most 90 | 9.9663 | mV | ff_hot | met, extracted |
+| `function_typical` | at most 90 | 3.436 | mV | tt | met, extracted |
+| `function` | at most 90 | 9.9195 | mV | ff_hot | met, extracted |
 | `output_low` | at least 1.71 | 1.8005 | V | ss_cold | met, extracted |
 | `output_high` | at most 1.89 | 1.8099 | V | ff_hot | met, extracted |
-| `output_low_mismatch` | at least 1.71 | 1.7957 | V | ss_cold sample 9 | met, extracted |
-| `output_high_mismatch` | at most 1.89 | 1.8224 | V | ff_hot sample 20 | met, extracted |
-| `line_load_regulation` | at most 20 | 7.69 | mV | ff_hot | met, extracted |
-| `phase_margin` | at least 45 | 63.413 | deg | ss_cold iload=5m | met, extracted |
-| `gain_margin` | at least 10 | 16.741 | dB | ss_cold iload=100u | met, extracted |
-| `startup` | at most 200 | 167.65 | us | ss_cold | met, extracted |
-| `undershoot` | at most 150 | 56.712 | mV | ss_hot | met, extracted |
-| `quiescent` | at most 100 | 45.978 | uA | tt | met, extracted |
-| `quiescent_stretch` | at most 50 | 45.978 | uA | tt | met, extracted (stretch) |
-| `supply_rejection` | at least 40 | 43.778 | dB | ff_hot | met, extracted |
+| `output_low_mismatch` | at least 1.71 | 1.7946 | V | tt sample 30 | met, extracted |
+| `output_high_mismatch` | at most 1.89 | 1.8269 | V | ff_hot sample 27 | met, extracted |
+| `line_load_regulation` | at most 20 | 7.68 | mV | ff_hot | met, extracted |
+| `phase_margin` | at least 45 | 60.72 | deg | ss_cold iload=5m | met, extracted |
+| `gain_margin` | at least 10 | 16.107 | dB | ss_cold iload=100u | met, extracted |
+| `startup` | at most 200 | 168.2 | us | ss_cold | met, extracted |
+| `undershoot` | at most 150 | 57.914 | mV | ss_hot | met, extracted |
+| `quiescent` | at most 100 | 45.631 | uA | tt | met, extracted |
+| `quiescent_stretch` | at most 50 | 45.631 | uA | tt | met, extracted (stretch) |
+| `supply_rejection` | at least 40 | 43.789 | dB | ff_hot | met, extracted |
 | `supply_rejection_stretch` | at least 20 | 22.707 | dB | ss_hot | met, extracted (stretch) |
 | `model_agreement` | at most 5 | 1.565 | mV | ff_hot | met, model against extracted |
-| `regulator_peak` | at most 1.95 | 1.8734 | V | ss_hot | met, extracted |
-| `startup_peak` | at most 1.95 | 1.8308 | V | ff_hot | met, extracted |
-| `load_step_peak` | at most 1.95 | 1.8715 | V | ss_hot | met, extracted |
-| `tap_selected` | at most 5 | 0.29467 | mV | ff_hot | met, extracted |
+| `regulator_peak` | at most 1.95 | 1.8743 | V | ss_hot | met, extracted |
+| `startup_peak` | at most 1.95 | 1.8345 | V | ff_hot | met, extracted |
+| `load_step_peak` | at most 1.95 | 1.8724 | V | ss_hot | met, extracted |
+| `tap_selected` | at most 5 | 0.29466 | mV | ff_hot | met, extracted |
 | `tap_deselected` | at most 5 | 0.00049477 | mV | ff_hot | met, extracted |
-| `shutdown_current` | at most 1 | 0.046203 | uA | ff_hot | met, extracted |
-| `shutdown_output` | at most 0.05 | 1.8588e-06 | V | ff_hot | met, extracted |
-| `startup_no_bias` | at most 0.1 | 0.060049 | V | ff_hot | met, extracted |
+| `shutdown_current` | at most 1 | 0.22122 | uA | ff_hot | met, extracted |
+| `shutdown_output` | at most 0.05 | 1.8583e-06 | V | ff_hot | met, extracted |
+| `startup_no_bias` | at most 0.1 | 0.049144 | V | ff_hot | met, extracted |
 | `reference_current` | at least 0.97, at most 1.03 | 1.0005 | uA | ff_hot | met, extracted |
 | `regulation_enabled` | at least 1 | 1 |  | tt | met, extracted |
 | `regulation_enabled_mismatch` | at least 1 | 1 |  | tt sample 1 | met, extracted |
-| `tail_headroom` | at least 0.1 | 0.12387 | V | ss_cold | met, extracted |
-| `phase_margin_no_load` | at least 30 | 38.846 | deg | ss_cold iload=0 | met, extracted |
+| `tail_headroom` | at least 0.1 | 0.12388 | V | ss_cold | met, extracted |
+| `phase_margin_no_load` | at least 30 | 36.234 | deg | ss_cold iload=0 | met, extracted |
 | `loop_enabled` | at least 1 | 1 |  | tt | met, extracted |
 | `supply_rejection_enabled` | at least 1 | 1 |  | tt | met, extracted |
 | `line_step_enabled` | at least 1 | 1 |  | tt | met, extracted |
-| `line_step_low` | at least 1.71 | 1.7675 | V | ss_hot | met, extracted |
-| `line_step_high` | at most 1.89 | 1.8415 | V | ss_hot | met, extracted |
-| `line_step_fast_low` | at least 1.71 | 1.5701 | V | ss_hot | missed, extracted (stretch) |
-| `line_step_fast_high` | at most 1.89 | 2.0626 | V | ss_hot | missed, extracted (stretch) |
-| `line_step_fast_peak` | at most 1.95 | 2.0626 | V | ss_hot | missed, extracted |
-| `quiescent_every_corner` | at most 50 | 49.096 | uA | ff_hot | met, extracted |
-| `loaded_supply` | at most 200 | 161.59 | uA | ff_hot | met, extracted |
-| `gate_oxide` | at most 5.5 | 6.4356 | V | ff_hot | missed, extracted |
-| `model_iq_agreement` | at most 5 | 2.4904 | % | ff_hot | met, model against extracted |
-| `model_pm_light_agreement` | at most 5 | 0.9991 | deg | ss_cold | met, model against extracted |
-| `model_pm_full_agreement` | at most 5 | 1.2463 | deg | ss_cold | met, model against extracted |
-| `model_startup_agreement` | at most 20 | 8.8065 | % | ss_cold | met, model against extracted |
+| `line_step_low` | at least 1.71 | 1.7669 | V | ss_hot | met, extracted |
+| `line_step_high` | at most 1.89 | 1.8418 | V | ss_hot | met, extracted |
+| `line_step_fast_low` | at least 1.71 | 1.5695 | V | ss_hot | missed, extracted (stretch) |
+| `line_step_fast_high` | at most 1.89 | 2.0651 | V | ss_hot | missed, extracted (stretch) |
+| `line_step_fast_peak` | at most 1.95 | 2.0651 | V | ss_hot | missed, extracted |
+| `quiescent_every_corner` | at most 50 | 48.908 | uA | ff_hot | met, extracted |
+| `loaded_supply` | at most 200 | 166.07 | uA | ff_hot | met, extracted |
+| `short_current` | at least 7.5, at most 25 | 12.534 | mA | ss_cold | met, extracted |
+| `short_settling` | at most 0.5 | 2e-05 | mA | ss_cold | met, extracted |
+| `short_recovery` | at most 50 | 1.9885 | us | ss_cold | met, extracted |
+| `short_release_peak` | at most 1.95 | 1.8062 | V | ff_hot | met, extracted |
+| `brownout_threshold` | at most 15 | 3.094 | mV | ss_hot | met, extracted |
+| `brownout_threshold_mismatch` | at most 15 | 10.778 | mV | ss_hot sample 1 | met, extracted |
+| `brownout_hysteresis_low` | at least 10 | 20.195 | mV | ss_cold | met, extracted |
+| `brownout_hysteresis_high` | at most 40 | 35.003 | mV | ss_hot | met, extracted |
+| `brownout_response` | at most 2 | 1.7905 | us | ff_hot | met, extracted |
+| `brownout_load_step` | at most 0.1 | 1.1375e-07 | VCC | ff_hot | met, extracted |
+| `brownout_select` | at most 0.1 | 3.5848e-05 | VCC | ss_cold | met, extracted |
+| `brownout_disabled` | at least 0.9 | 1 | VCC | tt | met, extracted |
+| `brownout_held` | at least 0.9 | 0.99939 | VCC | ss_hot | met, extracted |
+| `brownout_clear` | at most 50 | 1.0494 | us | ss_hot | met, extracted |
+| `brownout_settled` | at most 0.1 | 0.014488 | VCC | tt | met, extracted |
+| `gate_oxide` | at most 5.5 | 5.6048 | V | ff_hot | missed, extracted |
+| `model_iq_agreement` | at most 5 | 3.1165 | % | ff_hot | met, model against extracted |
+| `model_pm_light_agreement` | at most 5 | 1.1368 | deg | ss_cold | met, model against extracted |
+| `model_pm_full_agreement` | at most 5 | 1.5541 | deg | ss_cold | met, model against extracted |
+| `model_startup_agreement` | at most 20 | 9.4209 | % | ss_cold | met, model against extracted |
+| `model_brownout_agreement` | at most 5 | 0.45 | mV | ss_cold | met, model against extracted |
 
 Quiescent current on the schematic (the leaf netlists without layout, from
 `signoff sim signoff/niprail.toml quiescent --corner tt --schematic`) is
-45.98 uA at tt, the same as on the extraction above.
+45.63 uA at tt, the same as on the extraction above.
 
 The delivered cell `niprail` ends in SIGNOFF PASS in
 `signoff run signoff/niprail_layout.toml` (same CI run): zero DRC errors in
 KLayout's and Magic's decks, an LVS match, a worst settled output error of
-9.97 mV (ff_hot) against 90 mV on its extraction at tt, ss_cold and ff_hot, and
-an area of 63 808 um2 against its own row of 67 500 um2. `make capm` in the
-same run found no capm.10 edge in the drawn `niprail`.
+9.92 mV (ff_hot) against 90 mV on its extraction at tt, ss_cold and ff_hot, a
+LEF abstract that matches the layout, and an area of 66 254 um2 against its own
+row of 67 500 um2. The drawn brown-out leaf alone ends in SIGNOFF PASS in
+`signoff run signoff/niprail_brownout.toml` (same run), with both comparators
+drawing 1.30 to 1.50 uA at the four corners (`brownout_current`, at most 4 uA),
+a figure that the regulator's extraction cannot separate from the rest. `make
+capm` in the same run found no capm.10 edge in the drawn `niprail`.
 
 At no load the loop is stable but with less margin than the locked rows ask at
-0.1 mA. The CI run gives 38.8 to 40.8 deg of phase margin and 10.4 to 11.8 dB
-of gain margin at no load (iload = 0), the lowest at ss_cold. The own row
+0.1 mA. The CI run gives 36.2 to 38.1 deg of phase margin and 9.6 to 11.0 dB
+of gain margin at no load (iload = 0), the lowest at ss_cold, where the 13 uA
+bleed and the brown-out comparators' inputs on the taps take about 2.6 deg and
+0.8 dB from the figures before they were added. The own row
 `phase_margin_no_load` holds 30 deg there. Magic adds about 1.9 pF across the
 Miller array in the extraction (79 fF a unit, which looks like the metal-4 to
 metal-3 overlap that the MIM plate shields). In the design review's loop-bench
@@ -499,11 +521,12 @@ check (`make capm`) and `make test`, which ends with a line `N passed, N
 failed`, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. It fails when the capm.10 check, a test or a configuration
 fails. Set `CI_JOBS` to limit the cores that `signoff run` takes (all of them
-by default). A whole `.ci/run` in a fresh clone with an empty HOME took 478 s
-on 8 cores on 2026-12-25, with "148 passed, 0 failed" from the tests, no
+by default). A whole `.ci/run` in a fresh clone with an empty HOME took 1907 s
+on 8 cores on 2026-12-25, with "175 passed, 0 failed" from the tests, no
 capm.10 edge, SIGNOFF OPEN for `signoff/niprail.toml` (the pending rows
-`line_step_fast_peak` and `gate_oxide`) and SIGNOFF PASS for
-`signoff/niprail_layout.toml`. `.ci/run` exits 0 on SIGNOFF OPEN, since
+`line_step_fast_peak` and `gate_oxide`, every one of the six planted faults
+caught) and SIGNOFF PASS for `signoff/niprail_layout.toml` and
+`signoff/niprail_brownout.toml`. `.ci/run` exits 0 on SIGNOFF OPEN, since
 every failure is then on the pending list.
 
 The kit is found under `PDK_ROOT` (default `/opt/pdk`) as `PDK` (default

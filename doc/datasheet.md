@@ -62,12 +62,12 @@ Stress beyond these values was not simulated, and the design assumes none.
 | Reference current IREF (source compliance up to VCC) | 0.97 | 1.0 | 1.03 | uA |
 | Load current | 0.1 | | 5 | mA |
 | Load capacitance, 0.1 to 5 mA | 50 | 200 | 680 | pF |
-| Load capacitance, no load | 50 | 200 | 330 | pF |
+| Load capacitance, no load | 50 | 200 | 220 | pF |
 | Supply ramp to VCC | | 100 | | us |
 | Tap load, each | | 0.5 | | pF |
 | Flag load, BO_A and BO_B each | | 0.5 | | pF |
 
-The load-capacitance limits are where the loop bench on the extracted layout still gives at least 45 deg of phase margin and 10 dB of gain margin at 0.1 mA, and 30 deg at no load, at tt, ss_cold and ff_hot (`signoff sim signoff/niprail.toml loop --corner ss_cold,tt,ff_hot --at iload=0,100u --at cload=50p,330p,470p,680p,1n` on 2026-12-25, with 200 pF from the CI run). At 680 pF the phase margin at 0.1 mA is 48.5 deg (ff_hot) and at 1 nF 41.8 deg (ss_cold). At no load it is 31.3 deg at 330 pF and 26.6 deg at 470 pF (ss_cold). Less capacitance raises both margins: at 50 pF they are 74.5 and 58.1 deg (ss_cold).
+The load-capacitance limits are where the loop bench on the extracted layout still gives at least 45 deg of phase margin and 10 dB of gain margin at 0.1 mA, and 30 deg of phase margin at no load, at tt, ss_cold and ff_hot (`signoff sim signoff/niprail.toml loop --corner ss_cold --at iload=0,100u --at cload=220p,330p,680p` and `--corner tt,ff_hot --at iload=0,100u --at cload=220p,680p` on 2026-12-25, on the design with the brown-out comparators and the 13 uA bleed, and 200 pF from the CI run). At 680 pF the phase margin at 0.1 mA is 47.5 deg at ss_cold, 48.0 deg at tt and 47.7 deg at ff_hot, with at least 14.5 dB of gain margin. At no load it is 35.0 to 36.1 deg at 220 pF and 28.9 deg at 330 pF (ss_cold), and the gain margin at no load is 9.0 to 11.0 dB at 220 and 330 pF. An earlier run on the design before the comparators, with a 15 uA bleed, gave 74.5 and 58.1 deg at 50 pF (ss_cold); less capacitance raises both margins.
 
 ## Electrical characteristics
 
