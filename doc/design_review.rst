@@ -42,7 +42,8 @@ README.
        second pole sits near 110 to 150 kHz and the phase margin is 12 to 20 deg.
      - Own row
      - A 15 uA bleed sink in the divider leaf keeps the pass at 25 uA or more.
-       The bleed is off while the regulator is held off.
+       The bleed is off while the regulator is held off. It is 13 uA since the
+       brown-out comparators were added, so the pass carries 23 uA or more.
      - Own row ``phase_margin_no_load`` (at least 30 deg at ``iload = 0``), every
        corner
    * - R3
@@ -275,7 +276,8 @@ README.
        diode, the bleed's 18.4 um.
      - Matching
      - Three rows of 13 units, tail and bleed in a checkerboard that is point
-       symmetric about the diode; the tail's centroid is the diode's.
+       symmetric about the diode; the tail's centroid is the diode's. The rows
+       are 15 units since the brown-out tails and end dummies were added.
      - README matching table, read against ``layout/niprail_units.tcl``
    * - D7
      - The model fit set the tail to 16 uA and left several parameters

@@ -482,7 +482,9 @@ the model bench's leaf fits in the CI run (see Model).
 | input pair | 70 / 2 um, 8 fingers a side, common centroid | 8 uA a side, gm/ID 18 at tt and 27 C, gm 144 uS |
 | mirror load | 38 / 4 um, 4 fingers | gm/ID 9, VSG 1.22 V at tt and 27 C |
 | bias unit | 13 / 4 um | 1 uA, gm/ID 22 and VDSAT 62 mV at ss and -55 C |
-| tail, bleed, bias detector | 16, 15 and 4 bias units, in a three-row array about the IREF diode | 16 uA and 15 uA; the detector can sink 4 uA |
+| tail, bleed, bias detector | 16, 13 and 4 bias units, in a three-row array about the IREF diode | 16 uA and 13 uA; the detector can sink 4 uA |
+| brown-out tails | two bias units in series for each comparator, in the same array | near 0.47 uA a comparator, so both comparators draw 1.3 to 1.5 uA and the no-load current stays under 50 uA |
+| current limit | replica MLIMIT 0.5 / 0.5 um (1/2000 of the pass device) against five 5 / 1 um units on NB | limit between 7.5 and 25 mA at every corner; L = 1 um units track the bias unit over the corners, and the replica keeps the pass device's length |
 | pass device | 1000 / 0.5 um, 50 fingers | 5 mA at ss, 4.5 V and 125 C with VSG 1.12 V; gm 1.53 mS at 0.11 mA |
 | Miller capacitor | 23 cap_mim_m3_1 units of 30 x 30 um | 41.8 pF, from the sweep in `doc/notes/miller_sweep.md` |
 | divider | 27 res_high_po_1p41 units, L = 28.5 um | 180 kohm, 10 uA |
