@@ -381,3 +381,24 @@ VOUT, and the pull-down's expression squared its argument with ``^``, which
 ngspice's HSPICE compatibility mode evaluates differently for a negative base.
 The bench now integrates with Gear and multiplies the argument by itself. It
 runs in about 13 s at a corner.
+
+The model bench lost every figure to one planted fault
+------------------------------------------------------
+
+With the brown-out comparison added, the planted fault that moves the
+schematic divider's feedback tap no longer reached ``model_agreement``. The
+model, fitted from the faulted divider, regulated about 6 % high, so its VOUT
+never crossed BO_B's threshold on the bench's ramp, the measure failed, and the
+failed deck voided the whole model bench at every corner. The brown-out decks
+now run after the other figures are printed, and when they fail only
+``brownout_error_mv`` is left out, so its row fails for want of a value and the
+other model rows still judge the run.
+
+Flags driven below VSS in the device-voltage bench
+--------------------------------------------------
+
+The first stress runs with the comparators placed left BO_A and BO_B unloaded.
+As a flag cleared, its output node, with nothing but its own junctions on it,
+was pulled 0.13 to 0.15 V below VSS by the gate edges in its NAND, which read as
+5.65 V across the NAND's PMOS at ff_hot. The bench now loads each flag with
+0.5 pF, as the other benches do, and the same case reads 16 mV below VSS.

@@ -788,14 +788,14 @@ dict for {key value} $results {
 # moved VOUT out of the ramps still leaves the figures above. Without this
 # figure its row fails for want of a value.
 puts "fit: brown-out simulations at $corner"
-if {[catch {run $brownout_decks} message]} {
-    puts "fit: no brown-out comparison at $corner, so brownout_error_mv is not printed: $message"
+if {[catch {run $brownout_decks} brownout_figures]} {
+    puts "fit: no brown-out comparison at $corner, so brownout_error_mv is not printed: $brownout_figures"
     exit 0
 }
 set results {}
 foreach name {bo_fall_a bo_fall_b bo_rise_a bo_rise_b} {
-    dict set results ${name}_model [figure $message ${name}_model]
-    dict set results ${name}_transistor [figure $message ${name}_transistor]
+    dict set results ${name}_model [figure $brownout_figures ${name}_model]
+    dict set results ${name}_transistor [figure $brownout_figures ${name}_transistor]
 }
 dict set results brownout_error_mv [threshold_error $results]
 dict for {key value} $results {

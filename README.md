@@ -21,16 +21,18 @@ load-adaptive tail adds about 1/50 of the pass current to the amplifier's
 16 uA tail, which raises the loop gain at 5 mA and leaves the light-load
 margins alone. Both sit in the leaf `niprail_boost`, beside a current limit:
 a 1/2000 replica of the pass device, against five bias units, pulls the gate up
-once the pass current passes 11 to 15 mA, so a shorted VOUT draws 12.5 to 16 mA
-and the rail comes back without overshoot when the short is removed.
+once the pass current passes 11 to 15 mA (the model bench's fit of the leaf), so
+a shorted VOUT draws 12.5 to 16 mA and the rail comes back without overshoot
+when the short is removed (extracted layout, the CI run under Results).
 
 Two comparators on the divider taps, in the leaf `niprail_brownout`, report a
 low rail to the core's controller. BO_A rises when VOUT falls below 1.705 V,
 the window's lower edge, and BO_B below 1.62 V, where the core's logic still
-holds its state. Both have about 20 to 35 mV of hysteresis and a deglitch of
-about 0.5 us, which the tap switches' short dips do not pass, and both stay
-high while the regulator is disabled or held off. They draw 1.3 to 1.5 uA
-together.
+holds its state. Both have 20 to 35 mV of hysteresis (extracted layout, the CI
+run under Results) and a deglitch of about 0.5 us, which the tap switches'
+short dips do not pass, and both stay high while the regulator is disabled or
+held off. They draw 1.3 to 1.5 uA together (the drawn leaf's own extraction in
+the same run).
 
 The whole regulator is drawn in Magic from short Tcl scripts and signed off on
 its extraction. There is no clocked logic: enable and the tap selects are pins,
@@ -169,12 +171,13 @@ the ramp at 0.1 mA, EN raised late at 5 mA), the 1 us supply steps at 0.1 and
 5 mA and a 1 ohm output short at 1 mA, with Gear integration and a relative
 tolerance of 1e-4, and `scripts/stress.tcl` reads the devices from the run's
 netlist and prints the worst device beside `gate_oxide_v` and
-`drain_source_v`. The row is missed at every corner by 2 to 105 mV (see the
-table and Open items). At VCC = 5.5 V any node that an edge moves beyond a rail
-puts more than 5.5 V across some oxide: at ff_hot the late enable moves the
-bias detector's DETECT about 0.1 V below VSS while EN_REF sits at VCC, and at
-tt the supervisor's ABOVE rises 0.7 mV above VCC at the end of a 1 us supply
-edge. Three attempts are recorded in `doc/attempts/`. The first two, Gear
+`drain_source_v`. In the CI run (extracted) the row is missed at every corner
+by 2 to 105 mV (see the table and Open items). At VCC = 5.5 V any node that an
+edge moves beyond a rail puts more than 5.5 V across some oxide. The worst
+devices that `scripts/stress.tcl` printed in that run show it: at ff_hot the
+late enable moves the bias detector's DETECT about 0.1 V below VSS while
+EN_REF sits at VCC, and at tt and ss_cold the supervisor's NOBIAS dips a few
+millivolts below VSS while its ABOVE sits at VCC, on a 1 us supply edge. Three attempts are recorded in `doc/attempts/`. The first two, Gear
 integration and a supervisor supply stack that is never switched, removed
 figures of 6.4 V and more that came from the integration and from the kit's
 quasi-static models. The third, a slow bias switch, moved the worst node to
@@ -483,7 +486,7 @@ the model bench's leaf fits in the CI run (see Model).
 | mirror load | 38 / 4 um, 4 fingers | gm/ID 9, VSG 1.22 V at tt and 27 C |
 | bias unit | 13 / 4 um | 1 uA, gm/ID 22 and VDSAT 62 mV at ss and -55 C |
 | tail, bleed, bias detector | 16, 13 and 4 bias units, in a three-row array about the IREF diode | 16 uA and 13 uA; the detector can sink 4 uA |
-| brown-out tails | two bias units in series for each comparator, in the same array | near 0.47 uA a comparator, so both comparators draw 1.3 to 1.5 uA and the no-load current stays under 50 uA |
+| brown-out tails | two bias units in series for each comparator, in the same array | near 0.47 uA a comparator, so both comparators draw 1.3 to 1.5 uA (the drawn leaf's extraction in the CI run) and the no-load current stays under 50 uA |
 | current limit | replica MLIMIT 0.5 / 0.5 um (1/2000 of the pass device) against five 5 / 1 um units on NB | limit between 7.5 and 25 mA at every corner; L = 1 um units track the bias unit over the corners, and the replica keeps the pass device's length |
 | pass device | 1000 / 0.5 um, 50 fingers | 5 mA at ss, 4.5 V and 125 C with VSG 1.12 V; gm 1.53 mS at 0.11 mA |
 | Miller capacitor | 23 cap_mim_m3_1 units of 30 x 30 um | 41.8 pF, from the sweep in `doc/notes/miller_sweep.md` |
