@@ -400,5 +400,7 @@ Flags driven below VSS in the device-voltage bench
 The first stress runs with the comparators placed left BO_A and BO_B unloaded.
 As a flag cleared, its output node, with nothing but its own junctions on it,
 was pulled 0.13 to 0.15 V below VSS by the gate edges in its NAND, which read as
-5.65 V across the NAND's PMOS at ff_hot. The bench now loads each flag with
-0.5 pF, as the other benches do, and the same case reads 16 mV below VSS.
+5.63 V at ss_hot and 5.65 V at ff_hot across the NAND's PMOS. The bench now
+loads each flag with 0.5 pF, as the other benches do. At ss_hot the flag then
+dips 16 mV below VSS (5.516 V), and at ff_hot the worst device is no longer a
+flag's.
