@@ -404,3 +404,13 @@ was pulled 0.13 to 0.15 V below VSS by the gate edges in its NAND, which read as
 loads each flag with 0.5 pF, as the other benches do. At ss_hot the flag then
 dips 16 mV below VSS (5.516 V), and at ff_hot the worst device is no longer a
 flag's.
+
+The model's full-load margin off by the comparators' gates
+----------------------------------------------------------
+
+Once the comparators sat on the divider's taps, the model bench's phase-margin
+agreement at 5 mA read 6.4 deg against its 5 deg row. The fit measured the
+divider's delay at FB on the divider alone, and the comparators' input gates on
+the taps raise that delay several times over (to 13 to 16 ns with the wiring in
+the CI run's fit). The divider deck now carries the comparators on its taps,
+biased from the unit row, and the agreement is 1.6 deg at worst.
