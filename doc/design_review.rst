@@ -12,7 +12,7 @@ command and simulated the first cut under supply steps; the repairs (F1 to F4)
 came from a review of the first cut. The third review (D1 to D11, S4, S5 and
 B1 to B5) read the drawn regulator and ran it from a fresh clone, and tried the
 plans for supply robustness and for the brown-out comparators and protection by
-hand. Figures in the Fix column
+hand. A fourth review (E1) ran the extracted regulator. Figures in the Fix column
 come from schematic-level runs: the supervisor's from its unit bench sweep in
 ``doc/notes/supervisor_control.md``, the others from the sign-off run in the
 README.
@@ -383,3 +383,9 @@ README.
      - The assembly is a column beside the array with nothing but metal 2
        under any plate, within an own area row.
      - Own row ``area`` of ``niprail_layout`` and ``make capm``
+   * - E1
+     - Documents overstated the window at fast NMOS, slow PMOS, -55 C, VOUT on
+       a 5 mA select edge, and oxide voltage on select edges.
+     - Documentation
+     - Claims narrowed in datasheet, README and pending list.
+     - Datasheet; pending row ``gate_oxide``

@@ -181,7 +181,10 @@ millivolts below VSS while its ABOVE sits at VCC, on a 1 us supply edge. Three a
 integration and a supervisor supply stack that is never switched, removed
 figures of 6.4 V and more that came from the integration and from the kit's
 quasi-static models. The third, a slow bias switch, moved the worst node to
-the next enable switch and was not kept.
+the next enable switch and was not kept. The stress bench does not toggle
+SEL_A or SEL_B. A select edge pulls the control leaf's switch-gate node below
+VSS, which puts more than 5.5 V across the gate of the inverter that it
+drives, even at VCC = 5.0 V.
 
 ## Layout
 
@@ -635,7 +638,10 @@ pending. With 10 us edges VOUT stays within 1.767 to 1.842 V.
 The own row `gate_oxide` is missed too, by 2 to 105 mV over the corners in the
 same run, for the reasons given under Results. Its three attempts are recorded
 in `doc/attempts/` (`gate_oxide_gear.md`, `gate_oxide_stack.md` and
-`gate_oxide_bias_switch.md`).
+`gate_oxide_bias_switch.md`). The stress bench does not toggle SEL_A or
+SEL_B. A select edge pulls the control leaf's switch-gate node below VSS,
+which puts more than 5.5 V across the gate of the inverter that it drives,
+even at VCC = 5.0 V.
 
 The current limit's spread under mismatch is wider than over the corners. A
 30-sample run of the short bench on the extracted layout, made while the limit

@@ -1,6 +1,6 @@
 # niprail: 1.8 V low-dropout regulator for SKY130
 
-niprail turns a 4.5 to 5.5 V pad supply into a 1.8 V rail for a digital core of up to 5 mA with 200 pF of its own capacitance. You place it beside the core, feed it the bandgap's 1.2 V reference and a 1 uA reference current, and tie its enable to your power sequencer. It runs from -55 to 125 C junction, draws 43 to 49 uA at no load, and holds its output within 1.71 to 1.89 V over load, supply, process, temperature and untrimmed mismatch. A supply-slope feed-forward keeps the rail steady through fast edges of the pad supply, a current limit holds a shorted output at 12.5 to 16 mA, and two brown-out flags report a rail below 1.705 V or 1.62 V. It is built from the kit's 5 V thick-oxide devices (g5v0d10v5), a poly-resistor divider and MIM capacitors, and is delivered as the Magic cell `niprail`.
+niprail turns a 4.5 to 5.5 V pad supply into a 1.8 V rail for a digital core of up to 5 mA with 200 pF of its own capacitance. You place it beside the core, feed it the bandgap's 1.2 V reference and a 1 uA reference current, and tie its enable to your power sequencer. It runs from -55 to 125 C junction, draws 43 to 49 uA at no load, and holds its output within 1.71 to 1.89 V over load, supply, temperature and untrimmed mismatch at the typical, slow and fast process corners. A supply-slope feed-forward keeps the rail steady through fast edges of the pad supply, a current limit holds a shorted output at 12.5 to 16 mA, and two brown-out flags report a rail below 1.705 V or 1.62 V. It is built from the kit's 5 V thick-oxide devices (g5v0d10v5), a poly-resistor divider and MIM capacitors, and is delivered as the Magic cell `niprail`.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ Stress beyond these values was not simulated, and the design assumes none.
 
 | Parameter | Min | Max | Unit | Reason |
 |---|---|---|---|---|
-| VCC to VSS | -0.3 | 5.5 | V | every gate of the cell can see VCC across its g5v0d10v5 oxide |
+| VCC to VSS | -0.3 | 5.5 | V | every gate of the cell can see VCC across its g5v0d10v5 oxide, and a select edge more |
 | VOUT to VSS | -0.3 | 1.95 | V | rating of the core's 1.8 V devices on the rail |
 | EN, SEL_A, SEL_B, VREF, IREF | -0.3 | VCC + 0.3 | V | junctions to VSS and to the VCC wells |
 | TAP_A, TAP_B | -0.3 | 1.95 | V | tied to the divider through the tap switches |
@@ -89,7 +89,7 @@ Every figure below is simulated, never measured on silicon. Unless a row says ot
 | Start-up to 95 %, IREF late | IREF arrives 50 us after the ramp, EN tied, 0.1 mA, timed from the start of the ramp | 163.4 | 165.7 | 168.2 | us | extracted |
 | Undershoot | 0.1 to 5 mA, 10 us edges, 200 pF | 28.5 | 38.1 | 57.9 | mV | extracted |
 | Lowest VOUT on the load step | 0.1 to 5 mA, 10 us edges, 200 pF | 1.745 | 1.765 | 1.773 | V | extracted |
-| Highest VOUT | whole-regulator run, start-up cases, load release | | | 1.874 | V | extracted |
+| Highest VOUT | whole-regulator run with the selects at 0.1 mA, start-up cases, load release | | | 1.874 | V | extracted |
 | Quiescent current | no load, IREF included | 43.0 | 45.6 | 48.9 | uA | extracted |
 | Supply current at full load, less the load | 5 mA, IREF included | 138.8 | 153.0 | 166.1 | uA | extracted |
 | Shutdown current | EN low, VCC and IREF | 0.045 | 0.106 | 0.221 | uA | extracted |
@@ -170,11 +170,11 @@ The delivered cell measures 411.9 by 160.8 um (66 254 um2, the `niprail.area_um2
 
 **Full load.** A 1/200 replica of the pass device adds about 1/50 of the load current to the amplifier's tail (69 to 98 uA at 5 mA over the corners, from the model bench's fit), which raises the loop's crossover at full load to 1.1 to 1.4 MHz (schematic loop bench) and its gain at 100 kHz. The supply current at 5 mA, less the load, is 139 to 166 uA over the corners.
 
-**Monitor taps.** TAP_A reaches 1.2 V when VOUT falls to 1.705 V, and TAP_B when it falls to 1.62 V. The brown-out flags already compare them with VREF inside the cell, so you need the tap pins only to read the rail's level. Load each tap with no more than 0.5 pF: the taps sit near 35 kohm and their load adds a pole to the loop.
+**Monitor taps.** TAP_A reaches 1.2 V when VOUT falls to 1.705 V, and TAP_B when it falls to 1.62 V. The brown-out flags already compare them with VREF inside the cell, so you need the tap pins only to read the rail's level. Load each tap with no more than 0.5 pF: the taps sit near 35 kohm and their load adds a pole to the loop. A select edge shares the pin's load with the divider next to FB, and VOUT rises for a fraction of a microsecond by an amount that grows with the load. At 5 mA one select lifts VOUT above 1.89 V, and both selects raised together lift it above the 1.95 V rating, so change SEL_A and SEL_B while the core draws little current.
 
 **Brown-out flags.** Two NMOS-input comparators compare the divider's internal taps with VREF. BO_A rises when VOUT falls below 1.702 V and BO_B below 1.617 V (1.695 to 1.709 V and 1.609 to 1.624 V with mismatch), and each falls again 20 to 35 mV higher. A flag rises 1.6 to 1.8 us after VOUT steps 50 mV below its threshold: each comparator's decision must last about 0.5 us before its flag rises, so a tap select, which pulls the taps down by several hundred millivolts for tens of nanoseconds, raises no flag. A flag falls as soon as VOUT is back above its rising threshold. Both flags are high while EN is low, while the supervisor holds the regulator off, and through the start-up until VOUT has entered the window, and they fall within about 1 us of that. BO_A sits at the window's lower edge, so it also reports the dips of a load step that come close to it. On the specification's 0.1 to 5 mA step the lowest VOUT is 1.745 V at ss_hot, 36 mV above BO_A's highest falling threshold (1.709 V, with mismatch), and neither flag rose at any corner. BO_B, 85 mV lower, is the flag to use for a reset. The flags are static CMOS outputs on VCC; a 0.5 pF load was simulated. The comparators draw 1.3 to 1.5 uA, and less while flagging.
 
-**Short circuit.** A second replica of the pass device, 1/2000 of its width, carries a copy of the pass current against five bias units. Above 11 to 15 mA its excess is mirrored into the gate through the feed-forward's rising mirror, about 0.13 times the pass current's excess, so a 1 ohm short from VOUT to VSS settles at 12.5 to 16.0 mA with no ringing. For the first 20 to 30 ns of a hard short the Miller capacitor pulls the gate down and the current reaches 161 to 166 mA before the limit takes hold. When the short is removed, VOUT is back in the window within 2 us and peaks at 1.806 V at most, because the gate never fell to VSS. The limit stays idle on the start-up's inrush and on the 5 mA load step. Under mismatch the limit spreads more than over the corners: a 30-sample mismatch run of the short bench on the extracted layout, made while the limit was designed on 2026-12-25, gave 9.8 to 17.7 mA at ss_cold (a sigma of 1.8 mA) and 13.5 to 20.3 mA at ff_hot, so the 7.5 mA floor lies about three sigma below the mean at ss_cold. The replica's small area causes most of it.
+**Short circuit.** A second replica of the pass device, 1/2000 of its width, carries a copy of the pass current against five bias units. Above 11 to 15 mA its excess is mirrored into the gate through the feed-forward's rising mirror, about 0.13 times the pass current's excess, so a 1 ohm short from VOUT to VSS settles at 12.5 to 16.0 mA with no ringing. For the first 20 to 30 ns of a hard short the Miller capacitor pulls the gate down and the current reaches 161 to 166 mA before the limit takes hold. When the short is removed, VOUT is back in the window within 2 us and peaks at 1.806 V at most, because the gate never fell to VSS. The limit stays idle on the start-up's inrush and on the 5 mA load step. Under mismatch the limit spreads more than over the corners: a 30-sample mismatch run of the short bench on the extracted layout, made while the limit was designed on 2026-12-25, gave 9.8 to 17.7 mA at ss_cold (a sigma of 1.8 mA) and 13.5 to 20.3 mA at ff_hot, so the 7.5 mA floor lies about three sigma below the mean at ss_cold. The replica's small area causes most of it. The limit is set for the typical, slow and fast corners. With fast NMOS and slow PMOS devices at -55 C it falls below 5 mA, and the output leaves its window before full load.
 
 **Light and no load.** The loop is stable down to no load, with 36.2 to 38.1 deg of phase margin there. The 13 uA bleed keeps the pass device conducting. Keep the load capacitance within the limits under Operating conditions, because the no-load margin falls as the capacitance grows. Magic's extraction adds about 1.9 pF across the Miller array (79 fF a unit, where the MIM plate shields the metal-4 to metal-3 overlap that it counts). In the design review's loop-bench run on the extracted netlist of the earlier two-column layout, removing it lowered the no-load margin at ss_cold from 40.27 to 39.37 deg, so the extracted no-load margins read about 0.9 deg high.
 
