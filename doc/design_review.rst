@@ -12,10 +12,10 @@ command and simulated the first cut under supply steps; the repairs (F1 to F4)
 came from a review of the first cut. The third review (D1 to D11, S4, S5 and
 B1 to B5) read the drawn regulator and ran it from a fresh clone, and tried the
 plans for supply robustness and for the brown-out comparators and protection by
-hand. A fourth review (E1) ran the extracted regulator. Figures in the Fix column
-come from schematic-level runs: the supervisor's from its unit bench sweep in
-``doc/notes/supervisor_control.md``, the others from the sign-off run in the
-README.
+hand. A fourth review (E1) ran the extracted regulator. Figures in the Fix
+column come from the run that the row names, the supervisor's from its
+schematic unit bench sweep in ``doc/notes/supervisor_control.md``, and the
+others from the sign-off run in the README, on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +206,8 @@ README.
        shows about 40 deg of phase margin, about 10 dB of gain margin at
        ss_cold, and under 45 deg below a few microamps of load.
      - Documentation
-     - The README gives the no-load margins of the extracted CI run (40.3 to
-       42.0 deg, 10.3 to 11.7 dB) and the 45 deg crossing near 5 uA.
+     - The README gives the no-load margins of the extracted CI run beside
+       the own row that holds them.
      - Own row ``phase_margin_no_load``, every corner
    * - F4
      - The no-bias start-up output reached 0.073 V at ss, 125 C and 5.5 V,
@@ -322,8 +322,8 @@ README.
      - A 1 us supply edge at ss and 125 C moved VOUT from 1.03 to 2.51 V: the
        pair had to supply Cc dVCC/dt, 42 uA at 1 V/us, from its 16 uA tail.
      - Function
-     - See B1. With the feed-forward the same edges give 1.570 to 2.063 V at
-       0.1 mA and 1.666 to 1.935 V at 5 mA (extracted, ss_hot).
+     - See B1. With the feed-forward the same edges give 1.570 to 2.065 V at
+       0.1 mA and 1.662 to 1.939 V at 5 mA (extracted, ss_hot).
      - Own row ``line_step_fast_peak`` and stretch rows
        ``line_step_fast_low`` and ``line_step_fast_high``; the 0.1 mA case is
        open with three attempts
@@ -334,7 +334,7 @@ README.
      - Protection
      - A 1/2000 replica of the pass device against five bias units in
        ``niprail_boost`` pulls GATE up by about 0.13 times the pass current
-       above 11 to 15 mA. The short settles at 12.5 to 16.0 mA, and VOUT is
+       above 11 to 15 mA (design note on the current limit). The short settles at 12.5 to 16.0 mA, and VOUT is
        back in the window within 2 us, at 1.806 V at most (extracted).
      - Own rows ``short_current``, ``short_settling``, ``short_recovery`` and
        ``short_release_peak`` on the ``short`` bench; planted fault
@@ -364,7 +364,7 @@ README.
        ss and -55 C.
      - Margin
      - The adaptive tail adds I_pass/50 (about 100 uA at 5 mA), which puts
-       the crossover at 5 mA near 1.1 to 1.4 MHz (schematic loop bench), well
+       the crossover at 5 mA at 0.81 to 1.23 MHz (extracted loop bench), well
        under the pole, so no capacitor from VOUT to FB was needed.
      - Locked ``phase_margin`` at 5 mA (60.7 deg at ss_cold, extracted, with
        the brown-out comparators on the taps)
@@ -384,8 +384,9 @@ README.
        under any plate, within an own area row.
      - Own row ``area`` of ``niprail_layout`` and ``make capm``
    * - E1
-     - Documents overstated the window at fast NMOS, slow PMOS, -55 C, VOUT on
-       a 5 mA select edge, and oxide voltage on select edges.
+     - Extracted runs: at fs and -55 C the limit fell below 5 mA; 100 ns
+       select edges at 5 mA lifted VOUT past 1.89 V and put over 5.5 V
+       across gates.
      - Documentation
-     - Claims narrowed in datasheet, README and pending list.
-     - Datasheet; pending row ``gate_oxide``
+     - Claims narrowed.
+     - Pending row ``gate_oxide``

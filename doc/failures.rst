@@ -414,3 +414,32 @@ divider's delay at FB on the divider alone, and the comparators' input gates on
 the taps raise that delay several times over (to 13 to 16 ns with the wiring in
 the CI run's fit). The divider deck now carries the comparators on its taps,
 biased from the unit row, and the agreement is 1.6 deg at worst.
+
+Current limit below full load with fast NMOS and slow PMOS devices
+------------------------------------------------------------------
+
+The limit compares the PMOS replica MLIMIT with five NMOS threshold units
+mirrored from the bias diode. Each ratio tracks the corners where both device
+types move together, but not a skew of the NMOS against the PMOS: with fast
+NMOS and slow PMOS devices at -55 C the threshold units carry less and the
+replica more, so the limit falls below the 5 mA load and the output leaves its
+window before full load (runs of the extracted regulator at the kit's fs
+corner, recorded as E1 in the design review). The sign-off corners and the
+crossing run hold no such skew, so no bench showed it. Not fixed in the
+circuit: the datasheet claims the window at the typical, slow and fast corners
+only, and its short-circuit section names the case.
+
+Select edges that lift VOUT and stress the switch inverters
+-----------------------------------------------------------
+
+Raising SEL_A or SEL_B connects the pin's load, held at VSS while deselected,
+to TAPA or TAPB one divider unit above FB. The charge shared pulls FB down for
+tens of nanoseconds, the amplifier raises the pass current, and the 200 pF rail
+rises by an amount that grows with the load: at 5 mA past the window with one
+select, and past the 1.95 V rating with both. The same edge pulls the control
+leaf's switch-gate node below VSS, which puts more than 5.5 V across the gate of
+the inverter that it drives (E1 in the design review, extracted). The
+regulator bench raises its selects at 0.1 mA and the stress bench does not
+toggle them, so neither showed it. Not fixed in the circuit: the datasheet tells
+the integrator to change the selects while the core draws little current, and
+the pending row ``gate_oxide`` names the select edges.

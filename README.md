@@ -21,7 +21,8 @@ load-adaptive tail adds about 1/50 of the pass current to the amplifier's
 16 uA tail, which raises the loop gain at 5 mA and leaves the light-load
 margins alone. Both sit in the leaf `niprail_boost`, beside a current limit:
 a 1/2000 replica of the pass device, against five bias units, pulls the gate up
-once the pass current passes 11 to 15 mA (the model bench's fit of the leaf), so
+once the pass current passes 9.6 to 10.8 mA at VSD = 2.7 V (the model bench's
+fit of the leaf, in its run under Model), so
 a shorted VOUT draws 12.5 to 16 mA and the rail comes back without overshoot
 when the short is removed (extracted layout, the CI run under Results).
 
@@ -184,7 +185,8 @@ quasi-static models. The third, a slow bias switch, moved the worst node to
 the next enable switch and was not kept. The stress bench does not toggle
 SEL_A or SEL_B. A select edge pulls the control leaf's switch-gate node below
 VSS, which puts more than 5.5 V across the gate of the inverter that it
-drives, even at VCC = 5.0 V.
+drives, even at VCC = 5.0 V (a run of the extracted regulator with 100 ns
+select edges, recorded as E1 in the design review).
 
 ## Layout
 
@@ -281,7 +283,8 @@ wrongly.
 The boost leaf enters the model in two parts. The load-adaptive tail adds a
 current to the amplifier's tail, and so to its gm and slew limit, that is a
 ratio of the pass current. The ratio falls with the log of the pass current,
-from about 1/23 at no load to 1/66 at 5 mA at tt, and is held below the point
+from about 1/30 at no load to 1/60 at 5 mA at tt (the fitted tail boost in
+the table below over the pass current), and is held below the point
 where the added tail would stop growing with the load. With the larger tail
 the pair moves towards moderate inversion, so its gm per tail current follows
 the EKV form with the pair's specific current (`ispec_pair`), and the added
@@ -311,16 +314,16 @@ times IREF), and once more with the tail boost at 5 mA added.
 The boost leaf is simulated twice. An AC run drives its VCC with GATE held 1 V
 below VCC and gives the feed-forward's capacitance at 10 kHz and its two poles,
 from the frequency where the admittance into GATE turns real and its real part
-there. An operating point with GATE at VCC, where the sourcing side is cut
-off, gives the rest current. A sweep of GATE gives the tail boost, the leaf's
-supply current and its rest current into GATE. In that sweep the boost's TAIL
-is tied to the amplifier's tail rather than held at a fixed voltage, because at
-5 mA the pair pulls TAIL down to 0.13 to 0.26 V, where the boost mirror carries
-up to a quarter less than at 0.3 V (ss_cold). The bench fails when a figure is
-missing or is no number, and when a parameter of the model is neither fitted
-nor listed below. `FIT_JOBS` sets how many ngspice runs the bench starts at
-once (2 by default); set it to 1 when `signoff sim -j 2` runs two corners side
-by side.
+there. An operating point with GATE at VCC, where the sourcing side is cut off,
+gives the rest current. A sweep of GATE gives the tail boost, the leaf's supply
+current and its rest current into GATE. In that sweep the boost's TAIL is tied
+to the amplifier's tail rather than held at a fixed voltage, because the pair
+pulls TAIL low at 5 mA (the regulation bench's lowest TAIL is 0.124 V, own row
+`tail_headroom` in the CI run under Results), where the boost mirror carries
+less than it would at a fixed 0.3 V. The bench fails when a figure is missing
+or is no number, and when a parameter of the model is neither fitted nor listed
+below. `FIT_JOBS` sets how many ngspice runs the bench starts at once (2 by
+default); set it to 1 when `signoff sim -j 2` runs two corners side by side.
 
 | Parameter | Value | Why it is not fitted |
 |---|---|---|
@@ -333,21 +336,22 @@ by side.
 
 The boost leaf's fitted parameters, from `FIT_JOBS=1 signoff sim -j 4
 signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the extracted
-layout on 2026-12-25, are below (`cc` includes the extracted wiring). The
-feed-forward delivers 8 to 19 % more than the Miller capacitance needs, because
-its output units carry more than their diodes' current at their drain voltages
-(channel-length modulation); the most is at ff_hot. Outputs of 21 or 22 units
-would centre the gain, but in the line-step cases on the schematic leaves
-(ngspice, 1 us edges) they raised the 0.1 mA peak at ss_hot from 2.048 to 2.052
-and 2.057 V, because the extra gain offsets part of the input's delay, so the
-23 units are kept.
+layout on 2026-12-25 (the model bench's run below, whose compared figures are
+those of the CI run under Results), are below (`cc` includes the extracted
+wiring). The feed-forward delivers 9 to 19 % more than the Miller capacitance
+needs, because its output units carry more than their diodes' current at their
+drain voltages (channel-length modulation); the most is at ff_hot. Outputs of
+21 or 22 units would centre the gain, but in the line-step cases on the
+schematic leaves (ngspice, 1 us edges) they raised the 0.1 mA peak at ss_hot
+from 2.048 to 2.052 and 2.057 V, because the extra gain offsets part of the
+input's delay, so the 23 units are kept.
 
 | Corner | `cff` (pF) | `cff` / `cc` | `tff` (us) | `tff_lag` (us) | `kboost` | `kboost_slope` | Tail boost at no load (uA) | Tail boost at 5 mA (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 46.76 | 1.118 | 0.478 | 0.166 | 0.0173 | -0.0034 | 0.84 | 83.7 |
-| ss_cold | 50.88 | 1.085 | 0.505 | 0.163 | 0.0142 | -0.0024 | 0.62 | 68.6 |
-| ss_hot | 51.26 | 1.093 | 0.800 | 0.227 | 0.0162 | -0.0018 | 0.57 | 78.3 |
-| ff_hot | 43.89 | 1.187 | 0.448 | 0.168 | 0.0203 | -0.0043 | 1.06 | 98.1 |
+| tt | 46.82 | 1.120 | 0.478 | 0.166 | 0.0173 | -0.0034 | 0.77 | 83.7 |
+| ss_cold | 50.95 | 1.086 | 0.506 | 0.163 | 0.0142 | -0.0024 | 0.57 | 68.6 |
+| ss_hot | 51.32 | 1.094 | 0.801 | 0.226 | 0.0162 | -0.0018 | 0.52 | 78.3 |
+| ff_hot | 43.94 | 1.188 | 0.449 | 0.167 | 0.0203 | -0.0043 | 0.99 | 98.0 |
 
 In the model, FB follows `kfb` times VOUT through the divider's Thevenin
 resistance, `rdiv kfb (1 - kfb)`, into the capacitance `cfb`, which is set so
@@ -395,58 +399,60 @@ fails when a netlist cannot be read or holds a line that it cannot parse, when
 `niprail_open`, one of its nets or the divider's chain is missing, and when a
 subcircuit is defined twice with different contents.
 
-The wiring that the extraction adds is the same at every corner, from
-`FIT_JOBS=1 signoff sim -j 2 signoff/niprail.toml model --corner
-tt,ss_cold,ss_hot,ff_hot` on the extracted layout:
+The wiring that the extraction adds is the same at every corner, from the
+same run of the model bench on the extracted layout:
 
 | Net | Wiring (fF) | Taken into the model |
 |---|---|---|
-| GATE | 2269.2 | 1987.4 to VOUT into `cc` (4.2 to 5.4 % more), 100.2 to VCC into `cgate`, 181.6 into `cgate_amp` |
-| FB | 39.8 | with the other divider nets, 126.9 weighed at FB into `cfb` |
-| FBG | 48.4 | no |
-| VOUT | 2426.1 | 1987.4 to GATE, as above |
-| TAIL | 192.6 | no |
+| GATE | 2275.5 | 1988.1 to VOUT into `cc` (4.2 to 5.4 % more), 100.4 to VCC into `cgate`, 187.0 into `cgate_amp` |
+| FB | 39.9 | with the other divider nets, 161.0 weighed at FB into `cfb` |
+| FBG | 49.0 | no |
+| VOUT | 2436.6 | 1988.1 to GATE, as above |
+| TAIL | 198.8 | no |
 
 Most of GATE to VOUT is the capacitor that Magic adds across each MIM unit of
-the Miller array. The divider's wiring raises its delay to 6.29 to 9.26 ns, and
-it is the wiring that moves the phase margin at 5 mA. In the bench's 5 mA loop
-deck at ss_cold, run by hand on the extracted netlist, the margin is 81.3 deg
-as extracted, 83.8 deg with the capacitors on the divider's nets removed, and
-81.4 deg with every other capacitor removed. The same deck, with FB measured
-against VOUT at 1 MHz, gives a delay of 8.61 ns at ss_cold and 7.44 ns at tt,
-against the model's 8.46 and 7.32 ns. The model has no node for TAIL, whose
-wiring moves that margin by 0.04 deg. FBG is the amplifier's input, which the
-model bench's loop-break decks drive from their source, so its wiring sets no
-pole there. In the closed regulator FBG is tied to FB, and its wiring and the
-pair's gate capacitance add to the divider's delay, which the model leaves out.
-The rest of VOUT's wiring, 0.44 pF, is 0.2 % of the benches' 200 pF load.
+the Miller array. The divider's wiring about doubles its delay (see above), and
+it is the wiring that moves the phase margin at 5 mA. In a run of the bench's 5
+mA loop deck alone at ss_cold on the extracted netlist, made before the
+brown-out comparators were added, the margin was 81.3 deg as extracted, 83.8
+deg with the capacitors on the divider's nets removed, and 81.4 deg with every
+other capacitor removed. The same deck, with FB measured against VOUT at 1 MHz,
+gave a delay of 8.61 ns at ss_cold and 7.44 ns at tt, against the model's 8.46
+and 7.32 ns. The model has no node for TAIL, whose wiring moved that margin by
+0.04 deg. FBG is the amplifier's input, which the model bench's loop-break
+decks drive from their source, so its wiring sets no pole there. In the closed
+regulator FBG is tied to FB, and its wiring and the pair's gate capacitance add
+to the divider's delay, which the model leaves out. The rest of VOUT's wiring,
+0.45 pF, is 0.2 % of the benches' 200 pF load.
 
-The model bench on the extracted layout (`FIT_JOBS=1 signoff sim -j 2
-signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot`) and on the leaf
-netlists (the same command with `--schematic`) gives the largest differences
-below over the four corners, against the locked 5 mV and own rows of 5 %,
-5 deg and 20 % whose reasons are in `signoff/niprail.toml`.
+The model bench on the extracted layout (`FIT_JOBS=1 signoff sim -j 4
+signoff/niprail.toml model --corner tt,ss_cold,ss_hot,ff_hot` on 2026-12-25,
+whose extracted figures are those of the CI run under Results) and on the leaf
+netlists (the same command with `--schematic`, the same day) gives the largest
+differences below over the four corners, against the locked 5 mV and own rows
+of 5 %, 5 deg and 20 % whose reasons are in `signoff/niprail.toml`.
 
 | Figure | Extracted | Leaf netlists | Limit |
 |---|---|---|---|
 | Output at 5 mA | 1.57 mV | 1.52 mV | 5 mV |
-| Quiescent current | 2.49 % | 2.44 % | 5 % |
-| Phase margin at 0.1 mA | 0.99 deg | 0.87 deg | 5 deg |
-| Phase margin at 5 mA | 1.25 deg | 1.46 deg | 5 deg |
-| Start-up time | 8.83 % | 7.61 % | 20 % |
+| Quiescent current | 3.12 % | 3.05 % | 5 % |
+| Phase margin at 0.1 mA | 1.14 deg | 1.01 deg | 5 deg |
+| Phase margin at 5 mA | 1.55 deg | 1.71 deg | 5 deg |
+| Start-up time | 9.42 % | 8.18 % | 20 % |
 
-The quiescent current is 0.1 to 1.2 uA under the transistors' (the most at
+The quiescent current is 0.2 to 1.5 uA under the transistors' (the most at
 ff_hot), because the model leaves out the pass leaf's replica branch and
 release clamp inverter and the amplifier's junction leakage at 125 C. The
-model's margin is high at every corner, by 0.3 to 0.9 deg at 0.1 mA and 1.2 to
-1.5 deg at 5 mA on the leaf netlists and by 0.6 to 1.0 and 1.1 to 1.2 deg on
-the extraction. At 5 mA the tail boost raises the crossover to 1.1 to 1.4 MHz (schematic loop
-bench),
-where the amplifier's mirror pole and the other poles that the model leaves out
-cost more. signoff reports the
-model rows as "on the schematic" because the bench also names the schematic
-leaves it fits from; in `signoff run` the transistor side of every comparison
-is the extracted `niprail_open`.
+model's margin is high at every corner, by 0.3 to 1.0 deg at 0.1 mA and 1.3 to
+1.7 deg at 5 mA on the leaf netlists and by 0.6 to 1.1 and 1.1 to 1.6 deg on
+the extraction. At 5 mA the tail boost raises the crossover to 0.81 to 1.23 MHz
+(`signoff sim -j 4 signoff/niprail.toml loop --corner tt,ss_cold,ss_hot,ff_hot
+--at iload=5m` on the extracted layout on 2026-12-25; 0.85 to 1.29 MHz with
+`--schematic`), where the amplifier's mirror pole and the other poles that the
+model leaves out cost more. signoff reports the model rows as "on the
+schematic" because the bench also names the schematic leaves it fits from; in
+`signoff run` the transistor side of every comparison is the extracted
+`niprail_open`.
 
 The model's sweeps run outside CI: `make sweep-regulation` (temperature -55 to
 125 C by supply 4.5 to 5.5 V at 0.1 and 5 mA) and `make sweep-load-step` (steps
@@ -460,19 +466,21 @@ porting note.
 
 In those sweeps the model holds 1.8002 to 1.8072 V over supply, load and
 temperature, with at most 4.4 mV of line plus load regulation (ff_hot fit),
-against 2.7 to 7.7 mV from the regulation bench on the extraction, so the model
-understates line plus load regulation by a few millivolts. Load steps with the
-specification's 10 us edges undershoot by at most 58 mV and peak at 1.876 V
-(ss_hot fit); with 1 us edges the ss_hot fit undershoots by 161 mV and peaks at
-2.006 V, and the ff_hot fit peaks at 1.968 V. Through 1 us supply edges the
-model holds VOUT within 1.668 to 1.936 V at 5 mA and 1.508 to 2.088 V at 0.1 mA
-(both at ss_hot), against 1.602 to 2.005 V and 1.109 to 2.474 V with the
-feed-forward removed. The line-step bench on the extraction gives 1.666 to
-1.936 V and 1.570 to 2.063 V there. In the model, as in the transistors, the
-light-load case misses the window because the feed-forward's poles lag a 1 us
-edge, so VOUT first rises while the feed-forward catches up and dips once it
-overshoots after the edge. The model's supply rejection at 5 mA and tt is drawn
-beside the extracted one in the datasheet.
+against 2.7 to 7.7 mV from the regulation bench on the extraction in the CI run
+under Results, so the model understates line plus load regulation by a few
+millivolts. Load steps with the specification's 10 us edges undershoot by at
+most 58 mV and peak at 1.876 V (ss_hot fit); with 1 us edges the ss_hot fit
+undershoots by 161 mV and peaks at 2.006 V, and the ff_hot fit peaks at 1.968
+V. Through 1 us supply edges the model holds VOUT within 1.668 to 1.936 V at 5
+mA and 1.508 to 2.088 V at 0.1 mA (both at ss_hot), against 1.602 to 2.005 V
+and 1.109 to 2.474 V with the feed-forward removed. The line-step bench on the
+extraction gives 1.662 to 1.939 V and 1.570 to 2.065 V there (`make sim
+BENCH=line_step CORNER=ss_hot` on 2026-12-25, the same figures as the CI run
+under Results). In the model, as in the transistors, the light-load case misses
+the window because the feed-forward's poles lag a 1 us edge, so VOUT first
+rises while the feed-forward catches up and dips once it overshoots after the
+edge. The model's supply rejection at 5 mA and tt is drawn beside the extracted
+one in the datasheet.
 
 ## Sizing
 
@@ -496,7 +504,7 @@ the model bench's leaf fits in the CI run (see Model).
 | divider | 27 res_high_po_1p41 units, L = 28.5 um | 180 kohm, 10 uA |
 | slope capacitor | one cap_mim_m3_1 unit of 30 x 30 um | 1/23 of the Miller capacitor, about 2 uA at 1 V/us |
 | feed-forward mirrors | 2 / 2 um units, 1:1 then 1:23 into GATE; PMOS with a far drain at L = 4 um | 46.8 pF of feed-forward at tt, 1.12 times the Miller capacitance, and an input time constant of 0.48 us (0.45 to 0.80 us over the corners) |
-| tail replica | 5 / 0.5 um (1/200 of the pass device), cascoded, mirrored 1:4 into TAIL | 83.7 uA of added tail at 5 mA and 0.84 uA at no load at tt (68.6 to 98.1 uA and 0.57 to 1.06 uA over the corners) |
+| tail replica | 5 / 0.5 um (1/200 of the pass device), cascoded, mirrored 1:4 into TAIL | 83.7 uA of added tail at 5 mA and 0.77 uA at no load at tt (68.6 to 98.0 uA and 0.52 to 0.99 uA over the corners, the model bench's run under Model) |
 
 The bias units are separate devices in the leaf `niprail_units`, so that the
 array can place them about the IREF diode. Every ratio in `niprail_boost` is
@@ -622,26 +630,25 @@ Layers and sides are read from the LEF abstract that `make lef` writes, and the 
 
 Everything not yet met or built is listed in `signoff/pending`, which CI
 prints, and `signoff run signoff/niprail.toml` ends in SIGNOFF OPEN because of
-the two design rows there.
+the two design rows there. The other rows are the project's own.
 
 The own row `line_step_fast_peak` is missed. In the CI run above (extracted),
 with 1 us supply edges at 0.1 mA, where the pass device is in weak inversion,
-VOUT peaks at 1.97 to 2.07 V over the corners against 1.95 V, because the supply-slope
-feed-forward's input, at its small rest current, has a time constant of 0.45
-to 0.80 us over the corners (the model bench's fit).
-Three attempts are recorded in `doc/attempts/` and summed up in
-`doc/failures.rst`. The stretch rows `line_step_fast_low` and
-`line_step_fast_high` are missed for the same reason (1.570 to 2.065 V at
-0.1 mA, 1.662 to 1.939 V at 5 mA), and stretch rows cannot be listed as
-pending. With 10 us edges VOUT stays within 1.767 to 1.842 V.
+VOUT peaks at 1.97 to 2.07 V over the corners against 1.95 V, because the
+supply-slope feed-forward's input, at its small rest current, has a time
+constant of 0.45 to 0.80 us over the corners (the model bench's fit). Three
+attempts are recorded in `doc/attempts/` and summed up in `doc/failures.rst`.
+The stretch rows `line_step_fast_low` and `line_step_fast_high` are missed for
+the same reason (1.570 to 2.065 V at 0.1 mA, 1.662 to 1.939 V at 5 mA). signoff
+gates nothing on a stretch row, so both stand in `signoff/pending` under keys
+of the project's own. With 10 us edges VOUT stays within 1.767 to 1.842 V.
 
 The own row `gate_oxide` is missed too, by 2 to 105 mV over the corners in the
 same run, for the reasons given under Results. Its three attempts are recorded
 in `doc/attempts/` (`gate_oxide_gear.md`, `gate_oxide_stack.md` and
 `gate_oxide_bias_switch.md`). The stress bench does not toggle SEL_A or
-SEL_B. A select edge pulls the control leaf's switch-gate node below VSS,
-which puts more than 5.5 V across the gate of the inverter that it drives,
-even at VCC = 5.0 V.
+SEL_B, whose edges put more than 5.5 V across an inverter's gate even at
+VCC = 5.0 V (see Results).
 
 The current limit's spread under mismatch is wider than over the corners. A
 30-sample run of the short bench on the extracted layout, made while the limit
@@ -651,4 +658,5 @@ three sigma below the mean there. The rows on the short hold the corners only.
 The next row in the pending list, `capm10`, is a gap in the sign-off command: its DRC
 decks do not check rule capm.10, so `make capm` runs the kit's own capm.10
 lines on the drawn cell in CI, and finds no edge. The area goal of 0.05 mm2
-is missed as described under Layout, within the own row of 67 500 um2.
+is missed as described under Layout, within the own row of 67 500 um2, and
+stands in `signoff/pending` as `area_goal`.

@@ -168,13 +168,13 @@ The delivered cell measures 411.9 by 160.8 um (66 254 um2, the `niprail.area_um2
 
 **Supply steps.** The gate of the pass device must follow VCC for the pass current to stay put, and the Miller capacitor ties that gate to VOUT, so a supply edge of 1 V/us asks for about 42 uA into the gate (41.8 pF times 1 V/us). The boost leaf supplies it: a 2 pF MIM unit from VCC drives a class-AB mirror that sources 23 times its current into the gate on a rising edge and sinks it on a falling one. The amplifier then corrects only the mismatch between the two capacitors, which track because both are MIM. The mirror rests at a fraction of a microamp, so its input has a time constant of 0.45 to 0.80 us over the corners (the model bench's fit of the leaf in the same run). Supply steps of 1 V inside 4.5 to 5.5 V with 10 us edges keep VOUT within 1.767 to 1.842 V at every corner. With 1 us edges VOUT stays within 1.662 to 1.939 V at 5 mA, but at 0.1 mA, where the pass device is in weak inversion, the feed-forward's delay lets it overshoot to 1.97 to 2.07 V and dip to 1.57 to 1.65 V (without the boost leaf the same edges gave 1.03 to 2.51 V). If your pad supply can step faster than about 0.2 V/us while the core draws little current, filter it in front of VCC. The supply rejection at 5 mA is at least 43.8 dB at 1 kHz and 22.7 dB at 100 kHz over the corners.
 
-**Full load.** A 1/200 replica of the pass device adds about 1/50 of the load current to the amplifier's tail (69 to 98 uA at 5 mA over the corners, from the model bench's fit), which raises the loop's crossover at full load to 1.1 to 1.4 MHz (schematic loop bench) and its gain at 100 kHz. The supply current at 5 mA, less the load, is 139 to 166 uA over the corners.
+**Full load.** A 1/200 replica of the pass device adds about 1/50 of the load current to the amplifier's tail (69 to 98 uA at 5 mA over the corners, from the model bench's fit), which raises the loop's crossover at full load to 0.81 to 1.23 MHz (loop bench on the extracted layout at the four corners, `signoff sim -j 4 signoff/niprail.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at iload=5m` on 2026-12-25) and its gain at 100 kHz. The supply current at 5 mA, less the load, is 139 to 166 uA over the corners.
 
-**Monitor taps.** TAP_A reaches 1.2 V when VOUT falls to 1.705 V, and TAP_B when it falls to 1.62 V. The brown-out flags already compare them with VREF inside the cell, so you need the tap pins only to read the rail's level. Load each tap with no more than 0.5 pF: the taps sit near 35 kohm and their load adds a pole to the loop. A select edge shares the pin's load with the divider next to FB, and VOUT rises for a fraction of a microsecond by an amount that grows with the load. At 5 mA one select lifts VOUT above 1.89 V, and both selects raised together lift it above the 1.95 V rating, so change SEL_A and SEL_B while the core draws little current.
+**Monitor taps.** TAP_A reaches 1.2 V when VOUT falls to 1.705 V, and TAP_B when it falls to 1.62 V. The brown-out flags already compare them with VREF inside the cell, so you need the tap pins only to read the rail's level. Load each tap with no more than 0.5 pF: the taps sit near 35 kohm and their load adds a pole to the loop. A select edge shares the pin's load with the divider next to FB, and VOUT rises for a fraction of a microsecond by an amount that grows with the load. At 5 mA one select lifts VOUT above 1.89 V, and both selects raised together lift it above the 1.95 V rating (runs of the extracted regulator with 100 ns select edges, recorded as E1 in the design review), so change SEL_A and SEL_B while the core draws little current.
 
 **Brown-out flags.** Two NMOS-input comparators compare the divider's internal taps with VREF. BO_A rises when VOUT falls below 1.702 V and BO_B below 1.617 V (1.695 to 1.709 V and 1.609 to 1.624 V with mismatch), and each falls again 20 to 35 mV higher. A flag rises 1.6 to 1.8 us after VOUT steps 50 mV below its threshold: each comparator's decision must last about 0.5 us before its flag rises, so a tap select, which pulls the taps down by several hundred millivolts for tens of nanoseconds, raises no flag. A flag falls as soon as VOUT is back above its rising threshold. Both flags are high while EN is low, while the supervisor holds the regulator off, and through the start-up until VOUT has entered the window, and they fall within about 1 us of that. BO_A sits at the window's lower edge, so it also reports the dips of a load step that come close to it. On the specification's 0.1 to 5 mA step the lowest VOUT is 1.745 V at ss_hot, 36 mV above BO_A's highest falling threshold (1.709 V, with mismatch), and neither flag rose at any corner. BO_B, 85 mV lower, is the flag to use for a reset. The flags are static CMOS outputs on VCC; a 0.5 pF load was simulated. The comparators draw 1.3 to 1.5 uA, and less while flagging.
 
-**Short circuit.** A second replica of the pass device, 1/2000 of its width, carries a copy of the pass current against five bias units. Above 11 to 15 mA its excess is mirrored into the gate through the feed-forward's rising mirror, about 0.13 times the pass current's excess, so a 1 ohm short from VOUT to VSS settles at 12.5 to 16.0 mA with no ringing. For the first 20 to 30 ns of a hard short the Miller capacitor pulls the gate down and the current reaches 161 to 166 mA before the limit takes hold. When the short is removed, VOUT is back in the window within 2 us and peaks at 1.806 V at most, because the gate never fell to VSS. The limit stays idle on the start-up's inrush and on the 5 mA load step. Under mismatch the limit spreads more than over the corners: a 30-sample mismatch run of the short bench on the extracted layout, made while the limit was designed on 2026-12-25, gave 9.8 to 17.7 mA at ss_cold (a sigma of 1.8 mA) and 13.5 to 20.3 mA at ff_hot, so the 7.5 mA floor lies about three sigma below the mean at ss_cold. The replica's small area causes most of it. The limit is set for the typical, slow and fast corners. With fast NMOS and slow PMOS devices at -55 C it falls below 5 mA, and the output leaves its window before full load.
+**Short circuit.** A second replica of the pass device, 1/2000 of its width, carries a copy of the pass current against five bias units. Above 11 to 15 mA its excess is mirrored into the gate through the feed-forward's rising mirror, about 0.13 times the pass current's excess at tt (single-device sweeps at VSD near 5 V, in the design note on the current limit), so a 1 ohm short from VOUT to VSS settles at 12.5 to 16.0 mA with no ringing. For the first 20 to 30 ns of a hard short the Miller capacitor pulls the gate down and the current reaches 161 to 166 mA before the limit takes hold. When the short is removed, VOUT is back in the window within 2 us and peaks at 1.806 V at most, because the gate never fell to VSS. The limit stays idle on the start-up's inrush and on the 5 mA load step. Under mismatch the limit spreads more than over the corners: a 30-sample mismatch run of the short bench on the extracted layout, made while the limit was designed on 2026-12-25, gave 9.8 to 17.7 mA at ss_cold (a sigma of 1.8 mA) and 13.5 to 20.3 mA at ff_hot, so the 7.5 mA floor lies about three sigma below the mean at ss_cold. The replica's small area causes most of it. The limit is set for the typical, slow and fast corners. With fast NMOS and slow PMOS devices at -55 C it falls below 5 mA, and the output leaves its window before full load (runs of the extracted regulator at the kit's fs corner, recorded as E1 in the design review).
 
 **Light and no load.** The loop is stable down to no load, with 36.2 to 38.1 deg of phase margin there. The 13 uA bleed keeps the pass device conducting. Keep the load capacitance within the limits under Operating conditions, because the no-load margin falls as the capacitance grows. Magic's extraction adds about 1.9 pF across the Miller array (79 fF a unit, where the MIM plate shields the metal-4 to metal-3 overlap that it counts). In the design review's loop-bench run on the extracted netlist of the earlier two-column layout, removing it lowered the no-load margin at ss_cold from 40.27 to 39.37 deg, so the extracted no-load margins read about 0.9 deg high.
 
